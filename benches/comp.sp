@@ -1,0 +1,77 @@
+comp offset bench
+* =============================================================================
+* comp.sp : input-referred offset of ltia_comp
+* =============================================================================
+
+.param vdd=1.2
+.param cm=0.5
+.param span=4m
+.param tstart=100n
+.param tramp=3u
+.param thold=100n
+
+vsupply vdd 0 {vdd}
+xcomp vdd 0 inp inn clk en out ltia_comp
+cout out 0 5f
+
+* -----------------------------------------------------------------------------
+* TIA outputs
+* -----------------------------------------------------------------------------
+* The ramp climbs and then falls back over the same span. The mean of the two
+* flip points is the offset, because the ramp lag and any memory of the last
+* decision shift the two flips by equal amounts in opposite directions.
+vsourcep srcp 0 pwl(0 {cm-span/2} {tstart} {cm-span/2} {tstart+tramp} {cm+span/2}
++ {tstart+tramp+thold} {cm+span/2} {tstart+2*tramp+thold} {cm-span/2} {2*tstart+2*tramp+thold} {cm-span/2})
+vsourcen srcn 0 pwl(0 {cm+span/2} {tstart} {cm+span/2} {tstart+tramp} {cm-span/2}
++ {tstart+tramp+thold} {cm-span/2} {tstart+2*tramp+thold} {cm+span/2} {2*tstart+2*tramp+thold} {cm+span/2})
+rsourcep srcp inp 2.75k
+rsourcen srcn inn 2.75k
+cloadp inp 0 100f
+cloadn inn 0 100f
+
+* -----------------------------------------------------------------------------
+* Controls
+* -----------------------------------------------------------------------------
+vclock clocksrc 0 pulse(0 {vdd} 20n 100p 100p 9.9n 20n)
+rclock clocksrc clk 50
+venable enablesrc 0 pwl(0 0 5n 0 5.1n {vdd})
+renable enablesrc en 50
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(out) v(srcp) v(srcn) v(vdd)
+tran 20p 6.4u
+
+* flip points
+let half = v(vdd)[0] / 2
+let tup = -1
+let tdown = -1
+meas tran tup when v(out)=$&half rise=1 from=100n
+meas tran tdown when v(out)=$&half fall=1 from=3.1u
+if tup < 0 or tdown < 0
+  echo "Error: ltia_comp output did not flip on both ramps"
+  quit 1
+end
+
+* levels around the flips
+meas tran vbefore find v(out) at=95n
+meas tran vtop find v(out) at=3.15u
+meas tran vafter find v(out) at=6.35u
+if vbefore > half or vtop < half or vafter > half
+  echo "Error: ltia_comp output is not low, high, low around the ramps"
+  quit 1
+end
+
+* input at each flip
+let vdiff = v(srcp) - v(srcn)
+meas tran vup find vdiff at=$&tup
+meas tran vdown find vdiff at=$&tdown
+let offset_mv = 1000 * (vup + vdown) / 2
+let split_mv = 1000 * (vup - vdown) / 2
+echo "offset_mv = $&offset_mv"
+echo "split_mv = $&split_mv"
+.endc
+
+.end

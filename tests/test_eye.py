@@ -1,0 +1,181 @@
+# =============================================================================
+# test_eye.py : known answers for the eye measurement
+# =============================================================================
+
+import json
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "tools"))
+
+import eye
+import prbs
+
+UNIT = 4e-9
+THRESHOLD = 0.025
+
+
+def packet(start, bits=None):
+    return {"start": start, "unit_interval": UNIT, "peak": 10e-6,
+            "bits": bits if bits is not None else prbs.prbs7()}
+
+
+def waveform(packets, delay=0.7e-9, widen=0.0, high=0.05, low=0.0, offset=0.0,
+             edge=0.2e-9, stretch_run=None):
+    """PWL output for the packets: ones widened by widen UI, one run stretched."""
+    points = [(0.0, low)]
+    for item in packets:
+        for index, direction in eye.ideal_edges(item["bits"]):
+            time = item["start"] + index * UNIT + delay
+            time += -0.5 * widen * UNIT if direction > 0 else 0.5 * widen * UNIT
+            if stretch_run is not None and index == stretch_run[0]:
+                time += stretch_run[1] * UNIT
+            before, after = (low, high) if direction > 0 else (high, low)
+            points.append((time - 0.5 * edge, before))
+            points.append((time + 0.5 * edge, after))
+    last = packets[-1]
+    points.append((last["start"] + (len(last["bits"]) + 4) * UNIT + 10e-9, low))
+    times, values = [], []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        count = max(2, int((t1 - t0) / 50e-12))
+        for step in range(count):
+            times.append(t0 + (t1 - t0) * step / count)
+            values.append(v0 + (v1 - v0) * step / count + offset)
+    times.append(points[-1][0])
+    values.append(points[-1][1] + offset)
+    return times, values
+
+
+def run(packets, **shape):
+    times, values = waveform(packets, **shape)
+    return eye.measure(times, values, packets, THRESHOLD, 8e-9)
+
+
+# -----------------------------------------------------------------------------
+# Known answers
+# -----------------------------------------------------------------------------
+
+def test_clean_eye_has_no_distortion_or_errors():
+    result = run([packet(20e-9)])
+    assert result["bit_errors"] == 0
+    assert result["pwd_pct"] < 1.0
+    assert result["packets"][0]["delay_ns"] == pytest.approx(0.7, abs=0.25)
+
+
+def test_widened_ones_read_as_their_width():
+    result = run([packet(20e-9)], widen=0.10)
+    assert result["pwd_pct"] == pytest.approx(10.0, abs=1.0)
+    assert result["bit_errors"] == 0
+
+
+def test_asymmetric_eye_fails_the_limit():
+    result = run([packet(20e-9)], widen=0.30)
+    assert result["pwd_pct"] == pytest.approx(30.0, abs=1.0)
+    assert result["pwd_pct"] > 20.0
+
+
+def test_shifted_eye_fails():
+    result = run([packet(20e-9)], offset=0.1)
+    assert result["bit_errors"] == 63
+    assert result["pwd_pct"] == eye.FULL_UI_PCT
+
+
+def test_inverted_eye_counts_every_bit_wrong():
+    result = run([packet(20e-9)], high=0.0, low=0.05)
+    assert result["bit_errors"] > 60
+
+
+def test_weak_eye_under_threshold_fails():
+    result = run([packet(20e-9)], high=0.02)
+    assert result["bit_errors"] == 64
+    assert result["pwd_pct"] == eye.FULL_UI_PCT
+
+
+def test_one_stretched_run_is_the_worst():
+    bits = prbs.prbs7()
+    edges = eye.ideal_edges(bits)
+    result = run([packet(20e-9)], stretch_run=(edges[5][0], 0.15))
+    assert result["pwd_pct"] == pytest.approx(15.0, abs=1.0)
+
+
+# -----------------------------------------------------------------------------
+# Worst of several packets, in both orders
+# -----------------------------------------------------------------------------
+
+def two_packets_with(first_widen, second_widen):
+    first, second = packet(20e-9), packet(20e-9 + 131 * UNIT)
+    times_a, values_a = waveform([first], widen=first_widen)
+    times_b, values_b = waveform([second], widen=second_widen)
+    cut = second["start"] - 2 * UNIT
+    times = [t for t in times_a if t < cut] + [t for t in times_b if t >= cut]
+    values = ([v for t, v in zip(times_a, values_a) if t < cut]
+              + [v for t, v in zip(times_b, values_b) if t >= cut])
+    return eye.measure(times, values, [first, second], THRESHOLD, 8e-9)
+
+
+@pytest.mark.parametrize("widths", [(0.05, 0.12), (0.12, 0.05)])
+def test_worst_packet_wins_in_either_order(widths):
+    result = two_packets_with(*widths)
+    assert result["pwd_pct"] == pytest.approx(12.0, abs=1.0)
+    assert len(result["packets"]) == 2
+
+
+# -----------------------------------------------------------------------------
+# Missing and garbled input
+# -----------------------------------------------------------------------------
+
+def write_case(tmp_path, times, values, packets):
+    wave = tmp_path / "wave.txt"
+    wave.write_text("".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(times, values)))
+    record = tmp_path / "record.json"
+    record.write_text(json.dumps({"packets": packets}))
+    return wave, record
+
+
+def command(wave, record):
+    script = os.path.join(HERE, "..", "tools", "eye.py")
+    return subprocess.run([sys.executable, script, "--wave", str(wave), "--record", str(record)],
+                          capture_output=True, text=True)
+
+
+def test_command_prints_figures(tmp_path):
+    packets = [packet(20e-9)]
+    wave, record = write_case(tmp_path, *waveform(packets), packets)
+    result = command(wave, record)
+    assert result.returncode == 0
+    assert "bit_errors = 0" in result.stdout
+
+
+def test_missing_waveform_fails(tmp_path):
+    packets = [packet(20e-9)]
+    _, record = write_case(tmp_path, *waveform(packets), packets)
+    result = command(tmp_path / "absent.txt", record)
+    assert result.returncode != 0
+    assert "bit_errors" not in result.stdout
+
+
+def test_garbled_waveform_fails(tmp_path):
+    packets = [packet(20e-9)]
+    wave, record = write_case(tmp_path, *waveform(packets), packets)
+    lines = wave.read_text().splitlines()
+    lines[40] = "1.2e-9 nan?"
+    wave.write_text("\n".join(lines) + "\n")
+    assert command(wave, record).returncode != 0
+
+
+def test_short_waveform_fails(tmp_path):
+    packets = [packet(20e-9)]
+    times, values = waveform(packets)
+    wave, record = write_case(tmp_path, times[: len(times) // 2], values[: len(values) // 2], packets)
+    assert command(wave, record).returncode != 0
+
+
+def test_garbled_record_fails(tmp_path):
+    packets = [packet(20e-9)]
+    wave, record = write_case(tmp_path, *waveform(packets), packets)
+    record.write_text('{"packets": [{"start": 0, "unit_interval": 4e-9, "bits": [0, 2]}]}')
+    assert command(wave, record).returncode != 0

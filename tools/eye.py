@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+# =============================================================================
+# eye.py : pulse-width distortion and bit errors at a fixed threshold
+# =============================================================================
+"""Measures PRBS packets in a differential output waveform.
+
+Every packet is sliced at one fixed differential threshold, as the next stage
+would slice it. The known pattern is aligned by the delay that gives the
+fewest errors at the bit centres (the middle of the best delay range). Each
+ideal edge must have exactly one crossing of its own direction within half a
+unit interval of its aligned time; a missing edge or an extra crossing counts
+as a whole unit interval of distortion.
+"""
+
+import argparse
+import json
+import math
+import sys
+
+FULL_UI_PCT = 100.0
+
+
+class EyeError(Exception):
+    """The waveform or the packet record cannot be measured."""
+
+
+# -----------------------------------------------------------------------------
+# Input
+# -----------------------------------------------------------------------------
+
+def load_wave(path):
+    times, values = [], []
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise EyeError(f"cannot read waveform {path}: {error}")
+    with handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise EyeError(f"{path}:{number}: expected time and value, got {line.strip()!r}")
+            try:
+                time, value = float(fields[0]), float(fields[1])
+            except ValueError:
+                raise EyeError(f"{path}:{number}: not a number: {line.strip()!r}")
+            if not (math.isfinite(time) and math.isfinite(value)):
+                raise EyeError(f"{path}:{number}: not finite")
+            if times and time < times[-1]:
+                raise EyeError(f"{path}:{number}: time goes backwards")
+            times.append(time)
+            values.append(value)
+    if len(times) < 10:
+        raise EyeError(f"{path}: only {len(times)} points")
+    return times, values
+
+
+def load_record(path):
+    try:
+        with open(path) as handle:
+            record = json.load(handle)
+        packets = record["packets"]
+        for packet in packets:
+            bits = packet["bits"]
+            if not bits or any(bit not in (0, 1) for bit in bits):
+                raise EyeError(f"{path}: packet bits must be 0 or 1")
+            if packet["unit_interval"] <= 0:
+                raise EyeError(f"{path}: unit interval must be positive")
+            float(packet["start"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise EyeError(f"cannot read packet record {path}: {error}")
+    if not packets:
+        raise EyeError(f"{path}: no packets")
+    return packets
+
+
+# -----------------------------------------------------------------------------
+# Waveform helpers
+# -----------------------------------------------------------------------------
+
+def sample(times, values, time):
+    """Linear interpolation; the time must lie inside the waveform."""
+    if time < times[0] or time > times[-1]:
+        raise EyeError(f"time {time:.4e} outside the waveform")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= time:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    if span <= 0:
+        return values[low]
+    share = (time - times[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+def crossings(times, values, threshold, begin, end):
+    """(time, +1 rising or -1 falling) where the waveform passes the threshold."""
+    found = []
+    for index in range(1, len(times)):
+        if times[index] < begin or times[index - 1] > end:
+            continue
+        before = values[index - 1] >= threshold
+        after = values[index] >= threshold
+        if before == after:
+            continue
+        span = values[index] - values[index - 1]
+        share = (threshold - values[index - 1]) / span
+        time = times[index - 1] + share * (times[index] - times[index - 1])
+        if begin <= time <= end:
+            found.append((time, 1 if after else -1))
+    return found
+
+
+# -----------------------------------------------------------------------------
+# One packet
+# -----------------------------------------------------------------------------
+
+def count_errors(times, values, packet, threshold, delay):
+    start, unit = packet["start"], packet["unit_interval"]
+    errors = 0
+    for index, bit in enumerate(packet["bits"]):
+        level = sample(times, values, start + (index + 0.5) * unit + delay)
+        if (level >= threshold) != bool(bit):
+            errors += 1
+    return errors
+
+
+def align(times, values, packet, threshold, max_delay, steps=200):
+    """Delay at the middle of the longest run of delays with the fewest errors."""
+    first = -0.5 * packet["unit_interval"]
+    delays = [first + (max_delay - first) * step / steps for step in range(steps + 1)]
+    errors = [count_errors(times, values, packet, threshold, delay) for delay in delays]
+    best = min(errors)
+    runs, run_start = [], None
+    for index, count in enumerate(errors + [None]):
+        if count == best and run_start is None:
+            run_start = index
+        elif count != best and run_start is not None:
+            runs.append((index - run_start, run_start, index - 1))
+            run_start = None
+    length, first, last = max(runs)
+    return 0.5 * (delays[first] + delays[last]), best
+
+
+def ideal_edges(bits):
+    """(bit index, direction) of every edge, with idle zeros around the packet."""
+    edges = []
+    padded = [0] + list(bits) + [0]
+    for index in range(1, len(padded)):
+        if padded[index] != padded[index - 1]:
+            edges.append((index - 1, 1 if padded[index] else -1))
+    return edges
+
+
+def measure_packet(times, values, packet, threshold, max_delay):
+    start, unit = packet["start"], packet["unit_interval"]
+    count = len(packet["bits"])
+    end = start + (count + 1) * unit + max_delay
+    if times[0] > start or times[-1] < end:
+        raise EyeError(f"waveform does not cover the packet at {start:.4e} s")
+
+    delay, bit_errors = align(times, values, packet, threshold, max_delay)
+    found = crossings(times, values, threshold, start + delay - 0.5 * unit, end)
+
+    matched, used = [], set()
+    distortion = 0.0
+    for index, direction in ideal_edges(packet["bits"]):
+        aligned = start + index * unit + delay
+        near = [position for position, (time, sense) in enumerate(found)
+                if sense == direction and abs(time - aligned) <= 0.5 * unit]
+        if len(near) != 1:
+            distortion = FULL_UI_PCT
+            matched.append(None)
+            continue
+        used.add(near[0])
+        matched.append((index, found[near[0]][0]))
+    if len(used) != len(found):
+        distortion = FULL_UI_PCT
+
+    for before, after in zip(matched, matched[1:]):
+        if before is None or after is None:
+            continue
+        ideal = (after[0] - before[0]) * unit
+        width = after[1] - before[1]
+        distortion = max(distortion, abs(width - ideal) / unit * 100.0)
+    return {"pwd_pct": distortion, "bit_errors": bit_errors, "delay_ns": delay * 1e9}
+
+
+def measure(times, values, packets, threshold, max_delay):
+    results = [measure_packet(times, values, packet, threshold, max_delay)
+               for packet in packets]
+    return {
+        "pwd_pct": max(result["pwd_pct"] for result in results),
+        "bit_errors": sum(result["bit_errors"] for result in results),
+        "packets": results,
+    }
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--wave", required=True, help="two columns: time, differential output")
+    parser.add_argument("--record", required=True, help="packet record from tools/prbs.py")
+    parser.add_argument("--threshold", type=float, default=0.025, help="slicing level (V)")
+    parser.add_argument("--max-delay", type=float, default=8e-9, help="largest delay searched (s)")
+    args = parser.parse_args(argv)
+    try:
+        times, values = load_wave(args.wave)
+        packets = load_record(args.record)
+        result = measure(times, values, packets, args.threshold, args.max_delay)
+    except EyeError as error:
+        print(f"eye: {error}", file=sys.stderr)
+        return 1
+    for number, packet in enumerate(result["packets"], 1):
+        print(f"packet{number}_pwd_pct = {packet['pwd_pct']:.3f}")
+        print(f"packet{number}_bit_errors = {packet['bit_errors']}")
+        print(f"packet{number}_delay_ns = {packet['delay_ns']:.4f}")
+    print(f"pwd_pct = {result['pwd_pct']:.3f}")
+    print(f"bit_errors = {result['bit_errors']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+# =============================================================================
+# loop.py : return ratio and phase margin by Tian's method
+# =============================================================================
+"""Return ratio of a loop broken at one point by Tian's two AC runs.
+
+At the break, a voltage source runs from the driving side (+) to the loaded
+side (-), and a current source pushes current into the loaded side. Run 1
+excites the voltage source alone, run 2 the current source alone. v is the
+loaded-side voltage and i the current through the voltage source from the
+driving side. Then
+
+    T = (2 (i1 v2 - v1 i2) - v1 - i2) / (2 (v1 i2 - i1 v2) + v1 + i2 + 1)
+
+T is positive at DC for negative feedback. The phase margin is 180 degrees
+plus the phase of T, unwrapped from DC, at each downward unity crossing, and
+the smallest is reported. A loop whose return ratio never reaches 1 with the
+negative-feedback sign has an unbounded margin and is reported as 180 degrees
+with its peak return ratio. A wrong sign, or no loop at all, reports -180.
+"""
+
+import argparse
+import cmath
+import math
+import sys
+
+UNBOUNDED_DEG = 180.0
+FAILED_DEG = -180.0
+NO_LOOP = 1e-3
+
+
+class LoopError(Exception):
+    """The AC data cannot be measured."""
+
+
+def load(path):
+    """Columns: frequency, then real and imaginary parts of v1, i1, v2, i2."""
+    rows = []
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise LoopError(f"cannot read {path}: {error}")
+    with handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 9:
+                raise LoopError(f"{path}:{number}: expected 9 columns, got {len(fields)}")
+            try:
+                numbers = [float(field) for field in fields]
+            except ValueError:
+                raise LoopError(f"{path}:{number}: not a number")
+            if not all(math.isfinite(value) for value in numbers):
+                raise LoopError(f"{path}:{number}: not finite")
+            if rows and numbers[0] <= rows[-1][0]:
+                raise LoopError(f"{path}:{number}: frequency does not increase")
+            rows.append(numbers)
+    if len(rows) < 10:
+        raise LoopError(f"{path}: only {len(rows)} frequencies")
+    frequencies = [row[0] for row in rows]
+    runs = [[complex(row[1 + 2 * k], row[2 + 2 * k]) for row in rows] for k in range(4)]
+    return frequencies, runs
+
+
+def tian(v1, i1, v2, i2):
+    cross = i1 * v2 - v1 * i2
+    return (2 * cross - v1 - i2) / (-2 * cross + v1 + i2 + 1)
+
+
+def analyse(frequencies, ratios):
+    """DC return ratio, phase margin, crossover and peak of T."""
+    dc = ratios[0]
+    peak = max(abs(ratio) for ratio in ratios)
+    result = {"dc": dc.real, "peak": peak, "crossover_hz": None}
+
+    if abs(dc) < NO_LOOP:
+        result.update(pm_deg=FAILED_DEG, verdict="no loop")
+        return result
+    if dc.real <= 0:
+        result.update(pm_deg=FAILED_DEG, verdict="wrong sign")
+        return result
+
+    phases, previous = [], 0.0
+    for ratio in ratios:
+        phase = math.degrees(cmath.phase(ratio))
+        while phase - previous > 180.0:
+            phase -= 360.0
+        while phase - previous < -180.0:
+            phase += 360.0
+        phases.append(phase)
+        previous = phase
+
+    if abs(ratios[-1]) >= 1.0:
+        raise LoopError("return ratio still at or above 1 at the highest frequency")
+
+    margins = []
+    for index in range(1, len(ratios)):
+        above, below = abs(ratios[index - 1]), abs(ratios[index])
+        if above >= 1.0 > below:
+            share = math.log(above) / (math.log(above) - math.log(below))
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            frequency = frequencies[index - 1] * (frequencies[index] / frequencies[index - 1]) ** share
+            margins.append((180.0 + phase, frequency))
+
+    if not margins:
+        result.update(pm_deg=UNBOUNDED_DEG, verdict="unbounded")
+        return result
+    margin, frequency = min(margins)
+    result.update(pm_deg=margin, crossover_hz=frequency, verdict="crossover")
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("data", nargs="+", help="NAME=FILE for each broken loop")
+    args = parser.parse_args(argv)
+    failed = False
+    for item in args.data:
+        name, _, path = item.partition("=")
+        if not name or not path:
+            print(f"loop: expected NAME=FILE, got {item!r}", file=sys.stderr)
+            return 1
+        try:
+            frequencies, (v1, i1, v2, i2) = load(path)
+            ratios = [tian(*values) for values in zip(v1, i1, v2, i2)]
+            result = analyse(frequencies, ratios)
+        except LoopError as error:
+            print(f"loop: {name}: {error}", file=sys.stderr)
+            failed = True
+            continue
+        print(f"{name}_dc_return_ratio = {result['dc']:.4g}")
+        print(f"{name}_peak_return_ratio = {result['peak']:.4g}")
+        if result["crossover_hz"] is not None:
+            print(f"{name}_crossover_mhz = {result['crossover_hz'] / 1e6:.4g}")
+        print(f"{name}_verdict: {result['verdict']}")
+        print(f"pm_{name}_deg = {result['pm_deg']:.2f}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
