@@ -5,10 +5,14 @@ comp offset bench
 
 .param vdd=1.2
 .param cm=0.5
-.param span=4m
+.param span=3m
 .param tstart=100n
-.param tramp=3u
+.param tramp=1.5u
 .param thold=100n
+.param tstop={2*tstart+2*tramp+thold}
+.csparam tstart={tstart}
+.csparam tturn={tstart+tramp+thold}
+.csparam tstop={tstop}
 
 vsupply vdd 0 {vdd}
 xcomp vdd 0 inp inn clk en out ltia_comp
@@ -21,9 +25,9 @@ cout out 0 5f
 * flip points is the offset, because the ramp lag and any memory of the last
 * decision shift the two flips by equal amounts in opposite directions.
 vsourcep srcp 0 pwl(0 {cm-span/2} {tstart} {cm-span/2} {tstart+tramp} {cm+span/2}
-+ {tstart+tramp+thold} {cm+span/2} {tstart+2*tramp+thold} {cm-span/2} {2*tstart+2*tramp+thold} {cm-span/2})
++ {tstart+tramp+thold} {cm+span/2} {tstart+2*tramp+thold} {cm-span/2} {tstop} {cm-span/2})
 vsourcen srcn 0 pwl(0 {cm+span/2} {tstart} {cm+span/2} {tstart+tramp} {cm-span/2}
-+ {tstart+tramp+thold} {cm-span/2} {tstart+2*tramp+thold} {cm+span/2} {2*tstart+2*tramp+thold} {cm+span/2})
++ {tstart+tramp+thold} {cm-span/2} {tstart+2*tramp+thold} {cm+span/2} {tstop} {cm+span/2})
 rsourcep srcp inp 2.75k
 rsourcen srcn inn 2.75k
 cloadp inp 0 100f
@@ -42,23 +46,26 @@ renable enablesrc en 50
 .control
 set num_threads=1
 save v(out) v(srcp) v(srcn) v(vdd)
-tran 20p 6.4u
+tran 1n $&tstop
 
 * flip points
 let half = v(vdd)[0] / 2
 let tup = -1
 let tdown = -1
-meas tran tup when v(out)=$&half rise=1 from=100n
-meas tran tdown when v(out)=$&half fall=1 from=3.1u
+meas tran tup when v(out)=$&half rise=1 from=$&tstart
+meas tran tdown when v(out)=$&half fall=1 from=$&tturn
 if tup < 0 or tdown < 0
   echo "Error: ltia_comp output did not flip on both ramps"
   quit 1
 end
 
 * levels around the flips
-meas tran vbefore find v(out) at=95n
-meas tran vtop find v(out) at=3.15u
-meas tran vafter find v(out) at=6.35u
+let tbefore = tstart - 5n
+let ttop = tturn - 5n
+let tafter = tstop - 5n
+meas tran vbefore find v(out) at=$&tbefore
+meas tran vtop find v(out) at=$&ttop
+meas tran vafter find v(out) at=$&tafter
 if vbefore > half or vtop < half or vafter > half
   echo "Error: ltia_comp output is not low, high, low around the ramps"
   quit 1

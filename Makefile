@@ -1,0 +1,84 @@
+# =============================================================================
+# Makefile : netlists, logic, stimuli, tests and sign-off of LTIA
+# =============================================================================
+
+PDK_ROOT  ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+BUILD     := build
+CELLS     := ltia_core ltia_cmfb ltia_bias ltia_comp
+NETLISTS  := $(CELLS:%=$(BUILD)/spice/%.spice)
+XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XHOME     := $(CURDIR)/$(BUILD)/xschem_home
+PYTHON    ?= python3
+
+STIMULI   := prbs_1ma prbs_1m5a prbs_ladder channel
+STIMULUS_FILES := $(STIMULI:%=$(BUILD)/stimuli/%.sp)
+
+.PHONY: all netlists rtl stimuli test channel signoff clean
+
+all: netlists rtl stimuli
+
+# -----------------------------------------------------------------------------
+# Leaf-cell netlists
+# -----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on most faults, so the netlist is checked for its subcircuit.
+$(BUILD)/spice/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(XHOME)/.xschem
+	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/$(@D) -N $(@F) $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Trim logic for d_cosim
+# -----------------------------------------------------------------------------
+
+rtl: $(BUILD)/rtl/ltia_trim.vvp
+
+$(BUILD)/rtl/ltia_trim.vvp: rtl/ltia_trim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $<
+
+# -----------------------------------------------------------------------------
+# PRBS7 photocurrent stimuli
+# -----------------------------------------------------------------------------
+
+stimuli: $(STIMULUS_FILES)
+
+$(BUILD)/stimuli/prbs_1ma.sp: tools/prbs.py
+	@mkdir -p $(@D)
+	$(PYTHON) tools/prbs.py --packets 1m --start 20e-9 --pwl $@ --record $(@:.sp=.json)
+
+$(BUILD)/stimuli/prbs_1m5a.sp: tools/prbs.py
+	@mkdir -p $(@D)
+	$(PYTHON) tools/prbs.py --packets 1.5m --start 20e-9 --pwl $@ --record $(@:.sp=.json)
+
+$(BUILD)/stimuli/prbs_ladder.sp: tools/prbs.py
+	@mkdir -p $(@D)
+	$(PYTHON) tools/prbs.py --packets 0.5m,1m,1.5m,2m,3m,5m --start 20e-9 --pwl $@ --record $(@:.sp=.json)
+
+# power-up, reset, trim search, then weak, strong and weak packets
+$(BUILD)/stimuli/channel.sp: tools/prbs.py
+	@mkdir -p $(@D)
+	$(PYTHON) tools/prbs.py --packets 10u,1m,10u --start 2.0e-6 --pwl $@ --record $(@:.sp=.json)
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+channel: all
+	signoff sim signoff/ltia.toml channel --corner typ
+
+signoff: all
+	signoff run signoff/ltia.toml
+
+clean:
+	rm -rf $(BUILD)

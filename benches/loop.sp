@@ -1,0 +1,98 @@
+LTIA loop stability by Tian's method
+* =============================================================================
+* loop.sp : TIA and common-mode loops at 0 and 0.5 mA
+* =============================================================================
+
+* The TIA loop is broken between each feedback resistor and its input, driven
+* in differential mode. The common-mode loop is broken between the CMFB output
+* and the M5 gates. tools/loop.py turns the four runs into return ratios.
+
+.include $ROOT/spice/ltia.sp
+.include $ROOT/benches/parts/photodiode.sp
+.include $ROOT/benches/parts/static_pins.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+vdd    vdd   0 {vdd}
+vdrive drive 0 dc 0
+xphoto inp inn drive photodiode
+xdut   vdd 0 inp inn outp outn fbp fbn vb5_drive vb5
++      comp_clk comp_en comp_out code5 code4 code3 code2 code1 code0 ltia_blocks
+xpins  vdd 0 code5 code4 code3 code2 code1 code0 comp_clk comp_en static_pins
+cloadp outp 0 100f
+cloadn outn 0 100f
+
+* break points
+vtia_p fbp       inp dc 0 ac 0 0
+vtia_n fbn       inn dc 0 ac 0 180
+itia_p 0         inp dc 0 ac 0 0
+itia_n 0         inn dc 0 ac 0 180
+vcm    vb5_drive vb5 dc 0 ac 0
+icm    0         vb5 dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+
+* Plots are named in order (ac1 to ac8), so each second run can reach the
+* vectors of the first.
+
+* no photocurrent
+alter vdrive dc = 0
+alter @vtia_p[acmag] = 1
+alter @vtia_n[acmag] = 1
+ac dec 40 1k 20g
+let v1 = (v(inp) - v(inn)) / 2
+let i1 = (i(vtia_p) - i(vtia_n)) / 2
+alter @vtia_p[acmag] = 0
+alter @vtia_n[acmag] = 0
+alter @itia_p[acmag] = 1
+alter @itia_n[acmag] = 1
+ac dec 40 1k 20g
+let v2 = (v(inp) - v(inn)) / 2
+let i2 = (i(vtia_p) - i(vtia_n)) / 2
+wrdata tia_0 real(ac1.v1) imag(ac1.v1) real(ac1.i1) imag(ac1.i1) real(v2) imag(v2) real(i2) imag(i2)
+alter @itia_p[acmag] = 0
+alter @itia_n[acmag] = 0
+
+alter @vcm[acmag] = 1
+ac dec 40 1k 20g
+let v1 = v(vb5)
+let i1 = i(vcm)
+alter @vcm[acmag] = 0
+alter @icm[acmag] = 1
+ac dec 40 1k 20g
+let v2 = v(vb5)
+let i2 = i(vcm)
+wrdata cm_0 real(ac3.v1) imag(ac3.v1) real(ac3.i1) imag(ac3.i1) real(v2) imag(v2) real(i2) imag(i2)
+alter @icm[acmag] = 0
+
+* 0.5 mA, clamps conducting
+alter vdrive dc = 500u
+alter @vtia_p[acmag] = 1
+alter @vtia_n[acmag] = 1
+ac dec 40 1k 20g
+let v1 = (v(inp) - v(inn)) / 2
+let i1 = (i(vtia_p) - i(vtia_n)) / 2
+alter @vtia_p[acmag] = 0
+alter @vtia_n[acmag] = 0
+alter @itia_p[acmag] = 1
+alter @itia_n[acmag] = 1
+ac dec 40 1k 20g
+let v2 = (v(inp) - v(inn)) / 2
+let i2 = (i(vtia_p) - i(vtia_n)) / 2
+wrdata tia_500u real(ac5.v1) imag(ac5.v1) real(ac5.i1) imag(ac5.i1) real(v2) imag(v2) real(i2) imag(i2)
+alter @itia_p[acmag] = 0
+alter @itia_n[acmag] = 0
+
+alter @vcm[acmag] = 1
+ac dec 40 1k 20g
+let v1 = v(vb5)
+let i1 = i(vcm)
+alter @vcm[acmag] = 0
+alter @icm[acmag] = 1
+ac dec 40 1k 20g
+let v2 = v(vb5)
+let i2 = i(vcm)
+wrdata cm_500u real(ac7.v1) imag(ac7.v1) real(ac7.i1) imag(ac7.i1) real(v2) imag(v2) real(i2) imag(i2)
+.endc
+.end
