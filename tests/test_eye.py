@@ -179,3 +179,45 @@ def test_garbled_record_fails(tmp_path):
     wave, record = write_case(tmp_path, *waveform(packets), packets)
     record.write_text('{"packets": [{"start": 0, "unit_interval": 4e-9, "bits": [0, 2]}]}')
     assert command(wave, record).returncode != 0
+
+
+# -----------------------------------------------------------------------------
+# Dynamic range over a ladder of peaks
+# -----------------------------------------------------------------------------
+
+def ladder(peaks, distortions):
+    packets = [dict(packet(0.0), peak=peak) for peak in peaks]
+    results = [{"pwd_pct": value, "bit_errors": 0} for value in distortions]
+    return packets, results
+
+
+def test_dynamic_range_takes_the_largest_passing_peak():
+    packets, results = ladder([1e-3, 2e-3, 3e-3], [5.0, 10.0, 30.0])
+    range_db, largest = eye.dynamic_range(packets, results, 200e-9, 20.0)
+    assert largest == 2e-3
+    assert range_db == pytest.approx(80.0, abs=0.01)
+
+
+def test_dynamic_range_ignores_the_ladder_order():
+    packets, results = ladder([3e-3, 1e-3, 2e-3], [30.0, 5.0, 10.0])
+    assert eye.dynamic_range(packets, results, 200e-9, 20.0)[1] == 2e-3
+
+
+def test_dynamic_range_stops_at_the_first_failing_peak():
+    packets, results = ladder([1e-3, 2e-3, 3e-3], [5.0, 25.0, 10.0])
+    assert eye.dynamic_range(packets, results, 200e-9, 20.0)[1] == 1e-3
+
+
+def test_dynamic_range_without_a_passing_peak_fails():
+    packets, results = ladder([1e-3, 2e-3], [25.0, 30.0])
+    with pytest.raises(eye.EyeError):
+        eye.dynamic_range(packets, results, 200e-9, 20.0)
+
+
+def test_garbled_noise_file_fails(tmp_path):
+    path = tmp_path / "irn.txt"
+    path.write_text("irn_na = lots\n")
+    with pytest.raises(eye.EyeError):
+        eye.load_noise(str(path))
+    with pytest.raises(eye.EyeError):
+        eye.load_noise(str(tmp_path / "absent.txt"))

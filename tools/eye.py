@@ -190,6 +190,34 @@ def measure_packet(times, values, packet, threshold, max_delay):
     return {"pwd_pct": distortion, "bit_errors": bit_errors, "delay_ns": delay * 1e9}
 
 
+def dynamic_range(packets, results, noise, limit):
+    """Largest peak whose packet and every weaker one meet the limit, over the noise."""
+    if not (noise > 0 and math.isfinite(noise)):
+        raise EyeError(f"input noise must be positive, got {noise}")
+    largest = None
+    for packet, result in sorted(zip(packets, results), key=lambda pair: pair[0]["peak"]):
+        if result["pwd_pct"] > limit or result["bit_errors"] > 0:
+            break
+        largest = packet["peak"]
+    if largest is None:
+        raise EyeError("no packet meets the distortion limit")
+    return 20.0 * math.log10(largest / noise), largest
+
+
+def load_noise(path):
+    """One line 'irn_na = VALUE' written by the deck."""
+    try:
+        with open(path) as handle:
+            fields = handle.read().split()
+        if len(fields) != 3 or fields[0] != "irn_na" or fields[1] != "=":
+            raise EyeError(f"{path}: expected 'irn_na = VALUE'")
+        return float(fields[2]) * 1e-9
+    except OSError as error:
+        raise EyeError(f"cannot read noise {path}: {error}")
+    except ValueError:
+        raise EyeError(f"{path}: noise is not a number")
+
+
 def measure(times, values, packets, threshold, max_delay):
     results = [measure_packet(times, values, packet, threshold, max_delay)
                for packet in packets]
@@ -210,11 +238,16 @@ def main(argv=None):
     parser.add_argument("--record", required=True, help="packet record from tools/prbs.py")
     parser.add_argument("--threshold", type=float, default=0.025, help="slicing level (V)")
     parser.add_argument("--max-delay", type=float, default=8e-9, help="largest delay searched (s)")
+    parser.add_argument("--noise", help="input noise file; adds the dynamic range")
+    parser.add_argument("--limit", type=float, default=20.0, help="distortion limit (% UI)")
     args = parser.parse_args(argv)
     try:
         times, values = load_wave(args.wave)
         packets = load_record(args.record)
         result = measure(times, values, packets, args.threshold, args.max_delay)
+        if args.noise:
+            noise = load_noise(args.noise)
+            range_db, largest = dynamic_range(packets, result["packets"], noise, args.limit)
     except EyeError as error:
         print(f"eye: {error}", file=sys.stderr)
         return 1
@@ -224,6 +257,9 @@ def main(argv=None):
         print(f"packet{number}_delay_ns = {packet['delay_ns']:.4f}")
     print(f"pwd_pct = {result['pwd_pct']:.3f}")
     print(f"bit_errors = {result['bit_errors']}")
+    if args.noise:
+        print(f"largest_ma = {largest * 1e3:.4g}")
+        print(f"dr_db = {range_db:.2f}")
     return 0
 
 
