@@ -4,8 +4,9 @@ LTIA input-referred noise
 * =============================================================================
 
 * The drive source is one ampere a volt, so the input-referred noise that
-* .noise reports against it is in amperes. The default matrix solver is kept,
-* because KLU breaks .noise.
+* .noise reports against it is in amperes. The totals of the noise2 plot are
+* already rms values. The default matrix solver is kept, because KLU breaks
+* .noise.
 
 .include $ROOT/spice/ltia.sp
 .include $ROOT/benches/parts/photodiode.sp
@@ -25,8 +26,8 @@ cloadn outn 0 100f
 set num_threads=1
 noise v(outp, outn) vdrive dec 50 100k 250meg
 setplot noise2
-let irn_na = sqrt(inoise_total) * 1e9
-let out_noise_mv = sqrt(onoise_total) * 1e3
+let irn_na = inoise_total * 1e9
+let out_noise_mv = onoise_total * 1e3
 echo "irn_na = $&irn_na"
 echo "out_noise_mv = $&out_noise_mv"
 .endc

@@ -26,7 +26,7 @@ cloadn outn 0 100f
 set num_threads=1
 noise v(outp, outn) vac dec 50 100k 250meg
 setplot noise2
-let irn_na = sqrt(inoise_total) * 1e9
+let irn_na = inoise_total * 1e9
 echo "irn_na = $&irn_na" > irn.txt
 echo "range_noise_na = $&irn_na"
 

@@ -24,7 +24,7 @@ cloadn outn 0 100f
 set num_threads=1
 noise v(outp, outn) vdrive dec 20 100k 250meg
 setplot noise2
-let trim_noise_na = sqrt(inoise_total) * 1e9
+let trim_noise_na = inoise_total * 1e9
 echo "trim_noise_na = $&trim_noise_na"
 .endc
 .end

@@ -1,0 +1,146 @@
+.. ============================================================================
+.. design_review.rst : findings of the plan reviews and their cover
+.. ============================================================================
+
+=====================
+LTIA Design Review
+=====================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers with no part in it, who
+worked failing cases through it by hand. The findings and their fixes are
+listed in the next table, with the test or run that covers each. Bench names
+refer to decks in benches/ and rows to signoff/ltia.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A CMFB driving M2 and sensing the outputs changes sign at 0.5 mA DC,
+       where the Rl clamps conduct, so the output common mode latches.
+     - serious
+     - The CMFB senses xp and xn and drives M5, a path of
+       1/(g_m4 (1 - RK)) whatever Rl does. M2 takes its bias from a
+       stage-1 replica.
+     - loop bench prints each DC return ratio with its sign; rows pm_cm_0
+       and pm_cm_500u
+   * - 2
+     - M6 and M9 sit at higher drain voltages than M4 and M7, so DIBL
+       raises RK to 0.9 at typical and above 1 at the fast corner.
+     - serious
+     - Channels of 0.5 um, mirror drain voltages matched, measured RK held
+       at 0.82 or less.
+     - loop bench prints R, K and RK at every corner; rows power and
+       channel
+   * - 3
+     - A diode clamp cannot hold 1 mA within the 0.35 V left at the slow
+       corner, so the second stage leaves saturation at 1 mA.
+     - serious
+     - Saturation at 1 mA stated, clamp capacitance under 100 fF, headroom
+       sweep to 1.5 mA.
+     - headroom bench; rows pwd_1ma and pwd_1m5a
+   * - 4
+     - With both clamps conducting the TIA return ratio stays below 1, and
+       a bench that needs a crossover fails a loop that cannot oscillate.
+     - serious
+     - A loop of the right sign that never reaches 1 has an unbounded
+       margin, printed as 180 degrees with its peak return ratio.
+     - tests/test_loop.py (loops with and without a crossover, wrong sign,
+       no loop); row pm_tia_500u
+   * - 5
+     - A constant-gm reference falls to 0.64 of nominal at the slow
+       corner, below the 0.5 mA that the pair must steer.
+     - serious
+     - V_GS/R reference in ltia_bias.
+     - rows pwd_1ma, pm_tia_500u and startup at the slow corner
+   * - 6
+     - A 300 MHz crossover with 0.8 pF gives a loop gain of 3.8 and a
+       transimpedance under the 4.0 kOhm floor at the fast corner.
+     - serious
+     - Loop gain near 10 at every corner, Rf and Rl near 2.75 kOhm,
+       C_in of 1.3 pF planned.
+     - rows transimpedance and bandwidth at every corner; loop bench
+       prints the DC return ratio
+   * - 7
+     - The CPU estimate did not add up, and a fault on the trim row would
+       take CI past its time limit.
+     - serious
+     - Trim samples start from the operating point, faults aim at short
+       benches.
+     - CI run time, recorded with each landing
+   * - 8
+     - A 20 um2 comparator pair gives 0.84 mV sigma, and a DAC fed from a
+       constant-gm reference covers only 2.8 sigma at the slow corner.
+     - moderate
+     - Comparator pair near 40 um2 with L of 1 um or more, DAC from the
+       V_GS/R reference, step and range printed at every corner.
+     - rows comparator_offset and offset_trimmed; trim bench prints
+       dac_step_mv and dac_range_mv
+   * - 9
+     - A start with trim_load high strobes a fixed offset, ends at code 0
+       and leaves about -27 mV.
+     - moderate
+     - trim_start is ignored while trim_load is high or a search runs, and
+       trim_load acts only outside a search.
+     - benches/logic/ltia_trim_tb.sv; row logic_bench
+
+2 Second Reading
+================
+
+A second reading of the plan and the specification raised the cases below.
+Each was checked with the shortest simulation that shows it, and the cases
+that held for the plan are kept with their fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - At power-up the core can latch in a second common-mode state with
+       the outputs low, which a settling-only start-up row accepts.
+     - serious
+     - CASE1_FIX
+     - startup bench prints cm_error_mv; row startup_cm
+   * - 11
+     - An eye threshold that follows each packet hides the late falling
+       edge of a strong packet, and a shifted eye passes.
+     - serious
+     - One fixed threshold of +25 mV differential for every packet,
+       as the following stage slices.
+     - tests/test_eye.py (shifted, asymmetric and weak eyes fail); rows
+       pwd_1ma and channel
+   * - 12
+     - M1 cannot have both the planned headroom and a loop gain of 10;
+       in moderate inversion T is near 29 and the margin falls to about
+       43 degrees.
+     - serious
+     - The tail is split under each M1 source and the sources are joined
+       by an rppd degeneration resistor, which sets T without using tail
+       headroom.
+     - loop bench prints the DC return ratio; row pm_tia_0
+   * - 13
+     - Cascodes on M6 and M7 cannot match the mirror drain voltages, so
+       RK can exceed 1.
+     - serious
+     - CASE4_FIX
+     - loop bench prints R, K and RK; headroom bench
+   * - 14
+     - The code after trim_load falls is undefined, and a multiplexer
+       that returns to mid-scale leaves about 18 mV.
+     - moderate
+     - The last loaded code is held until the next search or reset.
+     - benches/logic/ltia_trim_tb.sv; trim bench prints
+       load_hold_errors; row load_hold
