@@ -14,9 +14,9 @@ The start-up uses a long PMOS pull-up (MP3) on the node kick, a sense device (MN
 
 MP4 and MP5 are 14 copies of MP1 and deliver 70 uA each at typ. MP4 feeds the tail unit MN5 through MN13, a copy of M1r with its gate at vcmref. MN5 is therefore diode-connected through MN13 and works at the drain voltage of the core tail (vcmref less V_GS of M1), so that every tail unit of the core carries 70 uA at that drain voltage. C2 (1.9 pF) bypasses vbn. MP5 feeds MN6, a 1/20 copy of M4 connected as a diode, whose V_GS is vcmref.
 
-### 1.3 Stage-1 replica and vb2
+### 1.3 Stage-1 replica (removed)
 
-MN7, MN8 and MP6 are one tail unit, M1 and M2 of one stage-1 half, scaled by 1/10. The gate of MN8 is at vcmref. A five-transistor amplifier (MN9 to MP8) compares the drain of MP6 (x_r) with vcmref and drives vb2 until the two agree, so that MP6 carries the current of MN7 at the drain voltage that M2 sees in the core. C3 (1.9 pF, to vdd) sets the dominant pole of this loop and keeps V_SG of M2 steady against the supply. R2 (20 kOhm) from x_r to vcmref moves the pole at x_r up to give the loop its phase margin. It carries only the amplifier offset divided by 20 kOhm (0.47 uA at typ), which is included in the imbalance figures of section 4.1.
+The first cut held a 1/10 replica of one stage-1 half (MN7, MN8, MP6, R2, C3 and the amplifier MN9 to MP8) that drove vb2. ltia_core now drives its M2 loads from a replica of its own that sees the real input common mode, so the bias cell's replica and its vb2 port were removed. This saves about 73 uA. The vb2 figures and the cell current in section 4 were measured before the removal and are kept as a record of that version.
 
 ### 1.4 Trim DAC
 
@@ -31,7 +31,6 @@ The port order of the subcircuit is the order of the table.
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
 | vbn | output | gate of the NMOS tail unit, 70 uA a unit at typ |
-| vb2 | output | gate of the stage-1 loads M2 |
 | vcmref | output | V_GS of the M4 replica, to the CMFB pair gate only |
 | dacp | output | DAC sink, joined to inp |
 | dacn | output | DAC sink, joined to inn |
@@ -56,14 +55,6 @@ Each device and the reason for its size are listed below. The same reasons are w
 | MN5 | sg13_lv_nmos | 10u/0.5u | tail unit of the core |
 | C2 | cap_cmim | 36u x 36u | 1.9 pF bypass for the tail gates |
 | MN6 | sg13_lv_nmos | 3u/0.5u | M4 at 1/20 |
-| MN7 | sg13_lv_nmos | 10u/0.5u | tail unit, 1/10 of the tail half |
-| MN8 | sg13_lv_nmos | 20u/0.5u, ng=2 | M1 at 1/10 |
-| MP6 | sg13_lv_pmos | 10u/0.5u | M2 at 1/10 |
-| R2 | rppd | 1u x 76u | 20 kOhm for the phase margin of the vb2 loop |
-| MN9 | sg13_lv_nmos | 1u/2u | amplifier tail, 2.5 uA from vbn |
-| MN10, MN11 | sg13_lv_nmos | 4u/1u | input pair in weak inversion for headroom at 1.08 V |
-| MP7, MP8 | sg13_lv_pmos | 2u/1u | amplifier load |
-| C3 | cap_cmim | 36u x 36u | 1.9 pF from vb2 to vdd, dominant pole of the vb2 loop |
 | MP9 | sg13_lv_pmos | 7.70u/2u | 2.4 uA for the DAC diode, sets the unit to 0.2 uA at typ |
 | MN12 | sg13_lv_nmos | 6u/30u, ng=12 | twelve units as the gate diode |
 | MNS0 to MNS5 | sg13_lv_nmos | 0.5u/30u times 2^k, ng=2^k | 0.7% sigma a unit, V_DSsat 0.25 V at typ |
