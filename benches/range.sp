@@ -1,6 +1,6 @@
 LTIA dynamic range over a ladder of peak currents
 * =============================================================================
-* range.sp : PRBS7 packets from 0.5 to 5 mA peak and the input noise
+* range.sp : PRBS7 packets from 10 uA to 3 mA peak and the input noise
 * =============================================================================
 
 * tools/eye.py finds the largest peak whose packet, and every weaker one,
@@ -31,7 +31,7 @@ echo "irn_na = $&irn_na" > irn.txt
 echo "range_noise_na = $&irn_na"
 
 save outp outn
-tran 20p 3.46u 0 20p
+tran 20p 3.8u 0 20p
 let vdiff = v(outp) - v(outn)
 wrdata range.txt vdiff
 .endc

@@ -221,3 +221,16 @@ def test_garbled_noise_file_fails(tmp_path):
         eye.load_noise(str(path))
     with pytest.raises(eye.EyeError):
         eye.load_noise(str(tmp_path / "absent.txt"))
+
+
+def test_glitch_is_counted_as_an_extra_crossing():
+    bits = [1, 1, 1, 0, 0, 0, 0, 1, 0, 1]
+    item = packet(20e-9, bits)
+    times, values = waveform([item])
+    glitch_at = 20e-9 + 4.5 * UNIT + 0.7e-9
+    values = [0.04 if abs(t - glitch_at) < 0.2e-9 else v for t, v in zip(times, values)]
+    result = eye.measure(times, values, [item], THRESHOLD, 8e-9)["packets"][0]
+    assert result["extra_crossings"] == 2
+    assert result["unmatched_edges"] == 0
+    assert result["pwd_pct"] == eye.FULL_UI_PCT
+    assert result["run_pwd_pct"] < 1.0

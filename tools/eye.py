@@ -9,7 +9,8 @@ would slice it. The known pattern is aligned by the delay that gives the
 fewest errors at the bit centres (the middle of the best delay range). Each
 ideal edge must have exactly one crossing of its own direction within half a
 unit interval of its aligned time; a missing edge or an extra crossing counts
-as a whole unit interval of distortion.
+as a whole unit interval of distortion. The widths of the runs between matched
+edges, the unmatched edges and the extra crossings are printed as well.
 """
 
 import argparse
@@ -167,27 +168,29 @@ def measure_packet(times, values, packet, threshold, max_delay):
     found = crossings(times, values, threshold, start + delay - 0.5 * unit, end)
 
     matched, used = [], set()
-    distortion = 0.0
+    missing = 0
     for index, direction in ideal_edges(packet["bits"]):
         aligned = start + index * unit + delay
         near = [position for position, (time, sense) in enumerate(found)
                 if sense == direction and abs(time - aligned) <= 0.5 * unit]
         if len(near) != 1:
-            distortion = FULL_UI_PCT
+            missing += 1
             matched.append(None)
             continue
         used.add(near[0])
         matched.append((index, found[near[0]][0]))
-    if len(used) != len(found):
-        distortion = FULL_UI_PCT
+    extra = len(found) - len(used)
 
+    runs = 0.0
     for before, after in zip(matched, matched[1:]):
         if before is None or after is None:
             continue
         ideal = (after[0] - before[0]) * unit
         width = after[1] - before[1]
-        distortion = max(distortion, abs(width - ideal) / unit * 100.0)
-    return {"pwd_pct": distortion, "bit_errors": bit_errors, "delay_ns": delay * 1e9}
+        runs = max(runs, abs(width - ideal) / unit * 100.0)
+    distortion = FULL_UI_PCT if missing or extra else runs
+    return {"pwd_pct": distortion, "bit_errors": bit_errors, "delay_ns": delay * 1e9,
+            "run_pwd_pct": runs, "unmatched_edges": missing, "extra_crossings": extra}
 
 
 def dynamic_range(packets, results, noise, limit):
@@ -255,6 +258,9 @@ def main(argv=None):
         print(f"packet{number}_pwd_pct = {packet['pwd_pct']:.3f}")
         print(f"packet{number}_bit_errors = {packet['bit_errors']}")
         print(f"packet{number}_delay_ns = {packet['delay_ns']:.4f}")
+        print(f"packet{number}_run_pwd_pct = {packet['run_pwd_pct']:.3f}")
+        print(f"packet{number}_unmatched_edges = {packet['unmatched_edges']}")
+        print(f"packet{number}_extra_crossings = {packet['extra_crossings']}")
     print(f"pwd_pct = {result['pwd_pct']:.3f}")
     print(f"bit_errors = {result['bit_errors']}")
     if args.noise:
