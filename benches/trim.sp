@@ -26,7 +26,9 @@ cloadp outp 0 100f
 cloadn outn 0 100f
 
 * seeded input noise
-vrandom random  0 dc 0 trrandom(2 0.5n 0 1 0)
+* The steps start 0.13 ns off the clock grid. A step on the same instant as a
+* clock edge stopped the transient with 'timestep too small'.
+vrandom random  0 dc 0 trrandom(2 0.5n 0.13n 1 0)
 rfilter random  filtered 1k
 cfilter filtered 0 0.637p
 gnoise  inn inp filtered 0 {noise_gain}
