@@ -36,7 +36,7 @@ xlogic vdd_l 0 clk rst_n trim_start low low low low low low low comp_out
 .control
 set num_threads=1
 save outp outn trim_done code5 code4 code3 code2 code1 code0
-tran 20p 3.7u 0 20p
+tran 20p 3.7u 0 50p
 
 let tdone = -1
 meas tran tdone when v(trim_done)=0.6 rise=1

@@ -6,9 +6,9 @@ comp offset bench
 .param vdd=1.2
 .param cm=0.5
 .param span=3m
-.param tstart=100n
-.param tramp=1.5u
-.param thold=100n
+.param tstart=60n
+.param tramp=1u
+.param thold=60n
 .param tstop={2*tstart+2*tramp+thold}
 .csparam tstart={tstart}
 .csparam tturn={tstart+tramp+thold}
@@ -41,7 +41,7 @@ rclock clocksrc clk 50
 venable enablesrc 0 pwl(0 0 5n 0 5.1n {vdd})
 renable enablesrc en 50
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
 
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ cloadn outn 0 100f
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 20p 560n 0 20p
+tran 20p 560n 0 50p
 let vdiff = v(outp) - v(outn)
 wrdata overload.txt vdiff
 .endc

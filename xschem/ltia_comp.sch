@@ -14,25 +14,25 @@ C {ipin.sym} 240 -120 0 0 {name=p4 lab=inn}
 C {ipin.sym} 320 -120 0 0 {name=p5 lab=clk}
 C {ipin.sym} 400 -120 0 0 {name=p6 lab=en}
 C {opin.sym} 480 -120 0 0 {name=p7 lab=out}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=inp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=gp}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {TG, few kOhm at slow corner} 130 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=inp}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=enb}
 C {lab_pin.sym} 620 30 0 1 {name=l7 lab=gp}
 C {lab_pin.sym} 620 0 0 1 {name=l8 lab=vdd}
 T {TG, PMOS half} 730 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l9 lab=inn}
 C {lab_pin.sym} 1180 0 0 0 {name=l10 lab=en}
 C {lab_pin.sym} 1220 30 0 1 {name=l11 lab=gn}
 C {lab_pin.sym} 1220 0 0 1 {name=l12 lab=vss}
 T {TG, matches M1} 1330 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l13 lab=inn}
 C {lab_pin.sym} 1780 0 0 0 {name=l14 lab=enb}
 C {lab_pin.sym} 1820 30 0 1 {name=l15 lab=gn}
@@ -74,43 +74,43 @@ C {lab_pin.sym} 1780 220 0 0 {name=l38 lab=clk}
 C {lab_pin.sym} 1820 250 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1820 220 0 1 {name=l40 lab=vss}
 T {clkb, fast tail turn-on} 1930 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 220 0 0 {name=M11 l=0.5u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 220 0 0 {name=M11 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 190 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 2380 220 0 0 {name=l42 lab=clkb}
 C {lab_pin.sym} 2420 250 0 1 {name=l43 lab=tail}
 C {lab_pin.sym} 2420 220 0 1 {name=l44 lab=vdd}
 T {tail, small drop at slow corner} 2530 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 220 0 0 {name=M12 l=1u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 220 0 0 {name=M12 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 190 0 1 {name=l45 lab=tail}
 C {lab_pin.sym} 2980 220 0 0 {name=l46 lab=gp}
 C {lab_pin.sym} 3020 250 0 1 {name=l47 lab=dp}
 C {lab_pin.sym} 3020 220 0 1 {name=l48 lab=vdd}
 T {36 um2, 0.37 mV sigma, 0.3 pF} 3130 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=M13 l=1u w=36u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=M13 l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l49 lab=tail}
 C {lab_pin.sym} -20 440 0 0 {name=l50 lab=gn}
 C {lab_pin.sym} 20 470 0 1 {name=l51 lab=dn}
 C {lab_pin.sym} 20 440 0 1 {name=l52 lab=vdd}
 T {36 um2, own instance} 130 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 440 0 0 {name=M14 l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 440 0 0 {name=M14 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 410 0 1 {name=l53 lab=dp}
 C {lab_pin.sym} 580 440 0 0 {name=l54 lab=ln}
 C {lab_pin.sym} 620 470 0 1 {name=l55 lab=lp}
 C {lab_pin.sym} 620 440 0 1 {name=l56 lab=vdd}
 T {latch, long L against dL} 730 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 440 0 0 {name=M15 l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 440 0 0 {name=M15 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 410 0 1 {name=l57 lab=dn}
 C {lab_pin.sym} 1180 440 0 0 {name=l58 lab=lp}
 C {lab_pin.sym} 1220 470 0 1 {name=l59 lab=ln}
 C {lab_pin.sym} 1220 440 0 1 {name=l60 lab=vdd}
 T {latch, long L against dL} 1330 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 440 0 0 {name=M16 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 440 0 0 {name=M16 l=1.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 410 0 1 {name=l61 lab=lp}
 C {lab_pin.sym} 1780 440 0 0 {name=l62 lab=ln}
 C {lab_pin.sym} 1820 470 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1820 440 0 1 {name=l64 lab=vss}
 T {latch, turns on late} 1930 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 440 0 0 {name=M17 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 440 0 0 {name=M17 l=1.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 410 0 1 {name=l65 lab=ln}
 C {lab_pin.sym} 2380 440 0 0 {name=l66 lab=lp}
 C {lab_pin.sym} 2420 470 0 1 {name=l67 lab=vss}
@@ -140,13 +140,13 @@ C {lab_pin.sym} 1180 660 0 0 {name=l82 lab=clkb}
 C {lab_pin.sym} 1220 690 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1220 660 0 1 {name=l84 lab=vss}
 T {reset} 1330 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 660 0 0 {name=M36 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 660 0 0 {name=M36 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 630 0 1 {name=l85 lab=dummy}
 C {lab_pin.sym} 1780 660 0 0 {name=l86 lab=gp}
 C {lab_pin.sym} 1820 690 0 1 {name=l87 lab=dummy}
 C {lab_pin.sym} 1820 660 0 1 {name=l88 lab=vdd}
 T {2/3 of pair area, cancels kick} 1930 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 660 0 0 {name=M37 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 660 0 0 {name=M37 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 630 0 1 {name=l89 lab=dummy}
 C {lab_pin.sym} 2380 660 0 0 {name=l90 lab=gn}
 C {lab_pin.sym} 2420 690 0 1 {name=l91 lab=dummy}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 2980 660 0 0 {name=l94 lab=clk}
 C {lab_pin.sym} 3020 690 0 1 {name=l95 lab=dummy}
 C {lab_pin.sym} 3020 660 0 1 {name=l96 lab=vdd}
 T {edge paced to tail} 3130 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=M39 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l97 lab=dummy}
 C {lab_pin.sym} -20 880 0 0 {name=l98 lab=clk}
 C {lab_pin.sym} 20 910 0 1 {name=l99 lab=vss}
