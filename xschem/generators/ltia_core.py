@@ -31,14 +31,14 @@ RULE = "=" * 64
 P = {
     # input pair and tail
     "m1": ("240u", "0.5u", 24),
-    "tail_units": 12,
-    "rs": 420.0,
+    "tail_units": 8,
+    "rs": 150.0,
     # stage-1 loads, replica and trim pair
-    "m2": ("120u", "0.5u", 24),
+    "m2": ("80u", "0.5u", 16),
     "mr1": ("60u", "0.5u", 6),
-    "mla": ("35u", "0.5u", 7),
-    "rep_units": 3,
-    "rsense": 50000.0,
+    "mla": ("20u", "0.5u", 4),
+    "rep_units": 2,
+    "rsense": 10000.0,
     "cbyp": ("8u", "8u"),
     "rtrim": 200000.0,
     "ctrim": ("25u", "25u"),
@@ -49,9 +49,10 @@ P = {
     "m5": ("60u", "0.5u", 12),
     "rf": 2750.0,
     "rf_w": 1e-6,
-    "cf": ("8u", "8u"),
-    "cl": ("4u", "4u"),
-    "clamp": ("40u", "0.5u", 8),
+    "cf": ("9u", "9u"),
+    "cl": ("11u", "11u"),
+    "clamp_f": ("120u", "0.25u", 24),
+    "clamp_l": ("25u", "0.25u", 5),
     # class AB transconductor
     "m6": ("6u", "0.5u", 2),
     "m7": ("20u", "0.5u", 4),
@@ -66,7 +67,7 @@ P = {
     "f_pair": ("20u", "0.5u", 2),
     "f_tail_units": 2,
     "f_load": ("10u", "0.5u", 2),
-    "f_cc": ("60u", "60u"),
+    "f_cc": ("100u", "100u"),
 }
 for arg in sys.argv[1:]:
     key, value = arg.split("=", 1)
@@ -161,17 +162,17 @@ def core_rows():
     for side in "pn":
         pair += [
             ("nmos", f"M1{side}", P["m1"], {"D": f"x{side}", "G": f"in{side}", "S": f"s{side}", "B": "vss"},
-             "gm/Id near 15, 0.17 V left on M3"),
+             "gm/Id near 17, 0.19 V left on M3"),
             ("nmos", f"M3{side}", tail(P["tail_units"]), {"D": f"s{side}", "G": "vbn", "S": "vss", "B": "vss"},
-             f"{P['tail_units']} tail units, 0.73 mA"),
+             f"{P['tail_units']} tail units, 0.57 mA"),
         ]
-    pair.append(("res", "Rs", rs, {"P": "sp", "M": "sn"}, "degeneration, T 7.2 to 8.2"))
+    pair.append(("res", "Rs", rs, {"P": "sp", "M": "sn"}, "degeneration, T 8.4 to 11.4"))
     rows.append(("Input pair", pair))
 
     loads = []
     for side in "pn":
         loads.append(("pmos", f"M2{side}", P["m2"], {"S": "vdd", "G": "vb2", "D": f"x{side}", "B": "vdd"},
-                      "24/7 of Mla, matches the tail"))
+                      "4 x Mla, follows the replica"))
     loads += [
         ("res", "Rip", rsense, {"P": "inp", "M": "icm"}, "input common-mode sense"),
         ("res", "Rin", rsense, {"P": "inn", "M": "icm"}, "as Rip"),
@@ -180,7 +181,7 @@ def core_rows():
         ("nmos", "Mr1", P["mr1"], {"D": "vb2", "G": "icm", "S": "sr", "B": "vss"}, "M1 density, Mrt at tail V_DS"),
         ("nmos", "Mrt", tail(P["rep_units"]), {"D": "sr", "G": "vbn", "S": "vss", "B": "vss"},
          f"{P['rep_units']} tail units, replica"),
-        ("pmos", "Mla", P["mla"], {"S": "vdd", "G": "vb2", "D": "vb2", "B": "vdd"}, "diode, 7 M2 fingers"),
+        ("pmos", "Mla", P["mla"], {"S": "vdd", "G": "vb2", "D": "vb2", "B": "vdd"}, "diode, 4 M2 fingers"),
     ]
     rows.append(("Stage-1 loads and replica", loads))
 
@@ -191,10 +192,11 @@ def core_rows():
         ("res", "Rxn", rtrim, {"P": "xn", "M": "xcm"}, "as Rxp"),
         ("cmim", "Cto", P["ctrim"], {"P": "ocm", "M": "vss"}, "trim loop below 5 MHz"),
         ("cmim", "Ctx", P["ctrim"], {"P": "xcm", "M": "vss"}, "matches Cto"),
-        ("nmos", "Ma", P["cma"], {"D": "vb2", "G": "ocm", "S": "sa", "B": "vss"}, "up to 60 uA into Mla"),
+        ("nmos", "Ma", P["cma"], {"D": "vb2", "G": "ocm", "S": "sa", "B": "vss"}, "into Mla"),
         ("nmos", "Mb", P["cma"], {"D": "db", "G": "xcm", "S": "sa", "B": "vss"}, "as Ma"),
         ("nmos", "Mat", tail(1), {"D": "sa", "G": "vbn", "S": "vss", "B": "vss"}, "one tail unit"),
         ("pmos", "Mlb", P["cml"], {"S": "vdd", "G": "db", "D": "db", "B": "vdd"}, "copies the Ma drain voltage"),
+        ("pmos", "Mlc", P["cml"], {"S": "vdd", "G": "db", "D": "vb2", "B": "vdd"}, "takes the Mb current out of Mla"),
     ]
     rows.append(("Stage-1 common-mode trim", trim))
 
@@ -207,22 +209,22 @@ def core_rows():
              "6 x CMFB load, same density"),
             ("res", f"Rl{side}", rf, {"P": f"out{side}", "M": f"x{side}"}, "same unit as Rf"),
             ("res", f"Rf{side}", rf, {"P": f"out{side}", "M": f"fb{other}"}, "2 Rf T/(1+T) near 5 kOhm"),
-            ("cmim", f"Cf{side}", P["cf"], {"P": f"out{side}", "M": f"fb{other}"}, "97 fF, loop zero near crossover"),
+            ("cmim", f"Cf{side}", P["cf"], {"P": f"out{side}", "M": f"fb{other}"}, "123 fF, loop zero near crossover"),
         ]
         if P["cl"]:
-            second.append(("cmim", f"Cl{side}", P["cl"], {"P": f"out{side}", "M": f"x{side}"}, "25 fF, splits the stage-2 poles"))
+            second.append(("cmim", f"Cl{side}", P["cl"], {"P": f"out{side}", "M": f"x{side}"}, "183 fF, damps the recovery"))
     rows.append(("Second stage and feedback", second))
 
     clamps = []
     for side, other in (("p", "n"), ("n", "p")):
         clamps += [
-            ("nmos", f"Mcf{side}1", P["clamp"], {"D": f"out{side}", "G": f"out{side}", "S": f"fb{other}", "B": "vss"},
-             "34 fF across Rf when off"),
-            ("nmos", f"Mcf{side}2", P["clamp"], {"D": f"fb{other}", "G": f"fb{other}", "S": f"out{side}", "B": "vss"},
+            ("nmos", f"Mcf{side}1", P["clamp_f"], {"D": f"out{side}", "G": f"out{side}", "S": f"fb{other}", "B": "vss"},
+             "short channel, little capacitance"),
+            ("nmos", f"Mcf{side}2", P["clamp_f"], {"D": f"fb{other}", "G": f"fb{other}", "S": f"out{side}", "B": "vss"},
              "reverse clamp, same size"),
-            ("nmos", f"Mcl{side}1", P["clamp"], {"D": f"out{side}", "G": f"out{side}", "S": f"x{side}", "B": "vss"},
-             "same as the Rf clamps"),
-            ("nmos", f"Mcl{side}2", P["clamp"], {"D": f"x{side}", "G": f"x{side}", "S": f"out{side}", "B": "vss"},
+            ("nmos", f"Mcl{side}1", P["clamp_l"], {"D": f"out{side}", "G": f"out{side}", "S": f"x{side}", "B": "vss"},
+             "weaker than the Rf clamps"),
+            ("nmos", f"Mcl{side}2", P["clamp_l"], {"D": f"x{side}", "G": f"x{side}", "S": f"out{side}", "B": "vss"},
              "reverse clamp, same size"),
         ]
     rows.append(("Clamps", clamps))
@@ -266,7 +268,7 @@ def cmfb_rows():
              f"{P['f_tail_units']} tail units"),
             ("pmos", "Me", P["f_load"], {"S": "vdd", "G": "dc", "D": "dc", "B": "vdd"}, "M5 density, no systematic offset"),
             ("pmos", "Mf", P["f_load"], {"S": "vdd", "G": "dc", "D": "vb5", "B": "vdd"}, "as Me"),
-            ("cmim", "Cc", P["f_cc"], {"P": "vdd", "M": "vb5"}, "5.4 pF, crossover near 14 MHz"),
+            ("cmim", "Cc", P["f_cc"], {"P": "vdd", "M": "vb5"}, "15 pF, crossover near 7 MHz"),
         ]),
     ]
 
