@@ -3,7 +3,6 @@ comp offset bench
 * comp.sp : input-referred offset of ltia_comp
 * =============================================================================
 
-.param vdd=1.2
 .param cm=0.5
 .param span=3m
 .param tstart=60n
@@ -49,6 +48,7 @@ save v(out) v(srcp) v(srcn) v(vdd)
 tran 1n $&tstop
 
 * flip points
+* Every measure starts from -1, because a failed meas keeps its old value.
 let half = v(vdd)[0] / 2
 let tup = -1
 let tdown = -1
@@ -63,9 +63,16 @@ end
 let tbefore = tstart - 5n
 let ttop = tturn - 5n
 let tafter = tstop - 5n
+let vbefore = -1
+let vtop = -1
+let vafter = -1
 meas tran vbefore find v(out) at=$&tbefore
 meas tran vtop find v(out) at=$&ttop
 meas tran vafter find v(out) at=$&tafter
+if vbefore < -0.5 or vtop < -0.5 or vafter < -0.5
+  echo "Error: a level measure of ltia_comp found nothing"
+  quit 1
+end
 if vbefore > half or vtop < half or vafter > half
   echo "Error: ltia_comp output is not low, high, low around the ramps"
   quit 1
@@ -73,8 +80,14 @@ end
 
 * input at each flip
 let vdiff = v(srcp) - v(srcn)
+let vup = -1
+let vdown = -1
 meas tran vup find vdiff at=$&tup
 meas tran vdown find vdiff at=$&tdown
+if vup < -0.5 or vdown < -0.5
+  echo "Error: the input at a flip of ltia_comp was not found"
+  quit 1
+end
 let offset_mv = 1000 * (vup + vdown) / 2
 let split_mv = 1000 * (vup - vdown) / 2
 echo "offset_mv = $&offset_mv"
