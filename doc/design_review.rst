@@ -112,7 +112,12 @@ that held for the plan are kept with their fix.
      - At power-up the core can latch in a second common-mode state with
        the outputs low, which a settling-only start-up row accepts.
      - serious
-     - CASE1_FIX
+     - Held, and worse than stated: with Rf closing a positive common-mode
+       loop of gain near 1.7, the planned first stage latched at 0.25 V
+       and at 0.84 V on the two ramps, so a start-up path alone could not
+       fix it. M2 is driven instead from a replica inside the core whose
+       input device sees the real input common mode, with a slow trim pair
+       on the output and x common modes.
      - startup bench prints cm_error_mv; row startup_cm
    * - 11
      - An eye threshold that follows each packet hides the late falling
@@ -135,7 +140,11 @@ that held for the plan are kept with their fix.
      - Cascodes on M6 and M7 cannot match the mirror drain voltages, so
        RK can exceed 1.
      - serious
-     - CASE4_FIX
+     - Held. A cascode on M9 left its bias stack 0.04 V at the typical
+       corner. M6 was made 2 of the 20 M4 fingers (R = 1/10), which keeps
+       the measured RK at 0.60 to 0.77 with no photocurrent. At 0.5 mA DC
+       RK reaches 0.86 at the fast corner, and R departs from the 1/9 of
+       the specification; both stay open in signoff/pending.
      - loop bench prints R, K and RK; headroom bench
    * - 14
      - The code after trim_load falls is undefined, and a multiplexer
