@@ -50,20 +50,20 @@ $(BUILD)/rtl/ltia_trim.vvp: rtl/ltia_trim.sv
 
 stimuli: $(STIMULUS_FILES)
 
-$(BUILD)/stimuli/prbs_1ma.sp: tools/prbs.py
+$(BUILD)/stimuli/prbs_1ma.sp: tools/prbs.py Makefile
 	@mkdir -p $(@D)
 	$(PYTHON) tools/prbs.py --packets 1m --start 20e-9 --pwl $@ --record $(@:.sp=.json)
 
-$(BUILD)/stimuli/prbs_1m5a.sp: tools/prbs.py
+$(BUILD)/stimuli/prbs_1m5a.sp: tools/prbs.py Makefile
 	@mkdir -p $(@D)
 	$(PYTHON) tools/prbs.py --packets 1.5m --start 20e-9 --pwl $@ --record $(@:.sp=.json)
 
-$(BUILD)/stimuli/prbs_ladder.sp: tools/prbs.py
+$(BUILD)/stimuli/prbs_ladder.sp: tools/prbs.py Makefile
 	@mkdir -p $(@D)
 	$(PYTHON) tools/prbs.py --packets 10u,100u,0.5m,1m,1.5m,2m,3m --start 20e-9 --pwl $@ --record $(@:.sp=.json)
 
 # power-up, reset, trim search, then weak, strong and weak packets
-$(BUILD)/stimuli/channel.sp: tools/prbs.py
+$(BUILD)/stimuli/channel.sp: tools/prbs.py Makefile
 	@mkdir -p $(@D)
 	$(PYTHON) tools/prbs.py --packets 10u,1m,10u --start 2.0e-6 --pwl $@ --record $(@:.sp=.json)
 

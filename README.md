@@ -40,9 +40,27 @@ The ports of the macro are listed in the next table. Digital pins use 1.2 V CMOS
 
 ## 3 Results
 
-The figures below come from the schematic of every block (no layout exists yet), with estimated wire loads, at the typical corner (tt, 1.20 V, 27 C). Each names the command that produced it, run from the repository root after `make all`. The full sign-off over the typical, slow and fast corners and the mismatch samples is `signoff run signoff/ltia.toml`, and rows that it does not yet meet stand in signoff/pending.
+The figures below come from the schematic of every block (no layout exists yet), with estimated wire loads and the kit's junction areas. They were printed by `signoff run signoff/ltia.toml` on the commit that added this table, over the corners typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C), and mismatch samples at typ where the row asks for them. Each figure names its bench in benches/ and its corner. Rows that are not met stand in signoff/pending, with the real-number model, the trim logic's flow and the layout, which are not built yet. The 1.5 mA distortion and the dynamic range are stretch rows and gate nothing; the range ladder was run with stale stimuli in that run and is not quoted.
 
-RESULTS_TABLE
+| Row | Limit | Figure (schematic) | Bench | Status |
+|---|---|---|---|---|
+| Channel, power-up, trim and three packets (bit errors) | 0 | 0 at typ, slow and fast | channel | met |
+| Transimpedance at 10 uA (kOhm) | 4.0 to 6.0 | 4.97 typ, 4.39 fast, 5.49 slow | tz | met |
+| Bandwidth (MHz) | at least 180 | 323 typ, 267 slow | ac | met |
+| Pulse-width distortion, 1 mA PRBS7 (% UI) | at most 20 | 18.4 typ, 15.2 fast, 37.4 slow | eye | missed at slow |
+| Input noise, 100 kHz to 250 MHz (nA rms) | at most 250 | 54.3 typ, 61.9 fast | noise | met |
+| Output offset after trim, 24 samples (mV) | at most 4 | 1.93 worst | trim | met |
+| Output offset before trim, sigma (mV) | printed | 1.42 | trim | printed |
+| Phase margin, TIA loop, 0 mA (deg) | at least 55 | 59.5 typ, 58.9 fast | loop | met |
+| Phase margin, TIA loop, 0.5 mA (deg) | at least 55 | 80.2 typ, 73.6 fast, unbounded slow | loop | met |
+| Phase margin, CM loop, 0 mA (deg) | at least 55 | 85.9 typ, 84.0 fast | loop | met |
+| Phase margin, CM loop, 0.5 mA (deg) | at least 55 | 91.3 typ, 88.1 fast, unbounded slow | loop | met |
+| Quiescent power at typ (mW) | at most 7.5 | 5.67 | power | met |
+| Comparator offset, sigma of 24 samples (mV) | at most 1 | 0.896 | comp | met |
+| Start-up after 90% supply (us) | at most 5 | 0.77 typ, 0.95 fast | startup | met |
+| Pulse-width distortion, 1.5 mA (% UI, stretch) | at most 20 | 18.3 typ, 39.7 slow, 100 fast | overload | missed |
+| Dynamic range (dB, stretch) | at least 74 | not measured | range | open |
+| RK at 0.5 mA DC (project row) | at most 0.82 | 0.76 typ, 0.86 fast | loop | missed at fast |
 
 ## 4 Use
 
