@@ -11,6 +11,7 @@ LTIA channel from power-up to the last packet
 .include $ROOT/spice/ltia.sp
 .include $ROOT/benches/parts/photodiode.sp
 .include $ROOT/benches/parts/trim_logic.sp
+.include $ROOT/benches/parts/clock.sp
 .include $ROOT/build/stimuli/channel.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -23,8 +24,7 @@ cloadp outp 0 100f
 cloadn outn 0 100f
 
 * clock, reset and start through 50 Ohm
-vclk   clk_s   0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-rclk   clk_s   clk 50
+xclock clk clock50
 vrst   rst_s   0 pwl(0 0 1.0u 0 1.0001u {vdd})
 rrst   rst_s   rst_n 50
 vstart start_s 0 pwl(0 0 1.1u 0 1.1001u {vdd})

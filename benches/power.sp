@@ -10,6 +10,7 @@ LTIA quiescent power after the trim search
 .include $ROOT/spice/ltia.sp
 .include $ROOT/benches/parts/photodiode.sp
 .include $ROOT/benches/parts/trim_logic.sp
+.include $ROOT/benches/parts/clock.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vmacro vdd   0 {vdd}
@@ -22,8 +23,7 @@ cloadp outp 0 100f
 cloadn outn 0 100f
 
 * clock, reset and start through 50 Ohm
-vclk   clk_s   0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-rclk   clk_s   clk 50
+xclock clk clock50
 vrst   rst_s   0 pwl(0 0 50n 0 50.1n {vdd})
 rrst   rst_s   rst_n 50
 vstart start_s 0 pwl(0 0 100n 0 100.1n {vdd})

@@ -13,6 +13,7 @@ LTIA output offset before and after the trim search
 .include $ROOT/spice/ltia.sp
 .include $ROOT/benches/parts/photodiode.sp
 .include $ROOT/benches/parts/trim_logic.sp
+.include $ROOT/benches/parts/clock.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 
@@ -35,8 +36,7 @@ gnoise  inn inp filtered 0 {noise_gain}
 
 * Sequence: reset code until 100 ns, override to 0 and to 63, release the
 * override at 400 ns (code 63 must stay), then search from 480 ns.
-vclk   clk_s   0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-rclk   clk_s   clk 50
+xclock clk clock50
 vrst   rst_s   0 pwl(0 0 20n 0 20.1n {vdd})
 rrst   rst_s   rst_n 50
 vload  load_s  0 pwl(0 0 100n 0 100.1n {vdd} 400n {vdd} 400.1n 0)
