@@ -40,7 +40,9 @@ The ports of the macro are listed in the next table. Digital pins use 1.2 V CMOS
 
 ## 3 Results
 
-The figures below come from the schematic of every block (no layout exists yet), with estimated wire loads and the kit's junction areas. They were printed by `signoff run signoff/ltia.toml` on the commit that added this table, over the corners typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C), and mismatch samples at typ where the row asks for them. Each figure names its bench in benches/ and its corner. Rows that are not met stand in signoff/pending, with the real-number model, the trim logic's flow and the layout, which are not built yet. The 1.5 mA distortion and the dynamic range are stretch rows and gate nothing; the range ladder was run with stale stimuli in that run and is not quoted.
+The figures below come from the schematic of every block (no layout exists yet), with estimated wire loads and the kit's junction areas. They were printed by `signoff run signoff/ltia.toml`, as .ci/run calls it on a clean clone, over the corners typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C), and mismatch samples at typ where the row asks for them. Each figure names its bench in benches/ and its corner. Rows that are not met stand in signoff/pending, with the real-number model, the trim logic's flow and the layout, which are not built yet. The 1.5 mA distortion and the dynamic range are stretch rows and gate nothing.
+
+Note that the distortion limit is met at 1 mA but not between 0.1 and 0.5 mA at typ. The range ladder gives 33.9% at 100 uA and 21.3% at 0.5 mA, so the largest peak that meets 20% with every weaker one is 10 uA.
 
 | Row | Limit | Figure (schematic) | Bench | Status |
 |---|---|---|---|---|
@@ -59,7 +61,7 @@ The figures below come from the schematic of every block (no layout exists yet),
 | Comparator offset, sigma of 24 samples (mV) | at most 1 | 0.896 | comp | met |
 | Start-up after 90% supply (us) | at most 5 | 0.77 typ, 0.95 fast | startup | met |
 | Pulse-width distortion, 1.5 mA (% UI, stretch) | at most 20 | 18.3 typ, 39.7 slow, 100 fast | overload | missed |
-| Dynamic range (dB, stretch) | at least 74 | not measured | range | open |
+| Dynamic range (dB, stretch) | at least 74 | 45.3 typ, 44.2 fast | range | missed |
 | RK at 0.5 mA DC (project row) | at most 0.82 | 0.76 typ, 0.86 fast | loop | missed at fast |
 
 ## 4 Use
