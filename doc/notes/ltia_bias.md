@@ -171,8 +171,8 @@ The vb2 loop was also checked without R2. Its phase margin fell to 24 to 36 degr
 
 The following problems are open and need a decision outside this block.
 
-- **vbn topology.** The unit table of "Core unit devices shared by ltia_core and the replicas in ltia_bias" describes vbn as the gate of a diode-connected unit. Here the unit is diode-connected through MN13 (section 1.2), so that core units carry 70 uA at the core's tail voltage. With a plain diode the core tail half carries 13% less. Removing MN13 and tying the drain of MN5 to vbn restores the plain diode. The CMFB tail, whose drain voltage is not known here, will carry 70 uA a unit only if it sits near 0.18 V.
-- **vcmref finger width.** The unit table asks for a 3u/0.5u replica of M4 (60u/0.5u, ng=10, so 6 um fingers). A single-device sweep gives the replica a V_GS 13 to 16 mV above M4 at 1.4 mA at the three corners (0.548 against 0.534 V at typ). With g_m/I_D of 7 per volt, a CMFB that sets V_GS of M4 to vcmref is estimated to put I_D4 about 10% above 1.4 mA. Either M4 drawn with 3 um fingers (ng=20) or a 6u/0.5u replica at 140 uA would remove the offset. The second costs 70 uA, which the 0.25 mA budget does not hold.
+- **vbn topology.** The tail unit that sets vbn is diode-connected through MN13 (section 1.2), so that the core tail units carry 70 uA at the tail's drain voltage. With a plain diode the core tail half carried 13% less. The CMFB tail carries 70 uA a unit only if its drain also sits near 0.18 V.
+- **vcmref finger width.** The vcmref replica is a 3u/0.5u device. A replica with other fingers than M4 had a V_GS 13 to 16 mV above M4 at 1.4 mA, which would put I_D4 about 10% high. M4 is now drawn with 3 um fingers (60u, ng=20), exactly 20 replicas.
 - **Replica mismatch.** The imbalance sigma of 14.2 uA (section 4.5) comes mostly from MN7, a single tail unit with 1.7 mV of threshold sigma, set against the ten units of the core. At 1/10 scale this cannot be reduced without more area at the same current density, which means a 1/5 replica and about 0.31 mA for the cell.
 - **Body of MN8 and MN13.** The bodies are tied to vss. They must match the body connection of M1 in the core.
 - **DAC noise.** 15.5 nA of the 20 nA budget is used at the fast corner, and most of it lies above 5 MHz, where the kit's quasi-static model of a 30 um channel is least certain.
