@@ -4,7 +4,7 @@ LTIA output offset before and after the trim search
 * =============================================================================
 
 * Devices are silent in transient, so a seeded input noise current is added.
-* benches/trim_search.py sets noise_gain from trim_noise.sp, run just before
+* benches/trim_search.py sets noise_gain from noise.sp, run just before
 * at the same corner and sample, because d_cosim cannot run a second analysis.
 * A Gaussian sequence held for 0.5 ns and filtered at 250 MHz has an rms of
 * about 0.63 of its sigma, so the gain is the integrated input noise over 0.63.

@@ -2,7 +2,7 @@
 # =============================================================================
 # trim_search.py : trim bench, noise run then search run
 # =============================================================================
-"""Runs trim_noise.sp, then trim.sp with the noise gain that it gives.
+"""Runs noise.sp, then trim.sp with the noise gain that it gives.
 
 d_cosim cannot start a second analysis in one ngspice session, so the two
 analyses run as two decks. Both take the corner, seed and cells from
@@ -75,14 +75,14 @@ def run(deck, params):
 
 
 def main():
-    noise = run("trim_noise.sp", {})
-    if "trim_noise_na" not in noise:
-        raise SystemExit("trim_search: trim_noise.sp printed no trim_noise_na")
-    irn = float(noise["trim_noise_na"]) * 1e-9
+    noise = run("noise.sp", {})
+    if "irn_na" not in noise:
+        raise SystemExit("trim_search: noise.sp printed no irn_na")
+    irn = float(noise["irn_na"]) * 1e-9
     figures = run("trim.sp", {"noise_gain": f"{irn / FILTERED_RMS:.6e}"})
     if "offset_mv" not in figures:
         raise SystemExit("trim_search: trim.sp printed no offset_mv")
-    print(f"trim_noise_na = {noise['trim_noise_na']}")
+    print(f"trim_noise_na = {noise['irn_na']}")
     for name, value in figures.items():
         print(f"{name} = {value}")
     return 0

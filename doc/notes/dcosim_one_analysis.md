@@ -10,4 +10,4 @@ The Icarus process behind d_cosim is started once, for the first analysis that e
 
 ## 3 Fix
 
-The trim bench is a command bench (benches/trim_search.py). It runs benches/trim_noise.sp and then benches/trim.sp with the noise gain that the first run gives, both through the corner header and cells that signoff supplies, so each ngspice session has one analysis with the logic in it.
+The trim bench is a command bench (benches/trim_search.py). It runs benches/noise.sp and then benches/trim.sp with the noise gain that the first run gives, both through the corner header and cells that signoff supplies, so each ngspice session has one analysis with the logic in it.

@@ -10,4 +10,4 @@ The bench took the square root of inoise_total. In ngspice the totals of the noi
 
 ## 3 Fix
 
-noise.sp, trim_noise.sp and range.sp use inoise_total and onoise_total as they are. The noise bench then printed 68.3 nA at the typical corner.
+noise.sp and range.sp use inoise_total and onoise_total as they are. The noise bench then printed 68.3 nA at the typical corner.
