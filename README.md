@@ -85,7 +85,7 @@ The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells ltia_core, ltia_cmfb, ltia_bias, ltia_comp, and their generators in xschem/generators/ |
+| xschem/ | leaf cells ltia_core, ltia_cmfb, ltia_bias, ltia_comp (the schematics are the sources) |
 | spice/ltia.sp | the four cells wired as the macro's analog part |
 | rtl/ltia_trim.sv | trim search with majority vote, override and readback |
 | benches/ | one ngspice deck for each row, shared bench parts, the logic bench |
