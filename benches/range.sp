@@ -31,7 +31,7 @@ echo "irn_na = $&irn_na" > irn.txt
 echo "range_noise_na = $&irn_na"
 
 save outp outn
-tran 20p 3.8u 0 50p
+tran 20p 5.45u 0 50p
 let vdiff = v(outp) - v(outn)
 wrdata range.txt vdiff
 .endc
