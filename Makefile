@@ -2,6 +2,9 @@
 # Makefile : netlists, logic, stimuli, tests and sign-off of LTIA
 # =============================================================================
 
+SHELL     := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 PDK_ROOT  ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
@@ -12,13 +15,19 @@ NETLISTS  := $(CELLS:%=$(BUILD)/spice/%.spice)
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XHOME     := $(CURDIR)/$(BUILD)/xschem_home
 PYTHON    ?= python3
+VENV      := $(BUILD)/venv
 
 STIMULI   := prbs_1ma prbs_1m5a prbs_ladder channel
 STIMULUS_FILES := $(STIMULI:%=$(BUILD)/stimuli/%.sp)
 
-.PHONY: all netlists rtl stimuli test channel signoff clean
+.PHONY: all kit netlists rtl stimuli test channel signoff crossed clean
 
 all: netlists rtl stimuli
+
+# xschem writes an empty netlist without a word when the kit is missing
+kit:
+	@test -f $(XSCHEMRC) || { echo "make: no IHP SG13G2 kit under PDK_ROOT=$(PDK_ROOT) ($(XSCHEMRC) is missing)"; exit 1; }
+	@test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models || { echo "make: the SG13G2 ngspice models are missing under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Leaf-cell netlists
@@ -27,7 +36,7 @@ all: netlists rtl stimuli
 netlists: $(NETLISTS)
 
 # xschem exits 0 on most faults, so the netlist is checked for its subcircuit.
-$(BUILD)/spice/%.spice: xschem/%.sch
+$(BUILD)/spice/%.spice: xschem/%.sch | kit
 	@mkdir -p $(@D) $(XHOME)/.xschem
 	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
@@ -71,14 +80,33 @@ $(BUILD)/stimuli/channel.sp: tools/prbs.py Makefile
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test: all
-	$(PYTHON) -m pytest -q tests
+# pytest lives in a virtual environment of its own, because the system
+# Python may refuse packages from pip
+$(VENV)/installed: tests/requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r tests/requirements.txt
+	touch $@
+
+test: all $(VENV)/installed
+	$(VENV)/bin/python -m pytest -q tests
 
 channel: all
-	signoff sim signoff/ltia.toml channel --corner typ
+	signoff sim signoff/ltia.toml channel --corner typ | tee $(BUILD)/channel.txt
+	@grep -E '^ *(trim_code|search_ns|bit_errors|pwd_pct) *=' $(BUILD)/channel.txt || { echo "make: the channel run printed no results"; exit 1; }
 
 signoff: all
 	signoff run signoff/ltia.toml
+
+# -----------------------------------------------------------------------------
+# Crossed corners, run once outside CI
+# -----------------------------------------------------------------------------
+
+CROSSED_CORNERS := ff_hot_low,ss_hot_high,ss_bcs,ff_wcs,sf,fs
+CROSSED_BENCHES := tz ac noise loop startup comp eye
+
+crossed: all
+	signoff sim benches/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
+	  --samples 0 --out $(BUILD)/crossed | tee $(BUILD)/crossed.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -35,18 +35,42 @@ xlogic vdd_l 0 clk rst_n trim_start low low low low low low low comp_out
 
 .control
 set num_threads=1
-save outp outn trim_done code5 code4 code3 code2 code1 code0
+save outp outn vdd trim_start trim_done code5 code4 code3 code2 code1 code0
 tran 20p 3.7u 0 50p
 
+* search time and code found
+let half = vecmax(v(vdd)) / 2
+let tstart = -1
 let tdone = -1
-meas tran tdone when v(trim_done)=0.6 rise=1
-if tdone > 0
-  let done_ns = tdone * 1e9
-  echo "search_done_ns = $&done_ns"
-  let vdiff = v(outp) - v(outn)
-  wrdata channel.txt vdiff
-else
-  echo "channel: the trim search never ended"
+meas tran tstart when v(trim_start)=$&half rise=1
+meas tran tdone when v(trim_done)=$&half rise=1
+if tstart < 0 or tdone < 0
+  echo "Error: the trim search never started or never ended"
+  quit 1
 end
+let search_ns = (tdone - tstart) * 1e9
+let done_ns = tdone * 1e9
+echo "search_ns = $&search_ns"
+echo "search_done_ns = $&done_ns"
+
+let tcode = tdone + 5n
+let trim_code = 0
+let weight = 32
+foreach bit code5 code4 code3 code2 code1 code0
+  let level = -1
+  meas tran level find v($bit) at=$&tcode
+  if level < 0
+    echo "Error: code bit $bit was not read"
+    quit 1
+  end
+  if level > half
+    let trim_code = trim_code + weight
+  end
+  let weight = weight / 2
+end
+echo "trim_code = $&trim_code"
+
+let vdiff = v(outp) - v(outn)
+wrdata channel.txt vdiff
 .endc
 .end

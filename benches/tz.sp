@@ -38,5 +38,11 @@ let in_cm_v = $vinput
 echo "zt_kohm = $&zt_kohm"
 echo "out_cm_v = $&out_cm_v"
 echo "in_cm_v = $&in_cm_v"
+
+* output common mode against vcmref, no photocurrent
+alter vdrive dc = 0
+op
+let cm_error_mv = abs((v(outp) + v(outn)) / 2 - v(xdut.xblocks.vcmref)) * 1000
+echo "cm_error_mv = $&cm_error_mv"
 .endc
 .end

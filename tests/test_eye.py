@@ -234,3 +234,117 @@ def test_glitch_is_counted_as_an_extra_crossing():
     assert result["unmatched_edges"] == 0
     assert result["pwd_pct"] == eye.FULL_UI_PCT
     assert result["run_pwd_pct"] < 1.0
+
+
+# -----------------------------------------------------------------------------
+# Levels at the bit centres and rebounds
+# -----------------------------------------------------------------------------
+
+def ringing(times, values, item, under, bump, delay=0.7e-9, edge=0.2e-9):
+    """Adds an undershoot at 0.5 ns and a rebound peak at 1.5 ns after each fall."""
+    shape = [(0.0, 0.0), (0.5e-9, under), (1.5e-9, bump), (2.5e-9, 0.0)]
+    falls = [item["start"] + index * UNIT + delay + 0.5 * edge
+             for index, direction in eye.ideal_edges(item["bits"]) if direction < 0]
+    rung = []
+    for time, value in zip(times, values):
+        for fall in falls:
+            since = time - fall
+            if 0.0 < since < shape[-1][0]:
+                for (t0, v0), (t1, v1) in zip(shape, shape[1:]):
+                    if t0 <= since <= t1:
+                        value += v0 + (v1 - v0) * (since - t0) / (t1 - t0)
+                        break
+        rung.append(value)
+    return rung
+
+
+def ringing_packet(under, bump, start=20e-9):
+    item = packet(start)
+    times, values = waveform([item])
+    return item, times, ringing(times, values, item, under, bump)
+
+
+def test_levels_are_read_against_the_threshold():
+    result = run([packet(20e-9)], high=0.08, low=-0.01)["packets"][0]
+    assert result["zero_top_mv"] == pytest.approx(-35.0, abs=0.5)
+    assert result["one_bottom_mv"] == pytest.approx(55.0, abs=0.5)
+
+
+def test_offset_moves_both_levels_up():
+    result = run([packet(20e-9)], offset=0.01)["packets"][0]
+    assert result["zero_top_mv"] == pytest.approx(-15.0, abs=0.5)
+    assert result["one_bottom_mv"] == pytest.approx(35.0, abs=0.5)
+
+
+def test_inverted_eye_has_its_zero_level_above_the_threshold():
+    result = run([packet(20e-9)], high=0.0, low=0.05)["packets"][0]
+    assert result["zero_top_mv"] > 0
+    assert result["one_bottom_mv"] < 0
+
+
+@pytest.mark.parametrize("bump, expected", [(0.010, -15.0), (0.020, -5.0)])
+def test_rebound_peak_is_read_against_the_threshold(bump, expected):
+    item, times, values = ringing_packet(-0.1, bump)
+    result = eye.measure(times, values, [item], THRESHOLD, 8e-9)
+    assert result["rebound_mv"] == pytest.approx(expected, abs=0.5)
+    assert result["packets"][0]["extra_crossings"] == 0
+
+
+def test_rebound_over_the_threshold_is_an_extra_crossing():
+    item, times, values = ringing_packet(-0.1, 0.035)
+    result = eye.measure(times, values, [item], THRESHOLD, 8e-9)
+    assert result["rebound_mv"] == pytest.approx(10.0, abs=0.5)
+    assert result["pwd_pct"] == eye.FULL_UI_PCT
+
+
+def test_settling_without_a_peak_gives_the_undershoot():
+    item, times, values = ringing_packet(-0.06, -0.035)
+    result = eye.measure(times, values, [item], THRESHOLD, 8e-9)
+    assert result["rebound_mv"] == pytest.approx(-60.0 - 25.0, abs=0.5)
+
+
+def two_ringing_packets(first_bump, second_bump):
+    first, second = packet(20e-9), packet(20e-9 + 131 * UNIT)
+    times, values = waveform([first, second])
+    values = ringing(times, values, first, -0.1, first_bump)
+    values = ringing(times, values, second, -0.1, second_bump)
+    return eye.measure(times, values, [first, second], THRESHOLD, 8e-9)
+
+
+@pytest.mark.parametrize("bumps", [(0.004, 0.016), (0.016, 0.004)])
+def test_largest_rebound_wins_in_either_order(bumps):
+    result = two_ringing_packets(*bumps)
+    assert result["rebound_mv"] == pytest.approx(-9.0, abs=0.5)
+
+
+@pytest.mark.parametrize("highs", [(0.05, 0.09), (0.09, 0.05)])
+def test_lowest_one_wins_in_either_order(highs):
+    first, second = packet(20e-9), packet(20e-9 + 131 * UNIT)
+    times_a, values_a = waveform([first], high=highs[0])
+    times_b, values_b = waveform([second], high=highs[1], offset=0.005)
+    cut = second["start"] - 2 * UNIT
+    times = [t for t in times_a if t < cut] + [t for t in times_b if t >= cut]
+    values = ([v for t, v in zip(times_a, values_a) if t < cut]
+              + [v for t, v in zip(times_b, values_b) if t >= cut])
+    result = eye.measure(times, values, [first, second], THRESHOLD, 8e-9)
+    weak = 0 if highs[0] < highs[1] else 1
+    assert result["one_bottom_mv"] == pytest.approx(result["packets"][weak]["one_bottom_mv"])
+    assert result["one_bottom_mv"] == pytest.approx((min(highs) + (0.005 if weak else 0) - 0.025) * 1e3, abs=0.5)
+    assert result["zero_top_mv"] == pytest.approx(-20.0, abs=0.5)
+
+
+def test_command_prints_levels_and_rebound(tmp_path):
+    item, times, values = ringing_packet(-0.1, 0.010)
+    wave, record = write_case(tmp_path, times, values, [item])
+    result = command(wave, record)
+    assert result.returncode == 0
+    assert "zero_top_mv = " in result.stdout
+    assert "one_bottom_mv = " in result.stdout
+    assert "rebound_mv = -15" in result.stdout
+
+
+def test_help_text_prints():
+    script = os.path.join(HERE, "..", "tools", "eye.py")
+    result = subprocess.run([sys.executable, script, "--help"], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "% UI" in result.stdout

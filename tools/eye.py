@@ -11,6 +11,12 @@ ideal edge must have exactly one crossing of its own direction within half a
 unit interval of its aligned time; a missing edge or an extra crossing counts
 as a whole unit interval of distortion. The widths of the runs between matched
 edges, the unmatched edges and the extra crossings are printed as well.
+
+Beside the distortion, each packet gives three levels against the threshold,
+in mV: the highest zero and the lowest one at the bit centres, and the largest
+rebound. A rebound is the highest level that a run of zeros reaches after its
+undershoot and before the final rise into the next one. Where the output
+settles with no local maximum, the undershoot itself is taken.
 """
 
 import argparse
@@ -189,8 +195,69 @@ def measure_packet(times, values, packet, threshold, max_delay):
         width = after[1] - before[1]
         runs = max(runs, abs(width - ideal) / unit * 100.0)
     distortion = FULL_UI_PCT if missing or extra else runs
+    zero_top, one_bottom = centre_levels(times, values, packet, delay)
+    rebound = largest_rebound(times, values, packet, found, delay, end)
     return {"pwd_pct": distortion, "bit_errors": bit_errors, "delay_ns": delay * 1e9,
-            "run_pwd_pct": runs, "unmatched_edges": missing, "extra_crossings": extra}
+            "run_pwd_pct": runs, "unmatched_edges": missing, "extra_crossings": extra,
+            "zero_top_mv": (zero_top - threshold) * 1e3,
+            "one_bottom_mv": (one_bottom - threshold) * 1e3,
+            "rebound_mv": None if rebound is None else (rebound - threshold) * 1e3}
+
+
+def centre_levels(times, values, packet, delay):
+    """Highest zero and lowest one at the aligned bit centres (V)."""
+    start, unit = packet["start"], packet["unit_interval"]
+    zeros, ones = [], []
+    for index, bit in enumerate(packet["bits"]):
+        level = sample(times, values, start + (index + 0.5) * unit + delay)
+        (ones if bit else zeros).append(level)
+    if not zeros or not ones:
+        raise EyeError("a packet needs both zeros and ones for its levels")
+    return max(zeros), min(ones)
+
+
+def largest_rebound(times, values, packet, found, delay, end):
+    """Highest level of any zero run between its undershoot and its final rise (V).
+
+    A run starts at the first falling crossing near its aligned edge and ends
+    at the last rising crossing near the next one, so that a rebound over the
+    threshold stays inside the run.
+    """
+    start, unit = packet["start"], packet["unit_interval"]
+
+    def near(index, direction):
+        aligned = start + index * unit + delay
+        return [time for time, sense in found
+                if sense == direction and abs(time - aligned) <= 0.5 * unit]
+
+    edges = ideal_edges(packet["bits"])
+    windows = []
+    for position, (index, direction) in enumerate(edges):
+        if direction > 0:
+            continue
+        falls = near(index, -1)
+        if not falls:
+            continue
+        if position + 1 < len(edges):
+            rises = near(edges[position + 1][0], 1)
+            if not rises:
+                continue
+            windows.append((falls[0], rises[-1]))
+        else:
+            windows.append((falls[0], end))
+
+    largest = None
+    for fall, rise in windows:
+        inside = [value for time, value in zip(times, values) if fall < time < rise]
+        if len(inside) < 3:
+            continue
+        lowest = inside.index(min(inside))
+        final = len(inside) - 1
+        while final > lowest and inside[final - 1] <= inside[final]:
+            final -= 1
+        level = max(inside[lowest:final + 1])
+        largest = level if largest is None else max(largest, level)
+    return largest
 
 
 def dynamic_range(packets, results, noise, limit):
@@ -224,9 +291,13 @@ def load_noise(path):
 def measure(times, values, packets, threshold, max_delay):
     results = [measure_packet(times, values, packet, threshold, max_delay)
                for packet in packets]
+    rebounds = [result["rebound_mv"] for result in results if result["rebound_mv"] is not None]
     return {
         "pwd_pct": max(result["pwd_pct"] for result in results),
         "bit_errors": sum(result["bit_errors"] for result in results),
+        "zero_top_mv": max(result["zero_top_mv"] for result in results),
+        "one_bottom_mv": min(result["one_bottom_mv"] for result in results),
+        "rebound_mv": max(rebounds) if rebounds else None,
         "packets": results,
     }
 
@@ -242,7 +313,7 @@ def main(argv=None):
     parser.add_argument("--threshold", type=float, default=0.025, help="slicing level (V)")
     parser.add_argument("--max-delay", type=float, default=8e-9, help="largest delay searched (s)")
     parser.add_argument("--noise", help="input noise file; adds the dynamic range")
-    parser.add_argument("--limit", type=float, default=20.0, help="distortion limit (% UI)")
+    parser.add_argument("--limit", type=float, default=20.0, help="distortion limit (%% UI)")
     args = parser.parse_args(argv)
     try:
         times, values = load_wave(args.wave)
@@ -261,8 +332,16 @@ def main(argv=None):
         print(f"packet{number}_run_pwd_pct = {packet['run_pwd_pct']:.3f}")
         print(f"packet{number}_unmatched_edges = {packet['unmatched_edges']}")
         print(f"packet{number}_extra_crossings = {packet['extra_crossings']}")
+        print(f"packet{number}_zero_top_mv = {packet['zero_top_mv']:.2f}")
+        print(f"packet{number}_one_bottom_mv = {packet['one_bottom_mv']:.2f}")
+        if packet["rebound_mv"] is not None:
+            print(f"packet{number}_rebound_mv = {packet['rebound_mv']:.2f}")
     print(f"pwd_pct = {result['pwd_pct']:.3f}")
     print(f"bit_errors = {result['bit_errors']}")
+    print(f"zero_top_mv = {result['zero_top_mv']:.2f}")
+    print(f"one_bottom_mv = {result['one_bottom_mv']:.2f}")
+    if result["rebound_mv"] is not None:
+        print(f"rebound_mv = {result['rebound_mv']:.2f}")
     if args.noise:
         print(f"largest_ma = {largest * 1e3:.4g}")
         print(f"dr_db = {range_db:.2f}")

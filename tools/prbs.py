@@ -11,6 +11,7 @@ photocurrent before, between and after the packets.
 
 import argparse
 import json
+import math
 import sys
 
 EDGE = 100e-12
@@ -42,8 +43,8 @@ def parse_packets(text):
             value = float(item[:-1]) * scale[unit]
         else:
             value = float(item)
-        if value <= 0:
-            raise ValueError(f"packet current must be positive: {item}")
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"packet current must be positive and finite: {item}")
         currents.append(value)
     return currents
 
@@ -70,6 +71,11 @@ def build(currents, start, unit_interval, gap):
         packets.append({"start": time, "unit_interval": unit_interval,
                         "peak": peak, "bits": bits})
         time = end + gap
+
+    for (before, _), (after, _) in zip(points, points[1:]):
+        if after <= before:
+            raise ValueError(f"time base does not increase at {after:.4e} s: "
+                             f"the start, unit interval and gap must each exceed the {EDGE:.0e} s edge")
     return packets, points, time
 
 
@@ -94,7 +100,14 @@ def main(argv=None):
     parser.add_argument("--record", required=True, help="JSON packet record to write")
     args = parser.parse_args(argv)
 
-    packets, points, end = build(parse_packets(args.packets), args.start, args.ui, args.gap)
+    try:
+        currents = parse_packets(args.packets)
+    except ValueError as error:
+        parser.error(f"--packets: {error}")
+    try:
+        packets, points, end = build(currents, args.start, args.ui, args.gap)
+    except ValueError as error:
+        parser.error(str(error))
     write_pwl(args.pwl, args.source, args.node, points)
     with open(args.record, "w") as out:
         json.dump({"generator": "tools/prbs.py", "end": end, "packets": packets}, out)
