@@ -92,7 +92,8 @@ test: all $(VENV)/installed
 
 channel: all
 	signoff sim signoff/ltia.toml channel --corner typ | tee $(BUILD)/channel.txt
-	@grep -E '^ *(trim_code|search_ns|bit_errors|pwd_pct) *=' $(BUILD)/channel.txt || { echo "make: the channel run printed no results"; exit 1; }
+	@grep -qE '\btrim_code=[0-9]' $(BUILD)/channel.txt || { echo "make: the channel run printed no trim code"; exit 1; }
+	@grep -oE '\b(trim_code|search_ns)=[0-9.e+-]+' $(BUILD)/channel.txt | sed 's/=/ = /'
 
 signoff: all
 	signoff run signoff/ltia.toml
