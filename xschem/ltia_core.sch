@@ -293,28 +293,3 @@ C {lab_pin.sym} 2080 2000 0 0 {name=l164 lab=g7n}
 C {lab_pin.sym} 2120 2030 0 1 {name=l165 lab=outp}
 C {lab_pin.sym} 2120 2000 0 1 {name=l166 lab=vdd}
 T {7 x M7, K = 7} 2160 2045 0 0 0.15 0.15 {}
-T {---- Estimated wire loads --------------------} -240 2230 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2360 0 0 {name=Cwinp model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 0 2330 0 1 {name=l167 lab=inp}
-C {lab_pin.sym} 0 2390 0 1 {name=l168 lab=vss}
-T {wire estimate} 60 2405 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 420 2360 0 0 {name=Cwinn model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 420 2330 0 1 {name=l169 lab=inn}
-C {lab_pin.sym} 420 2390 0 1 {name=l170 lab=vss}
-T {wire estimate} 480 2405 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 840 2360 0 0 {name=Cwxp model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 840 2330 0 1 {name=l171 lab=xp}
-C {lab_pin.sym} 840 2390 0 1 {name=l172 lab=vss}
-T {wire estimate} 900 2405 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 2360 0 0 {name=Cwxn model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1260 2330 0 1 {name=l173 lab=xn}
-C {lab_pin.sym} 1260 2390 0 1 {name=l174 lab=vss}
-T {wire estimate} 1320 2405 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 2360 0 0 {name=Cwoutp model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1680 2330 0 1 {name=l175 lab=outp}
-C {lab_pin.sym} 1680 2390 0 1 {name=l176 lab=vss}
-T {wire estimate} 1740 2405 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 2360 0 0 {name=Cwoutn model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2100 2330 0 1 {name=l177 lab=outn}
-C {lab_pin.sym} 2100 2390 0 1 {name=l178 lab=vss}
-T {wire estimate} 2160 2405 0 0 0.15 0.15 {}
