@@ -16,9 +16,9 @@ PYTHON    ?= python3
 STIMULI   := prbs_1ma prbs_1m5a prbs_ladder channel
 STIMULUS_FILES := $(STIMULI:%=$(BUILD)/stimuli/%.sp)
 
-.PHONY: all netlists rtl stimuli test channel signoff clean
+.PHONY: all netlists rtl stimuli layout test channel signoff clean
 
-all: netlists rtl stimuli
+all: netlists rtl stimuli layout
 
 # -----------------------------------------------------------------------------
 # Leaf-cell netlists
@@ -33,6 +33,23 @@ $(BUILD)/spice/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/$(@D) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Drawn core
+# -----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/gds/ltia_core.gds
+
+# Magic exits 0 when the script stops on an error, so the GDS is removed first
+# and its absence is the failure.
+$(BUILD)/gds/ltia_core.gds: layout/ltia_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ltia_core.tcl > $(@D)/ltia_core.log 2>&1 || true
+	@test -s $@ || { grep -i error $(@D)/ltia_core.log; echo "magic wrote no $@"; exit 1; }
+	$(PYTHON) layout/extblock.py $@
 
 # -----------------------------------------------------------------------------
 # Trim logic for d_cosim
