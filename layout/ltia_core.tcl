@@ -7,48 +7,50 @@ load ltia_core -silent
 box values 0 0 0 0
 
 # -----------------------------------------------------------------------------
-# Devices, one row per unit (w and nf per unit, sizes in um)
+# Devices, one row per unit
 # -----------------------------------------------------------------------------
-# The unit counts are set by the placement lines further down, so a schematic
-# of nf x count fingers is matched by editing either place.
+# A row gives one unit: finger width w and length l (um), fingers nf, drain,
+# gate, source and the percentage of each finger that is contacted. How many
+# units a device has is set by its placement line under "Floor plan", so the
+# schematic's ng is nf times that count.
 
 array set device {
-  M1p  {nmos 10  0.5  6  xp   inp  sp   40}
-  M1n  {nmos 10  0.5  6  xn   inn  sn   40}
-  M3p  {nmos 10  0.5  4  sp   vbn  vss}
-  M3n  {nmos 10  0.5  4  sn   vbn  vss}
-  Mr1  {nmos 10  0.5  3  vb2  icm  sr}
-  Mrt  {nmos 10  0.5  1  sr   vbn  vss}
-  Ma   {nmos 10  0.5  1  vb2  ocm  sa}
-  Mb   {nmos 10  0.5  1  db   xcm  sa}
-  Mat  {nmos 10  0.5  1  sa   vbn  vss}
-  Dn10 {nmos 10  0.5  1  vss  vss  vss}
-  M4p  {nmos 3   0.5  2  outp xp   vss}
-  M4n  {nmos 3   0.5  2  outn xn   vss}
-  M6p  {nmos 3   0.5  2  g7p  xp   vss}
-  M6n  {nmos 3   0.5  2  g7n  xn   vss}
-  Dn3  {nmos 3   0.5  2  vss  vss  vss}
-  Mcfp1 {nmos 5  0.25 24 outp outp fbn 40}
-  Mcfp2 {nmos 5  0.25 24 fbn  fbn  outp 40}
-  Mclp1 {nmos 5  0.25 5  outp outp xp 40}
-  Mclp2 {nmos 5  0.25 5  xp   xp   outp 40}
-  Mcfn1 {nmos 5  0.25 24 outn outn fbp 40}
-  Mcfn2 {nmos 5  0.25 24 fbp  fbp  outn 40}
-  Mcln1 {nmos 5  0.25 5  outn outn xn 40}
-  Mcln2 {nmos 5  0.25 5  xn   xn   outn 40}
-  M2p  {pmos 5   0.5  8  xp   vb2  vdd}
-  M2n  {pmos 5   0.5  8  xn   vb2  vdd}
-  M5p  {pmos 5   0.5  6  outp vb5  vdd}
-  M5n  {pmos 5   0.5  6  outn vb5  vdd}
-  Mla  {pmos 5   0.5  4  vb2  vb2  vdd}
-  Mlb  {pmos 5   0.5  1  db   db   vdd}
-  Mlc  {pmos 5   0.5  1  vb2  db   vdd}
-  Dp5  {pmos 5   0.5  1  vdd  vdd  vdd}
-  M7p  {pmos 5   0.5  4  g7p  g7p  vdd}
-  M7n  {pmos 5   0.5  4  g7n  g7n  vdd}
-  M9p  {pmos 5   0.5  4  outn g7p  vdd}
-  M9n  {pmos 5   0.5  4  outp g7n  vdd}
-  Dp4  {pmos 5   0.5  4  vdd  vdd  vdd}
+  M1p    {nmos 10   0.5   6   xp    inp   sp    40}
+  M1n    {nmos 10   0.5   6   xn    inn   sn    40}
+  M3p    {nmos 10   0.5   4   sp    vbn   vss   100}
+  M3n    {nmos 10   0.5   4   sn    vbn   vss   100}
+  Mr1    {nmos 10   0.5   3   vb2   icm   sr    100}
+  Mrt    {nmos 10   0.5   1   sr    vbn   vss   100}
+  Ma     {nmos 10   0.5   1   vb2   ocm   sa    100}
+  Mb     {nmos 10   0.5   1   db    xcm   sa    100}
+  Mat    {nmos 10   0.5   1   sa    vbn   vss   100}
+  Dn10   {nmos 10   0.5   1   vss   vss   vss   100}
+  M4p    {nmos 3    0.5   2   outp  xp    vss   100}
+  M4n    {nmos 3    0.5   2   outn  xn    vss   100}
+  M6p    {nmos 3    0.5   2   g7p   xp    vss   100}
+  M6n    {nmos 3    0.5   2   g7n   xn    vss   100}
+  Dn3    {nmos 3    0.5   2   vss   vss   vss   100}
+  Mcfp1  {nmos 5    0.25  24  outp  outp  fbn   40}
+  Mcfp2  {nmos 5    0.25  24  fbn   fbn   outp  40}
+  Mclp1  {nmos 5    0.25  5   outp  outp  xp    40}
+  Mclp2  {nmos 5    0.25  5   xp    xp    outp  40}
+  Mcfn1  {nmos 5    0.25  24  outn  outn  fbp   40}
+  Mcfn2  {nmos 5    0.25  24  fbp   fbp   outn  40}
+  Mcln1  {nmos 5    0.25  5   outn  outn  xn    40}
+  Mcln2  {nmos 5    0.25  5   xn    xn    outn  40}
+  M2p    {pmos 5    0.5   8   xp    vb2   vdd   100}
+  M2n    {pmos 5    0.5   8   xn    vb2   vdd   100}
+  M5p    {pmos 5    0.5   6   outp  vb5   vdd   100}
+  M5n    {pmos 5    0.5   6   outn  vb5   vdd   100}
+  Mla    {pmos 5    0.5   4   vb2   vb2   vdd   100}
+  Mlb    {pmos 5    0.5   1   db    db    vdd   100}
+  Mlc    {pmos 5    0.5   1   vb2   db    vdd   100}
+  Dp5    {pmos 5    0.5   1   vdd   vdd   vdd   100}
+  M7p    {pmos 5    0.5   4   g7p   g7p   vdd   100}
+  M7n    {pmos 5    0.5   4   g7n   g7n   vdd   100}
+  M9p    {pmos 5    0.5   4   outn  g7p   vdd   100}
+  M9n    {pmos 5    0.5   4   outp  g7n   vdd   100}
+  Dp4    {pmos 5    0.5   4   vdd   vdd   vdd   100}
 }
 
 # resistors: w, l of one segment, segments in series, ends a and b
@@ -164,25 +166,24 @@ proc vertical5 {net x y1 y2 half} {
 set stubs {}
 proc stub {net x y} { global stubs; lappend stubs [list $net $x $y] }
 
+# tie diffusion with its contacts and metal1
+proc tie_strip {kind x1 y1 x2 y2} {
+  lassign [expr {$kind eq "nmos" ? {psd psc} : {nsd nsc}}] diffusion contact
+  rect $diffusion $x1 $y1 $x2 $y2
+  rect $contact [expr {$x1 + 0.1}] [expr {$y1 + 0.15}] [expr {$x2 - 0.1}] [expr {$y2 - 0.15}]
+  rect m1 $x1 [expr {$y1 + 0.05}] $x2 [expr {$y2 - 0.05}]
+}
+
+# outline of a MOS unit as the generator draws it
 proc size_of {name} {
-  global device resistor capacitor
-  if {[info exists device($name)]} {
-    lassign $device($name) type w l nf
-    box values -500um -500um -500um -500um
-    magic::gencell sg13g2::sg13_lv_$type probe w $w l $l nf $nf viagate 0 conn_gates 1 viadrn +35 viasrc -35
-  } elseif {[info exists resistor($name)]} {
-    lassign $resistor($name) w l segments
-    box values -500um -500um -500um -500um
-    magic::gencell sg13g2::rppd probe w $w l $l bar 0 guard 0
-  } else {
-    lassign $capacitor($name) w l
-    box values -500um -500um -500um -500um
-    magic::gencell sg13g2::cap_cmim probe w $w l $l
-  }
+  global device
+  lassign $device($name) type w l nf
+  box values -500um -500um -500um -500um
+  magic::gencell sg13g2::sg13_lv_$type probe w $w l $l nf $nf viagate 0 conn_gates 1
   select cell probe
-  set bbox [box values]
+  lassign [box values] x1 y1 x2 y2
   delete
-  return [list [expr {[lindex $bbox 2] - [lindex $bbox 0]}] [expr {[lindex $bbox 3] - [lindex $bbox 1]}]]
+  return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
 # -----------------------------------------------------------------------------
@@ -191,11 +192,11 @@ proc size_of {name} {
 
 set count 0
 
-# MOS unit centred at xc, yc; drain strap low, source strap high, gate on top
-proc mos_unit {name xc yc} {
+# MOS unit centred at xc, yc; drain strap low, source strap high, gate on top.
+# A flipped unit is the mirror image, for the right half of a row.
+proc mos_unit {name xc yc flip} {
   global device count
   lassign $device($name) type w l nf drain gate source coverage
-  if {$coverage eq ""} { set coverage 100 }
   lassign [size_of $name] width height
   incr count
   box values [g [expr {$xc - $width / 2.0}]]um [g [expr {$yc - $height / 2.0}]]um \
@@ -205,6 +206,7 @@ proc mos_unit {name xc yc} {
   set half  [expr {max($nf * $pitch / 2.0 + 0.2, 0.9)}]
   set left  [expr {$xc - $half}]
   set right [expr {$xc + $half}]
+  set side  [expr {$flip ? -1 : 1}]
 
   if {$coverage == 100} {
     magic::gencell sg13g2::sg13_lv_$type ${name}_$count w $w l $l nf $nf \
@@ -215,18 +217,20 @@ proc mos_unit {name xc yc} {
     set drain_hi  [expr {$yc - $contact / 2.0 + $reach}]
     set source_lo [expr {$yc + $contact / 2.0 - $reach}]
     set source_hi [expr {$yc + $contact / 2.0 - 0.05}]
+    if {$flip} { select cell ${name}_$count; sideways }
   } else {
     # Short contacts keep the source and drain strips, and their coupling to
     # the gates, to a fraction of the finger; the vias are drawn here.
     magic::gencell sg13g2::sg13_lv_$type ${name}_$count w $w l $l nf $nf \
       viagate 0 conn_gates 1 viadrn 0 viasrc 0 diffcov $coverage
+    if {$flip} { select cell ${name}_$count; sideways }
     set contact [expr {($w - 0.14) * $coverage / 100.0}]
     set drain_lo  [expr {$yc - $contact / 2.0}]
     set drain_hi  [expr {$yc - 0.25}]
     set source_lo [expr {$yc + 0.25}]
     set source_hi [expr {$yc + $contact / 2.0}]
     for {set i 0} {$i <= $nf} {incr i} {
-      set x [expr {$xc + ($i - $nf / 2.0) * $pitch}]
+      set x [expr {$xc + $side * ($i - $nf / 2.0) * $pitch}]
       if {$i % 2 == 0} {
         lassign [list $drain_lo $drain_hi] lo hi
       } else {
@@ -244,11 +248,13 @@ proc mos_unit {name xc yc} {
   rect m1 $left $gate_lo $right [expr {$gate_y + 0.25}]
 
   # one gate stub a unit, source and drain stubs every 4 um
-  stack [expr {$left + 1.5}] $gate_y 1 3
-  stub $gate [expr {$left + 1.5}] $gate_y
-  for {set x0 [expr {$left + 0.3}]} {$x0 == $left + 0.3 || $x0 + 1.2 <= $right - 0.25} {set x0 [expr {$x0 + 4.0}]} {
-    set xd $x0
-    set xs [expr {$x0 + 0.6}]
+  set xg [expr {$xc + $side * (1.5 - $half)}]
+  stack $xg $gate_y 1 3
+  stub $gate $xg $gate_y
+  set groups [expr {max(1, int((2.0 * $half - 1.75) / 4.0) + 1)}]
+  for {set k 0} {$k < $groups} {incr k} {
+    set xd [expr {$xc + $side * (0.3 + 4.0 * $k - $half)}]
+    set xs [expr {$xd + $side * 0.6}]
     stack $xd [expr {($drain_lo + $drain_hi) / 2.0}] 2 3
     stub $drain $xd [expr {($drain_lo + $drain_hi) / 2.0}]
     stack $xs [expr {($source_lo + $source_hi) / 2.0}] 2 3
@@ -258,11 +264,12 @@ proc mos_unit {name xc yc} {
 }
 
 # resistor unit: a chain of equal segments joined alternately at top and
-# bottom, so both ends come out at the bottom (or one, for a single segment)
-proc res_unit {name xc yc} {
+# bottom; an even count brings both ends out at the bottom
+proc res_unit {name xc yc flip} {
   global resistor count
   lassign $resistor($name) w l segments a b
-  set pitch [expr {$w + 1.2}]
+  set side [expr {$flip ? -1 : 1}]
+  set pitch [expr {$side * ($w + 1.2)}]
   set x0 [expr {$xc - ($segments - 1) * $pitch / 2.0}]
   set top [expr {$yc + $l / 2.0 + 0.24}]
   set bottom [expr {$yc - $l / 2.0 - 0.24}]
@@ -275,10 +282,10 @@ proc res_unit {name xc yc} {
     magic::gencell sg13g2::rppd ${name}_$count w $w l $l bar 0 guard 0
     if {$i < $segments - 1} {
       set y [expr {$i % 2 == 0 ? $top : $bottom}]
-      rect m2 [expr {$x - $pad}] [expr {$y - 0.14}] [expr {$x + $pitch + $pad}] [expr {$y + 0.14}]
+      rect m2 [expr {$x - $side * $pad}] [expr {$y - 0.14}] [expr {$x + $pitch + $side * $pad}] [expr {$y + 0.14}]
     }
   }
-  set xa [expr {$x0 - $pad - 0.45}]
+  set xa [expr {$x0 - $side * ($pad + 0.45)}]
   rect m2 $xa [expr {$bottom - 0.14}] $x0 [expr {$bottom + 0.14}]
   stack $xa $bottom 2 3
   stub $a $xa $bottom
@@ -287,12 +294,12 @@ proc res_unit {name xc yc} {
     stack $xl $top 2 3
     stub $b $xl $top
   } else {
-    set xb [expr {$xl + $pad + 0.45}]
+    set xb [expr {$xl + $side * ($pad + 0.45)}]
     rect m2 $xl [expr {$bottom - 0.14}] $xb [expr {$bottom + 0.14}]
     stack $xb $bottom 2 3
     stub $b $xb $bottom
   }
-  set half [expr {($segments - 1) * $pitch / 2.0 + $pad + 0.65}]
+  set half [expr {($segments - 1) * abs($pitch) / 2.0 + $pad + 0.65}]
   return [list [expr {$xc - $half}] [expr {$xc + $half}] [expr {$yc - $l / 2.0 - 0.43}] [expr {$yc + $l / 2.0 + 0.43}]]
 }
 
@@ -371,30 +378,30 @@ proc place_row {kind half middle {extra {}}} {
   set x [expr {-$middle_width / 2.0}]
   foreach name $middle {
     set w [unit_width $name]
-    lappend places $name [expr {$x + $w / 2.0}]
+    lappend places $name [expr {$x + $w / 2.0}] 0
     set x [expr {$x + $w + $gap}]
   }
   set x [expr {-$middle_width / 2.0 - ($middle eq "" ? $gap / 2.0 : $gap)}]
   foreach name [lreverse $left_units] {
     set w [unit_width $name]
-    lappend places $name [expr {$x - $w / 2.0}]
+    lappend places $name [expr {$x - $w / 2.0}] 0
     set x [expr {$x - $w - $gap}]
   }
   set x [expr {$middle_width / 2.0 + ($middle eq "" ? $gap / 2.0 : $gap)}]
   foreach name $right_units {
     set w [unit_width $name]
-    lappend places $name [expr {$x + $w / 2.0}]
+    lappend places $name [expr {$x + $w / 2.0}] 1
     set x [expr {$x + $w + $gap}]
   }
 
   set xmin 1e9
   set xmax -1e9
   set stubs {}
-  foreach {name xc} $places {
+  foreach {name xc flip} $places {
     if {[info exists device($name)]} {
-      set box [mos_unit $name $xc $yc]
+      set box [mos_unit $name $xc $yc $flip]
     } else {
-      set box [res_unit $name $xc $yc]
+      set box [res_unit $name $xc $yc $flip]
     }
     set xmin [expr {min($xmin, [lindex $box 0])}]
     set xmax [expr {max($xmax, [lindex $box 1])}]
@@ -402,26 +409,23 @@ proc place_row {kind half middle {extra {}}} {
   set top [expr {$yc + $height / 2.0}]
   set bottom [expr {$yc - $height / 2.0}]
 
-  # body ties under the row
+  # guard ring of body ties, joined to its supply at both lower corners
   if {$kind ne "res"} {
-    set tap_lo [expr {$bottom - 1.15}]
-    set tap_hi [expr {$bottom - 0.55}]
+    set ring_lo [expr {$bottom - 1.15}]
+    set ring_hi [expr {$top + 1.3}]
     set xl [expr {$xmin - 1.5}]
     set xr [expr {$xmax + 1.5}]
-    if {$kind eq "nmos"} {
-      rect psd $xl $tap_lo $xr $tap_hi
-      rect psc [expr {$xl + 0.1}] [expr {$tap_lo + 0.15}] [expr {$xr - 0.1}] [expr {$tap_hi - 0.15}]
-      set tie vss
-    } else {
-      rect nwell [expr {$xl - 0.5}] [expr {$tap_lo - 0.5}] [expr {$xr + 0.5}] [expr {$top + 0.5}]
-      rect nsd $xl $tap_lo $xr $tap_hi
-      rect nsc [expr {$xl + 0.1}] [expr {$tap_lo + 0.15}] [expr {$xr - 0.1}] [expr {$tap_hi - 0.15}]
-      set tie vdd
+    if {$kind eq "pmos"} {
+      rect nwell [expr {$xl - 0.5}] [expr {$ring_lo - 0.5}] [expr {$xr + 0.5}] [expr {$ring_hi + 0.5}]
     }
-    rect m1 $xl [expr {$tap_lo + 0.05}] $xr [expr {$tap_hi - 0.05}]
-    foreach x [list [expr {$xl + 0.6}] [expr {$xr - 0.6}]] {
-      stack $x [expr {($tap_lo + $tap_hi) / 2.0}] 1 3
-      stub $tie $x [expr {($tap_lo + $tap_hi) / 2.0}]
+    tie_strip $kind $xl $ring_lo $xr [expr {$ring_lo + 0.6}]
+    tie_strip $kind $xl [expr {$ring_hi - 0.6}] $xr $ring_hi
+    tie_strip $kind $xl $ring_lo [expr {$xl + 0.6}] $ring_hi
+    tie_strip $kind [expr {$xr - 0.6}] $ring_lo $xr $ring_hi
+    set tie [expr {$kind eq "nmos" ? "vss" : "vdd"}]
+    foreach x [list [expr {$xl + 0.3}] [expr {$xr - 0.3}]] {
+      stack $x [expr {$ring_lo + 0.3}] 1 3
+      stub $tie $x [expr {$ring_lo + 0.3}]
     }
   }
 
@@ -460,11 +464,12 @@ proc trunk_spans {} {
   }
 }
 
-# first x from x0 up to x1 where a metal5 tab from y1 to y2 keeps clear of
+# first x from x0 towards x1 where a metal5 tab from y1 to y2 keeps clear of
 # every trunk and of the x already taken
 proc clear_of {x0 x1 y1 y2 taken} {
   global trunk span
-  for {set x $x0} {$x <= $x1} {set x [expr {$x + 0.25}]} {
+  set step [expr {$x1 > $x0 ? 0.25 : -0.25}]
+  for {set x $x0} {($x - $x1) * $step <= 0} {set x [expr {$x + $step}]} {
     set clear [expr {$taken eq "" || abs($x - $taken) > 1.5}]
     foreach net [array names trunk] {
       if {[info exists span($net)]} {
@@ -485,10 +490,12 @@ proc clear_of {x0 x1 y1 y2 taken} {
 proc place_caps {half middle dir plate_y0 tracks} {
   global capacitor
   set units [concat [expand $half] [expand $middle] [mirror [expand $half]]]
+  set first_right [expr {[llength [expand $half]] + [llength [expand $middle]]}]
   set total -2.4
   foreach name $units { set total [expr {$total + [unit_width $name] + 2.4}] }
   set x [expr {-$total / 2.0}]
   set xs {}
+  set index 0
   foreach name $units {
     lassign $capacitor($name) w l top_net bottom_net
     set size [unit_width $name]
@@ -498,8 +505,10 @@ proc place_caps {half middle dir plate_y0 tracks} {
     set land [expr {$edge + $dir * 1.4}]
     lassign [dict get $tracks $bottom_net] yb wb
     lassign [dict get $tracks $top_net] yt wt
-    set xb [clear_of [expr {$x + 0.5}] [expr {$x + $size - 0.5}] [expr {min($yb, $edge)}] [expr {max($yb, $edge)}] {}]
-    set xt [clear_of [expr {$x + 0.5}] [expr {$x + $size - 0.5}] [expr {min($yt, $land)}] [expr {max($yt, $land)}] $xb]
+    set near [expr {$index < $first_right ? $x + 0.5 : $x + $size - 0.5}]
+    set far  [expr {$index < $first_right ? $x + $size - 0.5 : $x + 0.5}]
+    set xb [clear_of $near $far [expr {min($yb, $edge)}] [expr {max($yb, $edge)}] {}]
+    set xt [clear_of $near $far [expr {min($yt, $land)}] [expr {max($yt, $land)}] $xb]
     rect m6 [expr {$xt - 0.85}] [expr {$plate_y0 + $size / 2.0}] [expr {$xt + 0.85}] [expr {$land + $dir * 0.85}]
     rect m5 [expr {$xt - 0.4}] [expr {$land - 0.4}] [expr {$xt + 0.4}] [expr {$land + 0.4}]
     rect via5 [expr {$xt - 0.31}] [expr {$land - 0.31}] [expr {$xt + 0.31}] [expr {$land + 0.31}]
@@ -509,6 +518,7 @@ proc place_caps {half middle dir plate_y0 tracks} {
       lappend xs [list $net $xtab 0]
     }
     set x [expr {$x + $size + 2.4}]
+    incr index
   }
   return $xs
 }
@@ -534,9 +544,9 @@ set cap_size [unit_width Cto]
 lassign [stack_tracks {ocm vss xcm} [expr {$cap_size + 2.5}]] tracks y_cursor
 lappend zones [list $tracks [place_caps {Cto} {} 1 0 $tracks]]
 
-# tail, input pair with the replica and trim pair, M4 with M6, clamps
-place_row nmos {Dn10 M3p M3n} {Mrt Mat Mrt}
-place_row nmos {Dn10 M1p M1n M1n M1p} {Mr1 Ma Mb Mr1}
+# split tails with Rs, input pair with the replica and trim pair, M4 with M6, clamps
+place_row nmos {Dn10 M3p M3n Mrt} {Rs}
+place_row nmos {Dn10 M1p M1n M1n M1p} {Mr1 Ma Mat Mb Mr1}
 place_row nmos {Dn3 M4p*5 M6p M4p*5} {}
 place_row nmos {Mcfp1 Mcfp2 Mclp1 Mclp2} {}
 
@@ -544,8 +554,8 @@ place_row nmos {Mcfp1 Mcfp2 Mclp1 Mclp2} {}
 place_row pmos {Dp5 M5p M2p M5p M2p} {Mlc Mla Mlb}
 place_row pmos {Dp4 M9p*3 M7p M9p*4} {}
 
-# feedback and load resistors, sense resistors
-place_row res {Rd Rlp Rfp Rip} {Rs}
+# input sense, then Rf and Rl between dummies; output and x sense chains
+place_row res {Rip Rd Rlp Rfp} {}
 place_row res {Rxp Rop} {} {fbn fbp inp inn icm}
 
 # compensation and input sense capacitors, tabs down into the last tracks
