@@ -99,16 +99,16 @@ set track_space   0.5
 
 array set trunk {
   vss  {0.0 3.0}      vdd  {-4.5 2.0 4.5 2.0}
-  vb2  {-7.5 0.6}     vbn  {7.5 0.6}
-  icm  {-9.5 0.6}     vb5  {9.5 0.6}
-  sr   {-11.5 0.6}    sa   {11.5 0.6}
-  ocm  {-13.5 0.6}    xcm  {13.5 0.6}
-  db   {-15.5 0.6}
-  xp   {-17.5 0.8}    xn   {17.5 0.8}
-  outp {-20.0 1.2}    outn {20.0 1.2}
-  inp  {-22.5 0.6}    inn  {22.5 0.6}
-  sp   {-24.5 0.6}    sn   {24.5 0.6}
-  g7p  {-26.5 0.6}    g7n  {26.5 0.6}
+  outp {-7.5 1.2}     outn {7.5 1.2}
+  sr   {-10.0 0.6}    sa   {10.0 0.6}
+  xp   {-12.0 0.8}    xn   {12.0 0.8}
+  db   {-14.0 0.6}    vbn  {14.0 0.6}
+  g7p  {-16.0 0.6}    g7n  {16.0 0.6}
+  ocm  {-18.0 0.6}    xcm  {18.0 0.6}
+  vb2  {-20.0 0.6}    vb5  {20.0 0.6}
+  sp   {-22.0 0.6}    sn   {22.0 0.6}
+  icm  {-24.0 0.6}
+  inp  {-26.0 0.6}    inn  {26.0 0.6}
   fbn  {-28.5 0.6}    fbp  {28.5 0.6}
 }
 
@@ -465,16 +465,17 @@ proc trunk_spans {} {
 }
 
 # first x from x0 towards x1 where a metal5 tab from y1 to y2 keeps clear of
-# every trunk and of the x already taken
-proc clear_of {x0 x1 y1 y2 taken} {
+# the trunks of nets and of the x already taken; a trunk whose extent is not
+# known yet counts over its whole height
+proc clear_of {x0 x1 y1 y2 taken nets} {
   global trunk span
   set step [expr {$x1 > $x0 ? 0.25 : -0.25}]
   for {set x $x0} {($x - $x1) * $step <= 0} {set x [expr {$x + $step}]} {
     set clear [expr {$taken eq "" || abs($x - $taken) > 1.5}]
-    foreach net [array names trunk] {
+    foreach net $nets {
       if {[info exists span($net)]} {
         lassign $span($net) lo hi
-        if {$lo == $hi || $lo - 1.2 > $y2 + 0.3 || $hi + 1.2 < $y1 - 0.3} continue
+        if {$lo < $hi && ($lo - 1.2 > $y2 + 0.3 || $hi + 1.2 < $y1 - 0.3)} continue
       }
       foreach {tx tw} $trunk($net) {
         if {abs($x - $tx) < 0.4 + $tw / 2.0 + 0.4} { set clear 0 }
@@ -487,7 +488,7 @@ proc clear_of {x0 x1 y1 y2 taken} {
 
 # capacitor row with its plates from plate_y0; tabs run up (dir 1) or down
 # (dir -1) to their tracks, the top plate's through TopMetal1 and TopVia1
-proc place_caps {half middle dir plate_y0 tracks} {
+proc place_caps {half middle dir plate_y0 tracks nets} {
   global capacitor
   set units [concat [expand $half] [expand $middle] [mirror [expand $half]]]
   set first_right [expr {[llength [expand $half]] + [llength [expand $middle]]}]
@@ -507,8 +508,8 @@ proc place_caps {half middle dir plate_y0 tracks} {
     lassign [dict get $tracks $top_net] yt wt
     set near [expr {$index < $first_right ? $x + 0.5 : $x + $size - 0.5}]
     set far  [expr {$index < $first_right ? $x + $size - 0.5 : $x + 0.5}]
-    set xb [clear_of $near $far [expr {min($yb, $edge)}] [expr {max($yb, $edge)}] {}]
-    set xt [clear_of $near $far [expr {min($yt, $land)}] [expr {max($yt, $land)}] $xb]
+    set xb [clear_of $near $far [expr {min($yb, $edge)}] [expr {max($yb, $edge)}] {} $nets]
+    set xt [clear_of $near $far [expr {min($yt, $land)}] [expr {max($yt, $land)}] $xb $nets]
     rect m6 [expr {$xt - 0.85}] [expr {$plate_y0 + $size / 2.0}] [expr {$xt + 0.85}] [expr {$land + $dir * 0.85}]
     rect m5 [expr {$xt - 0.4}] [expr {$land - 0.4}] [expr {$xt + 0.4}] [expr {$land + 0.4}]
     rect via5 [expr {$xt - 0.31}] [expr {$land - 0.31}] [expr {$xt + 0.31}] [expr {$land + 0.31}]
@@ -542,7 +543,7 @@ proc stack_tracks {nets y} {
 # trim filter capacitors, tabs up into their own tracks
 set cap_size [unit_width Cto]
 lassign [stack_tracks {ocm vss xcm} [expr {$cap_size + 2.5}]] tracks y_cursor
-lappend zones [list $tracks [place_caps {Cto} {} 1 0 $tracks]]
+lappend zones [list $tracks [place_caps {Cto} {} 1 0 $tracks {ocm vss xcm}]]
 
 # split tails with Rs, input pair with the replica and trim pair, M4 with M6, clamps
 place_row nmos {Dn10 M3p M3n Mrt} {Rs}
@@ -562,7 +563,7 @@ place_row res {Rxp Rop} {} {fbn fbp inp inn icm}
 trunk_spans
 lassign [lindex $zones end] tracks row_stubs
 set plate_y0 [expr {$y_cursor + 3.0}]
-set cap_stubs [place_caps {Clp Cfp Cip} {} -1 $plate_y0 $tracks]
+set cap_stubs [place_caps {Clp Cfp Cip} {} -1 $plate_y0 $tracks [array names trunk]]
 set zones [lreplace $zones end end [list $tracks [concat $row_stubs $cap_stubs]]]
 
 # -----------------------------------------------------------------------------
