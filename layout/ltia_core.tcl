@@ -53,20 +53,20 @@ array set device {
   Dp4    {pmos 5    0.5   4   vdd   vdd   vdd   100}
 }
 
-# resistors: w, l of one segment, segments in series, ends a and b
+# resistors: type, w and l of one segment, segments in series, ends a and b
 array set resistor {
-  Rlp  {1    10.4   1  outp xp}
-  Rln  {1    10.4   1  outn xn}
-  Rfp  {1    10.4   1  outp fbn}
-  Rfn  {1    10.4   1  outn fbp}
-  Rd   {1    10.4   1  vss  vss}
-  Rs   {2    0.887  1  sp   sn}
-  Rip  {0.5  19.2   1  inp  icm}
-  Rin  {0.5  19.2   1  inn  icm}
-  Rop  {0.5  38.9   10 outp ocm}
-  Ron  {0.5  38.9   10 outn ocm}
-  Rxp  {0.5  38.9   10 xp   xcm}
-  Rxn  {0.5  38.9   10 xn   xcm}
+  Rlp  {rppd   1    10.4   1   outp  xp}
+  Rln  {rppd   1    10.4   1   outn  xn}
+  Rfp  {rppd   1    10.4   1   outp  fbn}
+  Rfn  {rppd   1    10.4   1   outn  fbp}
+  Rd   {rppd   1    10.4   1   vss   vss}
+  Rs   {rppd   2    0.887  1   sp    sn}
+  Rip  {rppd   0.5  19.2   1   inp   icm}
+  Rin  {rppd   0.5  19.2   1   inn   icm}
+  Rop  {rppd   0.5  38.9   10  outp  ocm}
+  Ron  {rppd   0.5  38.9   10  outn  ocm}
+  Rxp  {rppd   0.5  38.9   10  xp    xcm}
+  Rxn  {rppd   0.5  38.9   10  xn    xcm}
 }
 
 # MIM capacitors: w, l, top plate, bottom plate
@@ -267,7 +267,7 @@ proc mos_unit {name xc yc flip} {
 # bottom; an even count brings both ends out at the bottom
 proc res_unit {name xc yc flip} {
   global resistor count
-  lassign $resistor($name) w l segments a b
+  lassign $resistor($name) type w l segments a b
   set side [expr {$flip ? -1 : 1}]
   set pitch [expr {$side * ($w + 1.2)}]
   set x0 [expr {$xc - ($segments - 1) * $pitch / 2.0}]
@@ -279,7 +279,7 @@ proc res_unit {name xc yc flip} {
     set x [expr {$x0 + $i * $pitch}]
     box values [g [expr {$x - $w / 2.0}]]um [g [expr {$yc - $l / 2.0 - 0.43}]]um \
                [g [expr {$x - $w / 2.0}]]um [g [expr {$yc - $l / 2.0 - 0.43}]]um
-    magic::gencell sg13g2::rppd ${name}_$count w $w l $l bar 0 guard 0
+    magic::gencell sg13g2::$type ${name}_$count w $w l $l bar 0 guard 0
     if {$i < $segments - 1} {
       set y [expr {$i % 2 == 0 ? $top : $bottom}]
       rect m2 [expr {$x - $side * $pad}] [expr {$y - 0.14}] [expr {$x + $pitch + $side * $pad}] [expr {$y + 0.14}]
@@ -309,7 +309,7 @@ proc unit_width {name} {
     lassign $device($name) type w l nf
     return [expr {2.0 * max($nf * ($l + 0.38) / 2.0 + 0.2, 0.9)}]
   } elseif {[info exists resistor($name)]} {
-    lassign $resistor($name) w l segments
+    lassign $resistor($name) type w l segments
     return [expr {2.0 * (($segments - 1) * ($w + 1.2) / 2.0 + max($w / 2.0 - 0.02, 0.25) + 0.65)}]
   }
   lassign $capacitor($name) w l
@@ -321,7 +321,7 @@ proc unit_height {name} {
   if {[info exists device($name)]} {
     return [expr {[lindex $device($name) 1] + 0.74}]
   } elseif {[info exists resistor($name)]} {
-    return [expr {[lindex $resistor($name) 1] + 0.86}]
+    return [expr {[lindex $resistor($name) 2] + 0.86}]
   }
   return [expr {[lindex $capacitor($name) 0] + 1.2}]
 }
