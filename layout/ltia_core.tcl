@@ -359,10 +359,9 @@ set zones {}
 set y_cursor 0.0
 
 proc place_row {kind half middle {extra {}}} {
-  global gap y_cursor stubs zones device width track_default track_space
+  global gap y_cursor stubs zones device
   set half [expand $half]
   set middle [expand $middle]
-  set left_units $half
   set right_units [mirror $half]
 
   set height 0
@@ -382,7 +381,7 @@ proc place_row {kind half middle {extra {}}} {
     set x [expr {$x + $w + $gap}]
   }
   set x [expr {-$middle_width / 2.0 - ($middle eq "" ? $gap / 2.0 : $gap)}]
-  foreach name [lreverse $left_units] {
+  foreach name [lreverse $half] {
     set w [unit_width $name]
     lappend places $name [expr {$x - $w / 2.0}] 0
     set x [expr {$x - $w - $gap}]
