@@ -85,7 +85,19 @@ The extracted capacitance of the nodes that set the bandwidth is listed below (w
 | total on xp, xn | 139.4, 138.7 |
 | total on outp, outn | 155.9, 171.8 |
 
-The eye bench at typ with the extracted core in the macro (signoff sim signoff/ltia.toml with the core's layout key, not committed) gave 20.4% of a unit interval at 1 mA against 18.4% on the schematic, so the 1 mA row fails at typ on the drawn core by 0.4%. No other bench of signoff/ltia.toml was run on the extracted core.
+The 1 mA pulse-width row fails at typ on the drawn core. The eye bench was run at typ with copies of signoff/ltia.toml (not committed) that give the core its layout key or add ideal capacitors to a copy of its netlist, and its results are listed below.
+
+| Core in the macro | Pulse-width distortion at 1 mA, typ (% UI) |
+|---|---|
+| schematic with the estimated wire loads | 18.36 |
+| schematic without wire loads | 18.11 |
+| schematic plus 110 fF on each x node | 18.11 |
+| schematic plus 130 fF on each output | 18.41 |
+| schematic plus 28 fF across each Rf and 22 fF across each Rl | 18.95 |
+| extracted layout | 20.44 |
+| extracted layout with Cf of 8u x 8u (schematic and layout) | 20.11 |
+
+The capacitance across Rf and Rl costs the most per femtofarad, and the rest of the 2.3% is not located yet. The transimpedance at typ is 4.971 kOhm on the extracted core against 4.97 on the schematic. No other bench of signoff/ltia.toml was run on the extracted core.
 
 ## 5 Failures Met
 
