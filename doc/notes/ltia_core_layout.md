@@ -97,7 +97,7 @@ The 1 mA pulse-width row fails at typ on the drawn core. The eye bench was run a
 | extracted layout | 20.44 |
 | extracted layout with Cf of 8u x 8u (schematic and layout) | 20.11 |
 
-The capacitance across Rf and Rl costs the most per femtofarad, and the rest of the 2.3% is not located yet. The transimpedance at typ is 4.971 kOhm on the extracted core against 4.97 on the schematic. No other bench of signoff/ltia.toml was run on the extracted core.
+The first figure is the one in "ltia_core and ltia_cmfb", section 5. The capacitance across Rf and Rl costs the most per femtofarad, and the rest of the 2.3% is not located yet. The transimpedance at typ is 4.971 kOhm on the extracted core against 4.97 on the schematic. No other bench of signoff/ltia.toml was run on the extracted core.
 
 ## 5 Failures Met
 
