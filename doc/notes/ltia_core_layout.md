@@ -114,7 +114,7 @@ The failures below were met while drawing the core, each with its fix and the ru
 The following were not run or not drawn, and must not be taken as checked:
 - Electromigration is not checked. A source or drain stub is 0.3 um of metal3 and carries up to 0.29 mA (a tail unit).
 - Wire resistance is not extracted (parasitics "c"), so the 40% contacts and the long trunks are judged only by capacitance.
-- Rf and Rl are one unit each between two dummies. They are not split into interdigitated segments.
+- Rf and Rl are one unit each, mirrored as Rlp, Rfp, Rfn, Rln between two dummies, not interleaved. A trial with each split into two series units of 5.2 um (Rlp, Rfp, Rlp, Rfp in each half) matched LVS, but its two extra contact heads raised the transimpedance at typ from 4.971 to 5.107 kOhm and lowered the bandwidth at slow from 223.3 to 216.6 MHz. LVS can't see that difference, because it compares the summed length. In a mirrored array the split also leaves the p and n units on their own sides, so it was not kept.
 - The common centroid of M1 is along one row only. Mismatch was not simulated on the extracted core.
 - The block is tall for its width (about 1 to 3), because the sense chains and the capacitors take their own rows.
 - Density and antenna rules were not run.
