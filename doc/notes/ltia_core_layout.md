@@ -21,7 +21,7 @@ The rows are listed below from the bottom up.
 | sense chains | Rxp, Rop (10 segments of 38.9 um each) | |
 | capacitors | Clp, Cfp, Cip | |
 
-The input pair is a common centroid along its row. Each half holds two M1p and two M1n units (M1p, M1n, M1n, M1p on the left and the mirror order on the right), so the centroids of M1p and M1n both lie on the axis, with the replica and trim pair between the halves and a dummy at each end. M6 is one unit among the ten M4 units of its side and M7 one unit among the eight M7 and M9 units of its side, at the same unit size, so R = 1/10 and K = 7 are set by unit counts.
+The input pair is a common centroid along its row. Each half holds two M1p and two M1n units (M1p, M1n, M1n, M1p on the left and M1n, M1p, M1p, M1n on the right, left to right), so the centroids of M1p and M1n both lie on the axis, with the replica and trim pair between the halves and a dummy at each end. M6 is one unit among the ten M4 units of its side and M7 one unit among the eight M7 and M9 units of its side, at the same unit size, so R = 1/10 and K = 7 are set by unit counts.
 
 ## 2 Wiring
 
