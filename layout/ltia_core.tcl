@@ -136,7 +136,7 @@ proc rect {layer x1 y1 x2 y2} {
   paint $layer
 }
 
-# one cut of each via from metal lo to metal hi, with 0.05 of metal around
+# one cut of each via from metal lo to metal hi, on 0.4 um pads
 proc stack {x y lo hi} {
   set via {{} via1 via2 via3 via4}
   for {set level $lo} {$level < $hi} {incr level} {
