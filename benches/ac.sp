@@ -4,6 +4,7 @@ LTIA small-signal bandwidth
 * =============================================================================
 
 .include $ROOT/spice/ltia.sp
+.include $ROOT/benches/parts/undrawn_cells.sp
 .include $ROOT/benches/parts/photodiode.sp
 .include $ROOT/benches/parts/static_pins.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
