@@ -6,8 +6,6 @@ LTIA loop stability by Tian's method
 * The TIA loop is broken between each feedback resistor and its input, driven
 * in differential mode. The common-mode loop is broken between the CMFB output
 * and the M5 gates. tools/loop.py turns the four runs into return ratios.
-* R and K are the larger of the two halves (M6 over M4, M9 over M7) at each
-* operating point, and RK the larger product.
 
 .include $ROOT/spice/ltia.sp
 .include $ROOT/benches/parts/photodiode.sp
@@ -40,21 +38,6 @@ set wr_singlescale
 
 * no photocurrent
 alter vdrive dc = 0
-op
-let id4p = @n.xdut.xcore.xm4p.nsg13_lv_nmos[ids]
-let id4n = @n.xdut.xcore.xm4n.nsg13_lv_nmos[ids]
-let id6p = @n.xdut.xcore.xm6p.nsg13_lv_nmos[ids]
-let id6n = @n.xdut.xcore.xm6n.nsg13_lv_nmos[ids]
-let id7p = abs(@n.xdut.xcore.xm7p.nsg13_lv_pmos[ids])
-let id7n = abs(@n.xdut.xcore.xm7n.nsg13_lv_pmos[ids])
-let id9p = abs(@n.xdut.xcore.xm9p.nsg13_lv_pmos[ids])
-let id9n = abs(@n.xdut.xcore.xm9n.nsg13_lv_pmos[ids])
-let r_0 = max(id6p / id4p, id6n / id4n)
-let k_0 = max(id9p / id7p, id9n / id7n)
-let rk_0 = max(id6p / id4p * id9p / id7p, id6n / id4n * id9n / id7n)
-echo "r_0 = $&r_0"
-echo "k_0 = $&k_0"
-echo "rk_0 = $&rk_0"
 alter @vtia_p[acmag] = 1
 alter @vtia_n[acmag] = 1
 ac dec 40 1k 20g
@@ -85,21 +68,6 @@ alter @icm[acmag] = 0
 
 * 0.5 mA, clamps conducting
 alter vdrive dc = 500u
-op
-let id4p = @n.xdut.xcore.xm4p.nsg13_lv_nmos[ids]
-let id4n = @n.xdut.xcore.xm4n.nsg13_lv_nmos[ids]
-let id6p = @n.xdut.xcore.xm6p.nsg13_lv_nmos[ids]
-let id6n = @n.xdut.xcore.xm6n.nsg13_lv_nmos[ids]
-let id7p = abs(@n.xdut.xcore.xm7p.nsg13_lv_pmos[ids])
-let id7n = abs(@n.xdut.xcore.xm7n.nsg13_lv_pmos[ids])
-let id9p = abs(@n.xdut.xcore.xm9p.nsg13_lv_pmos[ids])
-let id9n = abs(@n.xdut.xcore.xm9n.nsg13_lv_pmos[ids])
-let r_500u = max(id6p / id4p, id6n / id4n)
-let k_500u = max(id9p / id7p, id9n / id7n)
-let rk_500u = max(id6p / id4p * id9p / id7p, id6n / id4n * id9n / id7n)
-echo "r_500u = $&r_500u"
-echo "k_500u = $&k_500u"
-echo "rk_500u = $&rk_500u"
 alter @vtia_p[acmag] = 1
 alter @vtia_n[acmag] = 1
 ac dec 40 1k 20g

@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+# =============================================================================
+# classab.py : Class AB bench on the core's own device names
+# =============================================================================
+"""Runs classab.sp with every role filled from the core's netlist.
+
+The extracted core has one device a finger under numbered names, so the
+mirror devices are found by their model, gate and channel nets. Each role
+must be filled by at least one device, or the bench fails.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORE = "xdut.xblocks.xcore"
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+TOKEN = re.compile(r"^\{(\w+):(\w+)\}$")
+
+# role: model, gate, the two channel nets
+ROLES = {
+    "M4p": ("sg13_lv_nmos", "xp",  {"outp", "vss"}),
+    "M4n": ("sg13_lv_nmos", "xn",  {"outn", "vss"}),
+    "M6p": ("sg13_lv_nmos", "xp",  {"g7p", "vss"}),
+    "M6n": ("sg13_lv_nmos", "xn",  {"g7n", "vss"}),
+    "M7p": ("sg13_lv_pmos", "g7p", {"g7p", "vdd"}),
+    "M7n": ("sg13_lv_pmos", "g7n", {"g7n", "vdd"}),
+    "M9p": ("sg13_lv_pmos", "g7p", {"outn", "vdd"}),
+    "M9n": ("sg13_lv_pmos", "g7n", {"outp", "vdd"}),
+}
+
+
+class BenchError(Exception):
+    """The netlist or the simulation cannot give the figures."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+# -----------------------------------------------------------------------------
+# Core devices
+# -----------------------------------------------------------------------------
+
+def core_devices(text, cell="ltia_core"):
+    """(name, model, drain, gate, source) of every MOS in the cell."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    devices, inside, found = [], False, False
+    for line in lines:
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == cell:
+            inside, found = True, True
+            continue
+        if fields[0] == ".ends" and inside:
+            inside = False
+            continue
+        if not inside or not fields[0].startswith("x"):
+            continue
+        positional = [field for field in fields[1:] if "=" not in field]
+        if len(positional) == 5 and positional[4].startswith("sg13_lv_"):
+            drain, gate, source, _, model = positional
+            devices.append((fields[0], model, drain, gate, source))
+    if not found:
+        raise BenchError(f"no subcircuit {cell} in the netlist")
+    return devices
+
+
+def fill_roles(devices):
+    """Devices of each role, every role filled."""
+    roles = {}
+    for role, (model, gate, channel) in ROLES.items():
+        members = [name for name, kind, drain, net, source in devices
+                   if kind == model and net == gate and {drain, source} == channel]
+        if not members:
+            raise BenchError(f"no device fills {role} ({model}, gate {gate}, channel {sorted(channel)})")
+        roles[role] = members
+    return roles
+
+
+def role_lines(role, vector, roles):
+    """Control lines that sum the drain currents of a role into a vector."""
+    model = ROLES[role][0]
+    lines = [f"let {vector} = 0"]
+    for name in roles[role]:
+        lines.append(f"let {vector} = {vector} + abs(@n.{CORE}.{name}.n{model}[ids])")
+    return lines
+
+
+# -----------------------------------------------------------------------------
+# Deck and run
+# -----------------------------------------------------------------------------
+
+def compose(roles):
+    pdk_root = environment("PDK_ROOT")
+    lines = open(os.path.join(ROOT, "benches", "classab.sp")).read().splitlines()
+    deck = [lines[0],
+            f".include {environment('SIGNOFF_HEADER')}",
+            f".include {environment('SIGNOFF_NETLIST')}"]
+    for line in lines[1:]:
+        line = line.replace("$ROOT", ROOT).replace("$PDK_ROOT", pdk_root)
+        match = TOKEN.match(line.strip())
+        if match:
+            deck += role_lines(match.group(1), match.group(2), roles)
+        else:
+            deck.append(line)
+    return "\n".join(deck) + "\n"
+
+
+def run(deck):
+    folder = environment("SIGNOFF_DIR")
+    path = os.path.join(folder, "classab.run.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, "classab.run.log"), "w") as handle:
+        handle.write(output)
+    errors = [line for line in output.splitlines() if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"classab.sp failed: {errors[:3] or result.returncode}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = match.group(2)
+    return figures
+
+
+def main():
+    try:
+        netlist = open(environment("SIGNOFF_NETLIST")).read()
+        roles = fill_roles(core_devices(netlist))
+        figures = run(compose(roles))
+        for name in ("rk_0", "rk_500u"):
+            if name not in figures:
+                raise BenchError(f"classab.sp printed no {name}")
+    except (BenchError, OSError) as error:
+        print(f"classab: {error}", file=sys.stderr)
+        return 1
+    for role, members in roles.items():
+        print(f"{role.lower()}_fingers = {len(members)}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
