@@ -86,13 +86,13 @@ C {lab_pin.sym} 1820 -580 0 1 {name=l37 lab=vbn}
 C {lab_pin.sym} 1780 -550 0 0 {name=l38 lab=vcmref}
 C {lab_pin.sym} 1820 -520 0 1 {name=l39 lab=tail_b}
 C {lab_pin.sym} 1820 -550 0 1 {name=l40 lab=vss}
-T {M1 at 1/10, gives MN5 the V_DS of the core tail} 1890 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -350 0 0 {name=MN5 l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1 at 1/8, gives MN5 the V_DS of the core tail} 1890 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -350 0 0 {name=MN5 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -380 0 1 {name=l41 lab=tail_b}
 C {lab_pin.sym} 1780 -350 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 1820 -320 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1820 -350 0 1 {name=l44 lab=vss}
-T {tail unit of the core, diode through MN13} 1890 -370 0 0 0.2 0.2 {}
+T {tail unit of the core (40u), diode through MN13} 1890 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -150 0 0 {name=C2 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -180 0 1 {name=l45 lab=vbn}
 C {lab_pin.sym} 1800 -120 0 1 {name=l46 lab=vss}

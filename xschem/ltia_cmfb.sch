@@ -44,7 +44,7 @@ C {lab_pin.sym} 400 560 0 0 {name=l14 lab=vcmref}
 C {lab_pin.sym} 440 590 0 1 {name=l15 lab=tc}
 C {lab_pin.sym} 440 560 0 1 {name=l16 lab=vss}
 T {as Mc} 480 605 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 560 0 0 {name=Mt l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 560 0 0 {name=Mt l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 530 0 1 {name=l17 lab=tc}
 C {lab_pin.sym} 820 560 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 860 590 0 1 {name=l19 lab=vss}

@@ -20,34 +20,34 @@ C {ipin.sym} -700 370 0 0 {name=p10 lab=vb5}
 C {iopin.sym} -700 400 0 0 {name=p11 lab=fbp}
 C {iopin.sym} -700 430 0 0 {name=p12 lab=fbn}
 T {---- Input pair ------------------------------} -240 70 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1p l=0.5u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1p l=0.5u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l1 lab=xp}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 230 0 1 {name=l3 lab=sp}
 C {lab_pin.sym} 20 200 0 1 {name=l4 lab=vss}
-T {gm/Id near 17, 0.19 V left on M3} 60 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 200 0 0 {name=M3p l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2/3 of the old gate area, less C_in} 60 245 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 200 0 0 {name=M3p l=0.5u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 170 0 1 {name=l5 lab=sp}
 C {lab_pin.sym} 400 200 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} 440 230 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 440 200 0 1 {name=l8 lab=vss}
-T {8 tail units, 0.57 mA} 480 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 0 {name=M1n l=0.5u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 wide tail units, 0.57 mA at low V_DSsat} 480 245 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 0 {name=M1n l=0.5u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 170 0 1 {name=l9 lab=xn}
 C {lab_pin.sym} 820 200 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 860 230 0 1 {name=l11 lab=sn}
 C {lab_pin.sym} 860 200 0 1 {name=l12 lab=vss}
-T {gm/Id near 17, 0.19 V left on M3} 900 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 200 0 0 {name=M3n l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2/3 of the old gate area, less C_in} 900 245 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 200 0 0 {name=M3n l=0.5u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 170 0 1 {name=l13 lab=sn}
 C {lab_pin.sym} 1240 200 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 1280 230 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1280 200 0 1 {name=l16 lab=vss}
-T {8 tail units, 0.57 mA} 1320 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1680 200 0 0 {name=Rs w=2u l=0.887u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {8 wide tail units, 0.57 mA at low V_DSsat} 1320 245 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1680 200 0 0 {name=Rs w=2u l=0.55u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 170 0 1 {name=l17 lab=sp}
 C {lab_pin.sym} 1680 230 0 1 {name=l18 lab=sn}
-T {degeneration, T 8.4 to 11.4} 1740 245 0 0 0.15 0.15 {}
+T {106 Ohm, T near 10 with the smaller M1} 1740 245 0 0 0.15 0.15 {}
 T {---- Stage-1 loads and replica ---------------} -240 430 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 560 0 0 {name=M2p l=0.5u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l19 lab=vdd}
@@ -77,13 +77,13 @@ C {sg13g2_pr/cap_cmim.sym} 2100 560 0 0 {name=Cin model=cap_cmim w=8u l=8u m=1 s
 C {lab_pin.sym} 2100 530 0 1 {name=l33 lab=inn}
 C {lab_pin.sym} 2100 590 0 1 {name=l34 lab=icm}
 T {as Cip} 2160 605 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 560 0 0 {name=Mr1 l=0.5u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 560 0 0 {name=Mr1 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 530 0 1 {name=l35 lab=vb2}
 C {lab_pin.sym} 2500 560 0 0 {name=l36 lab=icm}
 C {lab_pin.sym} 2540 590 0 1 {name=l37 lab=sr}
 C {lab_pin.sym} 2540 560 0 1 {name=l38 lab=vss}
 T {M1 density, Mrt at tail V_DS} 2580 605 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 560 0 0 {name=Mrt l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 560 0 0 {name=Mrt l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2960 530 0 1 {name=l39 lab=sr}
 C {lab_pin.sym} 2920 560 0 0 {name=l40 lab=vbn}
 C {lab_pin.sym} 2960 590 0 1 {name=l41 lab=vss}
@@ -96,19 +96,19 @@ C {lab_pin.sym} 3380 590 0 1 {name=l45 lab=vb2}
 C {lab_pin.sym} 3380 560 0 1 {name=l46 lab=vdd}
 T {diode, 4 M2 fingers} 3420 605 0 0 0.15 0.15 {}
 T {---- Stage-1 common-mode trim ----------------} -240 790 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 920 0 0 {name=Rop w=0.5u l=389u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 920 0 0 {name=Rop w=0.5u l=61.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 890 0 1 {name=l47 lab=outp}
 C {lab_pin.sym} 0 950 0 1 {name=l48 lab=ocm}
-T {output common-mode sense} 60 965 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 420 920 0 0 {name=Ron w=0.5u l=389u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {output CM sense, rhigh 200 kOhm, no match to Rf needed} 60 965 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 420 920 0 0 {name=Ron w=0.5u l=61.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 890 0 1 {name=l49 lab=outn}
 C {lab_pin.sym} 420 950 0 1 {name=l50 lab=ocm}
 T {as Rop} 480 965 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 840 920 0 0 {name=Rxp w=0.5u l=389u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 840 920 0 0 {name=Rxp w=0.5u l=61.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 890 0 1 {name=l51 lab=xp}
 C {lab_pin.sym} 840 950 0 1 {name=l52 lab=xcm}
 T {x common-mode sense} 900 965 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1260 920 0 0 {name=Rxn w=0.5u l=389u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1260 920 0 0 {name=Rxn w=0.5u l=61.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 890 0 1 {name=l53 lab=xn}
 C {lab_pin.sym} 1260 950 0 1 {name=l54 lab=xcm}
 T {as Rxp} 1320 965 0 0 0.15 0.15 {}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 2920 920 0 0 {name=l64 lab=xcm}
 C {lab_pin.sym} 2960 950 0 1 {name=l65 lab=sa}
 C {lab_pin.sym} 2960 920 0 1 {name=l66 lab=vss}
 T {as Ma} 3000 965 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 920 0 0 {name=Mat l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 920 0 0 {name=Mat l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3380 890 0 1 {name=l67 lab=sa}
 C {lab_pin.sym} 3340 920 0 0 {name=l68 lab=vbn}
 C {lab_pin.sym} 3380 950 0 1 {name=l69 lab=vss}
@@ -171,14 +171,14 @@ C {sg13g2_pr/rppd.sym} 1260 1280 0 0 {name=Rfp w=1u l=10.4u model=rppd body=vss 
 C {lab_pin.sym} 1260 1250 0 1 {name=l89 lab=outp}
 C {lab_pin.sym} 1260 1310 0 1 {name=l90 lab=fbn}
 T {2 Rf T/(1+T) near 5 kOhm} 1320 1325 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 1280 0 0 {name=Cfp model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 1280 0 0 {name=Cfp model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 1250 0 1 {name=l91 lab=outp}
 C {lab_pin.sym} 1680 1310 0 1 {name=l92 lab=fbn}
-T {123 fF, loop zero near crossover} 1740 1325 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 1280 0 0 {name=Clp model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+T {55 fF, least that holds 55 deg at fast} 1740 1325 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1280 0 0 {name=Clp model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1250 0 1 {name=l93 lab=outp}
 C {lab_pin.sym} 2100 1310 0 1 {name=l94 lab=xp}
-T {183 fF, damps the recovery} 2160 1325 0 0 0.15 0.15 {}
+T {152 fF, damps the recovery} 2160 1325 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1280 0 0 {name=M4n l=0.5u w=60u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 1250 0 1 {name=l95 lab=outn}
 C {lab_pin.sym} 2500 1280 0 0 {name=l96 lab=xn}
@@ -199,14 +199,14 @@ C {sg13g2_pr/rppd.sym} 3780 1280 0 0 {name=Rfn w=1u l=10.4u model=rppd body=vss 
 C {lab_pin.sym} 3780 1250 0 1 {name=l105 lab=outn}
 C {lab_pin.sym} 3780 1310 0 1 {name=l106 lab=fbp}
 T {2 Rf T/(1+T) near 5 kOhm} 3840 1325 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 4200 1280 0 0 {name=Cfn model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 1280 0 0 {name=Cfn model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 1250 0 1 {name=l107 lab=outn}
 C {lab_pin.sym} 4200 1310 0 1 {name=l108 lab=fbp}
-T {123 fF, loop zero near crossover} 4260 1325 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 4620 1280 0 0 {name=Cln model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
+T {55 fF, least that holds 55 deg at fast} 4260 1325 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 4620 1280 0 0 {name=Cln model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 4620 1250 0 1 {name=l109 lab=outn}
 C {lab_pin.sym} 4620 1310 0 1 {name=l110 lab=xn}
-T {183 fF, damps the recovery} 4680 1325 0 0 0.15 0.15 {}
+T {152 fF, damps the recovery} 4680 1325 0 0 0.15 0.15 {}
 T {---- Clamps ----------------------------------} -240 1510 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1640 0 0 {name=Mcfp1 l=0.25u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1610 0 1 {name=l111 lab=outp}
