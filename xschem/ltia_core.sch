@@ -171,10 +171,10 @@ C {sg13g2_pr/rppd.sym} 1260 1280 0 0 {name=Rfp w=1u l=10.4u model=rppd body=vss 
 C {lab_pin.sym} 1260 1250 0 1 {name=l89 lab=outp}
 C {lab_pin.sym} 1260 1310 0 1 {name=l90 lab=fbn}
 T {2 Rf T/(1+T) near 5 kOhm} 1320 1325 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 1280 0 0 {name=Cfp model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 1280 0 0 {name=Cfp model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 1250 0 1 {name=l91 lab=outp}
 C {lab_pin.sym} 1680 1310 0 1 {name=l92 lab=fbn}
-T {55 fF, least that holds 55 deg at fast} 1740 1325 0 0 0.15 0.15 {}
+T {86 fF, rebound at fast under 25 mV} 1740 1325 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 1280 0 0 {name=Clp model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1250 0 1 {name=l93 lab=outp}
 C {lab_pin.sym} 2100 1310 0 1 {name=l94 lab=xp}
@@ -199,10 +199,10 @@ C {sg13g2_pr/rppd.sym} 3780 1280 0 0 {name=Rfn w=1u l=10.4u model=rppd body=vss 
 C {lab_pin.sym} 3780 1250 0 1 {name=l105 lab=outn}
 C {lab_pin.sym} 3780 1310 0 1 {name=l106 lab=fbp}
 T {2 Rf T/(1+T) near 5 kOhm} 3840 1325 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 4200 1280 0 0 {name=Cfn model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 1280 0 0 {name=Cfn model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 1250 0 1 {name=l107 lab=outn}
 C {lab_pin.sym} 4200 1310 0 1 {name=l108 lab=fbp}
-T {55 fF, least that holds 55 deg at fast} 4260 1325 0 0 0.15 0.15 {}
+T {86 fF, rebound at fast under 25 mV} 4260 1325 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 4620 1280 0 0 {name=Cln model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 4620 1250 0 1 {name=l109 lab=outn}
 C {lab_pin.sym} 4620 1310 0 1 {name=l110 lab=xn}
@@ -263,13 +263,13 @@ C {lab_pin.sym} -20 2000 0 0 {name=l144 lab=xp}
 C {lab_pin.sym} 20 2030 0 1 {name=l145 lab=vss}
 C {lab_pin.sym} 20 2000 0 1 {name=l146 lab=vss}
 T {2 of 20 M4 fingers, R = 1/10} 60 2045 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 2000 0 0 {name=M7p l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 2000 0 0 {name=M7p l=0.7u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1970 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 400 2000 0 0 {name=l148 lab=g7p}
 C {lab_pin.sym} 440 2030 0 1 {name=l149 lab=g7p}
 C {lab_pin.sym} 440 2000 0 1 {name=l150 lab=vdd}
-T {drain near output CM at typ} 480 2045 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 2000 0 0 {name=M9p l=0.5u w=140u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.7u, slower path, smaller rebound} 480 2045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2000 0 0 {name=M9p l=0.7u w=140u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1970 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 820 2000 0 0 {name=l152 lab=g7p}
 C {lab_pin.sym} 860 2030 0 1 {name=l153 lab=outn}
@@ -281,13 +281,13 @@ C {lab_pin.sym} 1240 2000 0 0 {name=l156 lab=xn}
 C {lab_pin.sym} 1280 2030 0 1 {name=l157 lab=vss}
 C {lab_pin.sym} 1280 2000 0 1 {name=l158 lab=vss}
 T {2 of 20 M4 fingers, R = 1/10} 1320 2045 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2000 0 0 {name=M7n l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2000 0 0 {name=M7n l=0.7u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 1970 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 1660 2000 0 0 {name=l160 lab=g7n}
 C {lab_pin.sym} 1700 2030 0 1 {name=l161 lab=g7n}
 C {lab_pin.sym} 1700 2000 0 1 {name=l162 lab=vdd}
-T {drain near output CM at typ} 1740 2045 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2000 0 0 {name=M9n l=0.5u w=140u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.7u, slower path, smaller rebound} 1740 2045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2000 0 0 {name=M9n l=0.7u w=140u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1970 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 2080 2000 0 0 {name=l164 lab=g7n}
 C {lab_pin.sym} 2120 2030 0 1 {name=l165 lab=outp}
