@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l1 lab=xp}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 230 0 1 {name=l3 lab=sp}
 C {lab_pin.sym} 20 200 0 1 {name=l4 lab=vss}
-T {2/3 of the old gate area, less C_in} 60 245 0 0 0.15 0.15 {}
+T {small gate, less C_in and x load} 60 245 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 200 0 0 {name=M3p l=0.5u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 170 0 1 {name=l5 lab=sp}
 C {lab_pin.sym} 400 200 0 0 {name=l6 lab=vbn}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 860 170 0 1 {name=l9 lab=xn}
 C {lab_pin.sym} 820 200 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 860 230 0 1 {name=l11 lab=sn}
 C {lab_pin.sym} 860 200 0 1 {name=l12 lab=vss}
-T {2/3 of the old gate area, less C_in} 900 245 0 0 0.15 0.15 {}
+T {small gate, less C_in and x load} 900 245 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 200 0 0 {name=M3n l=0.5u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 170 0 1 {name=l13 lab=sn}
 C {lab_pin.sym} 1240 200 0 0 {name=l14 lab=vbn}
