@@ -91,7 +91,15 @@ The operating point of the macro's schematic with the real bias cell at DAC code
 | output common mode less vcmref (mV) | -0.3 | +6.4 | -6.3 |
 | macro supply current (mA) | 4.71 | 4.71 | 4.57 |
 
-The tail units are four times wider than in the recovery work, which raised the M3 margin from +16, +24 and +9 mV to the figures above although M1 is smaller. The vbn replica (MN13 on MN5) gives the tail unit in the bias cell the V_DS of the core tail, so the tail current holds even near the edge of saturation. Six mismatch samples at typ (scratch copy of the tz deck with the kit's mismatch libraries, seeds 11 to 16, schematic) gave an M3 margin of 31 to 41 mV, a transimpedance of 4.98 to 5.06 kOhm, an output common mode within -1.7 and +4.1 mV of vcmref and an untrimmed output offset within -1.8 and +1.4 mV. The crossed corners were not run.
+The tail units are four times wider than in the recovery work, which raised the M3 margin from +16, +24 and +9 mV to the figures above although M1 is smaller. The vbn replica (MN13 on MN5) gives the tail unit in the bias cell the V_DS of the core tail, so the tail current holds even near the edge of saturation. Six mismatch samples at typ (scratch copy of the tz deck with the kit's mismatch libraries, seeds 11 to 16, schematic) gave an M3 margin of 31 to 41 mV, a transimpedance of 4.98 to 5.06 kOhm, an output common mode within -1.7 and +4.1 mV of vcmref and an untrimmed output offset within -1.8 and +1.4 mV. Four crossed corners were run on the operating point and the loop bench only (scratch headers of the kit's libraries, schematic), with the results below.
+
+| Crossed corner | margin of M3 (mV) | output CM less vcmref (mV) | rk_0, rk_500u | TIA margin at 0 mA (deg) |
+|---|---|---|---|---|
+| ss, wcs, 1.08 V, 85 C | +46 | +5.5 | 0.637, 0.617 | 60.7 |
+| ff, typ, 1.08 V, -20 C | +30 | -0.1 | 0.687, 0.741 | 60.4 |
+| sf, wcs, 1.08 V, 85 C | +38 | +2.0 | 0.670, 0.645 | 60.6 |
+| fs, bcs, 1.32 V, -20 C | +38 | -2.1 | 0.709, 0.814 | 59.1 |
+
 
 ## 5 Measured Figures
 
@@ -111,11 +119,11 @@ Every figure below is from the schematic of the macro (spice/ltia.sp with the re
 | margins of M4, M5 and M9 up to 1.5 mA DC (mV) | headroom | -141, +20, -121 | -122, -268, -249 | -153, +313, +109 | |
 | least I_D4 in the 1 mA burst (uA) | headroom | 39.4 | 2.72 | 95.4 | |
 | quiescent power of the macro (mW) | power | 5.65 | | | 7.5 at typ |
-| wrong bits of the channel | channel | CHTYP | CHSLOW | CHFAST | 0 |
+| wrong bits of the channel | channel | 0 | 0 | 0 | 0 |
 
-CHANNELTEXT
+The 1 mA packet of the channel bench, after the trim search, gives 17.67% at typ, 34.98% at slow and 14.43% at fast, with no extra crossing at any corner. The 10 uA packets give 2.9% or less at every corner. The 1.5 mA packet of the overload bench at fast gives 14.96% with no extra crossing, where the design of the recovery work gave 100 (79 extra crossings).
 
-TRIMTEXT
+The trim bench at typ with two mismatch samples (signoff sim with --samples 2, final design) left trimmed offsets of 1.19 and 0.49 mV against the 4 mV limit, and the untrimmed offsets of the two samples were -0.16 and +0.46 mV. The nominal run left 0.52 mV after the search, with a DAC step of 1.01 mV and a range of 31.8 mV.
 
 ## 6 Loops
 
@@ -238,7 +246,7 @@ The failures met in the range work have notes of their own: "Distortion of the U
 The following were not run and must not be taken as checked:
 - The 24 mismatch samples of the trim bench. The mismatch runs of the final design are the six scratch samples of section 4 and the two trim samples of section 5, so the spread of RK and of the rebound at fast is not known.
 - The closed-loop common-mode transimpedance and the stage-1 loop cut at vb2, which were not repeated after the range work, and the split of the input noise by source.
-- Crossed corners, layout, extraction and LVS.
+- The benches at the crossed corners other than the operating point and the loop bench of section 4, and layout, extraction and LVS.
 
 The weak spots found so far are listed below.
 - The 1 mA pulse-width row fails at slow (35.32% UI, eye bench). The high side of the second stage leaves saturation at 1.08 V, and the starving M4 falls to 2.7 uA in the headroom bench's burst, so the fall waits for M4 to recover.
