@@ -63,6 +63,8 @@ save @n.xdut.xblocks.xcore.xm4p.nsg13_lv_nmos[ids] @n.xdut.xblocks.xcore.xm4n.ns
 tran 10p 120n 0 20p
 
 * Every measure starts from -1, because a failed meas keeps its old value.
+* A min over an empty window returns 0 instead of failing, and I_D4 is never
+* exactly 0, so 0 is taken as a failed measure too.
 let tend = time[length(time) - 1]
 if tend < 119.9n
   echo "Error: the burst transient stopped at $&tend s"
@@ -80,7 +82,7 @@ if id4p_rest <= 0 or id4n_rest <= 0
   echo "Error: the M4 current before the burst was not found"
   quit 1
 end
-if id4p_min < 0 or id4n_min < 0
+if id4p_min <= 0 or id4n_min <= 0
   echo "Error: a least M4 current of the burst was not found"
   quit 1
 end
