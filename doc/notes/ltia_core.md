@@ -223,6 +223,7 @@ The attempts of the range work (section 7.4) are listed below. Loop figures are 
 6. **Least Cf.** Cf of 55 fF with Cl of 152 fF and M1 of 160u gave 19.1%, 22.6% and 16.0% at typ and 21.5%, 25.7% and 28.2% at slow, the best of the work, but the eye bench at fast gave 100 with 96 extra crossings (see "Rebound at the Fast Corner after the Cf Cut").
 7. **Wider M5 for the slow corner.** M5 of 120u with the CMFB loads at 20u raised the CMFB return ratio at 0.5 mA and slow from 0.38 to 3.04 but cut the TIA margin at fast to 55.1 degrees, and M5 of 90u gave 1.14 and 55.6 degrees. The least I_D4 in the headroom bench's burst at slow stayed between 4.5 and 6.3 uA.
 8. **R = 1/9.** See "Class AB Ratio of One Ninth".
+9. **Clamps with the body on the source.** With the body of every Rf and Rl clamp on its own source (which would need an isolated well), the shortened deck at slow gave 53.4%, 72.0% and 75.9% against 26.7%, 33.9% and 33.4% for the final design. The drain junction of each clamp then sits across Rf or Rl, which outweighs the lower knee. Only the Rf clamps changed gave 53.9%, 72.7% and 73.1%.
 
 The sweeps below were also run. Cf from 5u to 9u and Cl from none to 14u on the loop bench gave margins of 40 to 58.6 degrees, and margins of 57 degrees or more came with crossovers of 491 MHz or less. Removing the Class AB devices, the input common-mode bypass capacitors or the DAC outputs left the tail of the 20 uA step in place. Wider tail units at the old M1 gave M3 margins of 43, 50 and 38 mV (twice the width) and 54, 60 and 48 mV (three times) at typ, slow and fast, and M1 of 120u took about 38 mV of that back, which is why M1 is 160u.
 
