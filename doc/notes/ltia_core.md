@@ -221,9 +221,9 @@ The attempts of the range work (section 7.4) are listed below. Loop figures are 
 4. **Cf alone or Cl alone removed.** Without Cf the margin was 47.7 degrees, and without Cl 43.6 degrees.
 5. **Rl halved (two units in parallel) with Rs near 40 Ohm and no Cl.** The margin rose to 76.6 degrees but T fell to 6.7, the transimpedance fell to 3.2 kOhm at 200 MHz, and the 100 uA packet gave 61.1%.
 6. **Least Cf.** Cf of 55 fF with Cl of 152 fF and M1 of 160u gave 19.1%, 22.6% and 16.0% at typ and 21.5%, 25.7% and 28.2% at slow, the best of the work, but the eye bench at fast gave 100 with 96 extra crossings (see "Rebound at the Fast Corner after the Cf Cut").
-7. **Wider M5 for the slow corner.** M5 of 120u with the CMFB loads at 20u raised the CMFB return ratio at 0.5 mA and slow from 0.38 to 3.04 but cut the TIA margin at fast to 55.1 degrees, and M5 of 90u gave 1.14 and 55.6 degrees. The least I_D4 in the headroom bench's burst at slow stayed between 4.5 and 6.3 uA.
+7. **Wider M5 for the slow corner.** M5 of 120u with the CMFB loads at 20u raised the CMFB return ratio at 0.5 mA and slow from 0.38 to 3.04 but cut the TIA margin at fast to 55.1 degrees, and M5 of 90u gave 1.14 and 55.6 degrees. The least I_D4 in the headroom bench's burst at slow stayed between 4.5 and 6.3 uA. On the final design, M5 of 90u with the CMFB loads at 15u gave a return ratio of 0.93 at 0.5 mA and slow, a TIA margin of 59.1 degrees at fast, and the same figures on the shortened deck at slow (26.5%, 33.6% and 33.5%).
 8. **R = 1/9.** See "Class AB Ratio of One Ninth".
-9. **Clamps with the body on the source.** With the body of every Rf and Rl clamp on its own source (which would need an isolated well), the shortened deck at slow gave 53.4%, 72.0% and 75.9% against 26.7%, 33.9% and 33.4% for the final design. The drain junction of each clamp then sits across Rf or Rl, which outweighs the lower knee. Only the Rf clamps changed gave 53.9%, 72.7% and 73.1%.
+9. **Clamps with the body on the source.** With the body of every Rf and Rl clamp on its own source (which would need an isolated well), the shortened deck at slow gave 53.4%, 72.0% and 75.9% against 26.7%, 33.9% and 33.4% for the final design. The drain junction of each clamp then sits across Rf or Rl, which probably outweighs the lower knee. Only the Rf clamps changed gave 53.9%, 72.7% and 73.1%.
 
 The sweeps below were also run. Cf from 5u to 9u and Cl from none to 14u on the loop bench gave margins of 40 to 58.6 degrees, and margins of 57 degrees or more came with crossovers of 491 MHz or less. Removing the Class AB devices, the input common-mode bypass capacitors or the DAC outputs left the tail of the 20 uA step in place. Wider tail units at the old M1 gave M3 margins of 43, 50 and 38 mV (twice the width) and 54, 60 and 48 mV (three times) at typ, slow and fast, and M1 of 120u took about 38 mV of that back, which is why M1 is 160u.
 
