@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------
-ltia_comp.sch : StrongARM comparator for the trim search
+ltia_comp.sch : NMOS-input StrongARM comparator for the trim search
 ------------------------------------------------------------} 0 -260 0 0 0.3 0.3 {}
 C {iopin.sym} 0 -120 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 80 -120 0 0 {name=p2 lab=vss}
@@ -20,13 +20,13 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=inp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=gp}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {long L, low Vt, passes 0.6 V at slow} 130 -20 0 0 0.2 0.2 {}
+T {long L, low Vt, passes 0.72 V at slow} 130 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=inp}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=enb}
 C {lab_pin.sym} 620 30 0 1 {name=l7 lab=gp}
 C {lab_pin.sym} 620 0 0 1 {name=l8 lab=vdd}
-T {passes low common mode} 730 -20 0 0 0.2 0.2 {}
+T {passes the high common mode} 730 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l9 lab=inn}
 C {lab_pin.sym} 1180 0 0 0 {name=l10 lab=en}
@@ -39,18 +39,18 @@ C {lab_pin.sym} 1780 0 0 0 {name=l14 lab=enb}
 C {lab_pin.sym} 1820 30 0 1 {name=l15 lab=gn}
 C {lab_pin.sym} 1820 0 0 1 {name=l16 lab=vdd}
 T {matches M2} 1930 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 2380 0 0 0 {name=l18 lab=en}
-C {lab_pin.sym} 2420 30 0 1 {name=l19 lab=gp}
-C {lab_pin.sym} 2420 0 0 1 {name=l20 lab=vdd}
-T {parks gp at vdd, pair off} 2530 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -30 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 2980 0 0 0 {name=l22 lab=en}
-C {lab_pin.sym} 3020 30 0 1 {name=l23 lab=gn}
-C {lab_pin.sym} 3020 0 0 1 {name=l24 lab=vdd}
-T {parks gn at vdd, pair off} 3130 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=l17 lab=gp}
+C {lab_pin.sym} 2380 0 0 0 {name=l18 lab=enb}
+C {lab_pin.sym} 2420 30 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 2420 0 0 1 {name=l20 lab=vss}
+T {parks gp at vss, pair off} 2530 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 1 {name=l21 lab=gn}
+C {lab_pin.sym} 2980 0 0 0 {name=l22 lab=enb}
+C {lab_pin.sym} 3020 30 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 3020 0 0 1 {name=l24 lab=vss}
+T {parks gn at vss, pair off} 3130 -20 0 0 0.2 0.2 {}
 T {control inverters} -40 130 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l25 lab=vdd}
@@ -64,295 +64,286 @@ C {lab_pin.sym} 580 220 0 0 {name=l30 lab=en}
 C {lab_pin.sym} 620 250 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 620 220 0 1 {name=l32 lab=vss}
 T {light load} 730 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 220 0 0 {name=M9 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 220 0 0 {name=M9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 190 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1180 220 0 0 {name=l34 lab=clk}
 C {lab_pin.sym} 1220 250 0 1 {name=l35 lab=clkb}
 C {lab_pin.sym} 1220 220 0 1 {name=l36 lab=vdd}
-T {tail and resets, sharp edge} 1330 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 220 0 0 {name=M10 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sharp edge for clki} 1330 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 220 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 190 0 1 {name=l37 lab=clkb}
 C {lab_pin.sym} 1780 220 0 0 {name=l38 lab=clk}
 C {lab_pin.sym} 1820 250 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1820 220 0 1 {name=l40 lab=vss}
-T {tail and resets, sharp edge} 1930 200 0 0 0.2 0.2 {}
+T {sharp edge for clki} 1930 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 220 0 0 {name=M40 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 190 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 2380 220 0 0 {name=l42 lab=clkb}
+C {lab_pin.sym} 2420 250 0 1 {name=l43 lab=clki}
+C {lab_pin.sym} 2420 220 0 1 {name=l44 lab=vdd}
+T {tail and precharge, sharp edge} 2530 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 220 0 0 {name=M41 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 190 0 1 {name=l45 lab=clki}
+C {lab_pin.sym} 2980 220 0 0 {name=l46 lab=clkb}
+C {lab_pin.sym} 3020 250 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 3020 220 0 1 {name=l48 lab=vss}
+T {tail and precharge, sharp edge} 3130 200 0 0 0.2 0.2 {}
 T {StrongARM} -40 350 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=M11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 410 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} -20 440 0 0 {name=l42 lab=clkb}
-C {lab_pin.sym} 20 470 0 1 {name=l43 lab=tail}
-C {lab_pin.sym} 20 440 0 1 {name=l44 lab=vdd}
-T {small drop at slow, eases gm/I at typ} 130 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 440 0 0 {name=M12A l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 410 0 1 {name=l45 lab=tail}
-C {lab_pin.sym} 580 440 0 0 {name=l46 lab=gp}
-C {lab_pin.sym} 620 470 0 1 {name=l47 lab=dp}
-C {lab_pin.sym} 620 440 0 1 {name=l48 lab=vdd}
-T {pair unit, 4 x 10 um2, own dL draw} 730 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 440 0 0 {name=M12B l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 410 0 1 {name=l49 lab=tail}
-C {lab_pin.sym} 1180 440 0 0 {name=l50 lab=gp}
-C {lab_pin.sym} 1220 470 0 1 {name=l51 lab=dp}
-C {lab_pin.sym} 1220 440 0 1 {name=l52 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M11 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 410 0 1 {name=l49 lab=tail}
+C {lab_pin.sym} -20 440 0 0 {name=l50 lab=clki}
+C {lab_pin.sym} 20 470 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 20 440 0 1 {name=l52 lab=vss}
+T {limits the pair current at high common mode} 130 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 440 0 0 {name=M12A l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 410 0 1 {name=l53 lab=dp}
+C {lab_pin.sym} 580 440 0 0 {name=l54 lab=gp}
+C {lab_pin.sym} 620 470 0 1 {name=l55 lab=tail}
+C {lab_pin.sym} 620 440 0 1 {name=l56 lab=vss}
+T {pair unit, 4 x 20 um2, own dL draw} 730 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 440 0 0 {name=M12B l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 410 0 1 {name=l57 lab=dp}
+C {lab_pin.sym} 1180 440 0 0 {name=l58 lab=gp}
+C {lab_pin.sym} 1220 470 0 1 {name=l59 lab=tail}
+C {lab_pin.sym} 1220 440 0 1 {name=l60 lab=vss}
 T {pair unit} 1330 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 440 0 0 {name=M12C l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 410 0 1 {name=l53 lab=tail}
-C {lab_pin.sym} 1780 440 0 0 {name=l54 lab=gp}
-C {lab_pin.sym} 1820 470 0 1 {name=l55 lab=dp}
-C {lab_pin.sym} 1820 440 0 1 {name=l56 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 440 0 0 {name=M12C l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 410 0 1 {name=l61 lab=dp}
+C {lab_pin.sym} 1780 440 0 0 {name=l62 lab=gp}
+C {lab_pin.sym} 1820 470 0 1 {name=l63 lab=tail}
+C {lab_pin.sym} 1820 440 0 1 {name=l64 lab=vss}
 T {pair unit} 1930 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 440 0 0 {name=M12D l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 410 0 1 {name=l57 lab=tail}
-C {lab_pin.sym} 2380 440 0 0 {name=l58 lab=gp}
-C {lab_pin.sym} 2420 470 0 1 {name=l59 lab=dp}
-C {lab_pin.sym} 2420 440 0 1 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 440 0 0 {name=M12D l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 410 0 1 {name=l65 lab=dp}
+C {lab_pin.sym} 2380 440 0 0 {name=l66 lab=gp}
+C {lab_pin.sym} 2420 470 0 1 {name=l67 lab=tail}
+C {lab_pin.sym} 2420 440 0 1 {name=l68 lab=vss}
 T {pair unit} 2530 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 440 0 0 {name=M13A l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 410 0 1 {name=l61 lab=tail}
-C {lab_pin.sym} 2980 440 0 0 {name=l62 lab=gn}
-C {lab_pin.sym} 3020 470 0 1 {name=l63 lab=dn}
-C {lab_pin.sym} 3020 440 0 1 {name=l64 lab=vdd}
-T {pair unit, 4 x 10 um2, own dL draw} 3130 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 660 0 0 {name=M13B l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l65 lab=tail}
-C {lab_pin.sym} -20 660 0 0 {name=l66 lab=gn}
-C {lab_pin.sym} 20 690 0 1 {name=l67 lab=dn}
-C {lab_pin.sym} 20 660 0 1 {name=l68 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 440 0 0 {name=M13A l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 410 0 1 {name=l69 lab=dn}
+C {lab_pin.sym} 2980 440 0 0 {name=l70 lab=gn}
+C {lab_pin.sym} 3020 470 0 1 {name=l71 lab=tail}
+C {lab_pin.sym} 3020 440 0 1 {name=l72 lab=vss}
+T {pair unit, 4 x 20 um2, own dL draw} 3130 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=M13B l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l73 lab=dn}
+C {lab_pin.sym} -20 660 0 0 {name=l74 lab=gn}
+C {lab_pin.sym} 20 690 0 1 {name=l75 lab=tail}
+C {lab_pin.sym} 20 660 0 1 {name=l76 lab=vss}
 T {pair unit} 130 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 660 0 0 {name=M13C l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 630 0 1 {name=l69 lab=tail}
-C {lab_pin.sym} 580 660 0 0 {name=l70 lab=gn}
-C {lab_pin.sym} 620 690 0 1 {name=l71 lab=dn}
-C {lab_pin.sym} 620 660 0 1 {name=l72 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 660 0 0 {name=M13C l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 630 0 1 {name=l77 lab=dn}
+C {lab_pin.sym} 580 660 0 0 {name=l78 lab=gn}
+C {lab_pin.sym} 620 690 0 1 {name=l79 lab=tail}
+C {lab_pin.sym} 620 660 0 1 {name=l80 lab=vss}
 T {pair unit} 730 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 660 0 0 {name=M13D l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 630 0 1 {name=l73 lab=tail}
-C {lab_pin.sym} 1180 660 0 0 {name=l74 lab=gn}
-C {lab_pin.sym} 1220 690 0 1 {name=l75 lab=dn}
-C {lab_pin.sym} 1220 660 0 1 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 660 0 0 {name=M13D l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 630 0 1 {name=l81 lab=dn}
+C {lab_pin.sym} 1180 660 0 0 {name=l82 lab=gn}
+C {lab_pin.sym} 1220 690 0 1 {name=l83 lab=tail}
+C {lab_pin.sym} 1220 660 0 1 {name=l84 lab=vss}
 T {pair unit} 1330 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 660 0 0 {name=M14A l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 630 0 1 {name=l77 lab=dp}
-C {lab_pin.sym} 1780 660 0 0 {name=l78 lab=ln}
-C {lab_pin.sym} 1820 690 0 1 {name=l79 lab=lp}
-C {lab_pin.sym} 1820 660 0 1 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 660 0 0 {name=M14A l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 630 0 1 {name=l85 lab=lp}
+C {lab_pin.sym} 1780 660 0 0 {name=l86 lab=ln}
+C {lab_pin.sym} 1820 690 0 1 {name=l87 lab=dp}
+C {lab_pin.sym} 1820 660 0 1 {name=l88 lab=vss}
 T {latch unit, 4 um2 a side} 1930 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 660 0 0 {name=M14B l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 630 0 1 {name=l81 lab=dp}
-C {lab_pin.sym} 2380 660 0 0 {name=l82 lab=ln}
-C {lab_pin.sym} 2420 690 0 1 {name=l83 lab=lp}
-C {lab_pin.sym} 2420 660 0 1 {name=l84 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 660 0 0 {name=M14B l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 630 0 1 {name=l89 lab=lp}
+C {lab_pin.sym} 2380 660 0 0 {name=l90 lab=ln}
+C {lab_pin.sym} 2420 690 0 1 {name=l91 lab=dp}
+C {lab_pin.sym} 2420 660 0 1 {name=l92 lab=vss}
 T {latch unit} 2530 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 660 0 0 {name=M15A l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 630 0 1 {name=l85 lab=dn}
-C {lab_pin.sym} 2980 660 0 0 {name=l86 lab=lp}
-C {lab_pin.sym} 3020 690 0 1 {name=l87 lab=ln}
-C {lab_pin.sym} 3020 660 0 1 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 660 0 0 {name=M15A l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 630 0 1 {name=l93 lab=ln}
+C {lab_pin.sym} 2980 660 0 0 {name=l94 lab=lp}
+C {lab_pin.sym} 3020 690 0 1 {name=l95 lab=dn}
+C {lab_pin.sym} 3020 660 0 1 {name=l96 lab=vss}
 T {latch unit, 4 um2 a side} 3130 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=M15B l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 850 0 1 {name=l89 lab=dn}
-C {lab_pin.sym} -20 880 0 0 {name=l90 lab=lp}
-C {lab_pin.sym} 20 910 0 1 {name=l91 lab=ln}
-C {lab_pin.sym} 20 880 0 1 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=M15B l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 850 0 1 {name=l97 lab=ln}
+C {lab_pin.sym} -20 880 0 0 {name=l98 lab=lp}
+C {lab_pin.sym} 20 910 0 1 {name=l99 lab=dn}
+C {lab_pin.sym} 20 880 0 1 {name=l100 lab=vss}
 T {latch unit} 130 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 880 0 0 {name=M16 l=1.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 850 0 1 {name=l93 lab=lp}
-C {lab_pin.sym} 580 880 0 0 {name=l94 lab=ln}
-C {lab_pin.sym} 620 910 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 620 880 0 1 {name=l96 lab=vss}
-T {weak, joins regeneration late} 730 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 880 0 0 {name=M17 l=1.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 850 0 1 {name=l97 lab=ln}
-C {lab_pin.sym} 1180 880 0 0 {name=l98 lab=lp}
-C {lab_pin.sym} 1220 910 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 1220 880 0 1 {name=l100 lab=vss}
-T {weak, joins regeneration late} 1330 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 880 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 850 0 1 {name=l101 lab=dp}
-C {lab_pin.sym} 1780 880 0 0 {name=l102 lab=clkb}
-C {lab_pin.sym} 1820 910 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} 1820 880 0 1 {name=l104 lab=vss}
-T {clears memory, little injection} 1930 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 880 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 850 0 1 {name=l105 lab=dn}
-C {lab_pin.sym} 2380 880 0 0 {name=l106 lab=clkb}
-C {lab_pin.sym} 2420 910 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 2420 880 0 1 {name=l108 lab=vss}
-T {clears memory, little injection} 2530 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 880 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 850 0 1 {name=l109 lab=lp}
-C {lab_pin.sym} 2980 880 0 0 {name=l110 lab=clkb}
-C {lab_pin.sym} 3020 910 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 3020 880 0 1 {name=l112 lab=vss}
-T {little injection} 3130 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=M21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 1 {name=l113 lab=ln}
-C {lab_pin.sym} -20 1100 0 0 {name=l114 lab=clkb}
-C {lab_pin.sym} 20 1130 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 20 1100 0 1 {name=l116 lab=vss}
-T {little injection} 130 1080 0 0 0.2 0.2 {}
-T {kickback dummies} -40 1230 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=M36 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1290 0 1 {name=l117 lab=dummy}
-C {lab_pin.sym} -20 1320 0 0 {name=l118 lab=gp}
-C {lab_pin.sym} 20 1350 0 1 {name=l119 lab=dummy}
-C {lab_pin.sym} 20 1320 0 1 {name=l120 lab=vdd}
-T {channel charge opposes pair kick} 130 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1320 0 0 {name=M37 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1290 0 1 {name=l121 lab=dummy}
-C {lab_pin.sym} 580 1320 0 0 {name=l122 lab=gn}
-C {lab_pin.sym} 620 1350 0 1 {name=l123 lab=dummy}
-C {lab_pin.sym} 620 1320 0 1 {name=l124 lab=vdd}
-T {channel charge opposes pair kick} 730 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1320 0 0 {name=M38 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1290 0 1 {name=l125 lab=vdd}
-C {lab_pin.sym} 1180 1320 0 0 {name=l126 lab=clk}
-C {lab_pin.sym} 1220 1350 0 1 {name=l127 lab=dummy}
-C {lab_pin.sym} 1220 1320 0 1 {name=l128 lab=vdd}
-T {edge timed to tail} 1330 1300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1320 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1290 0 1 {name=l129 lab=dummy}
-C {lab_pin.sym} 1780 1320 0 0 {name=l130 lab=clk}
-C {lab_pin.sym} 1820 1350 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 1820 1320 0 1 {name=l132 lab=vss}
-T {edge timed to tail} 1930 1300 0 0 0.2 0.2 {}
-T {high-threshold inverters} -40 1450 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1540 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1510 0 1 {name=l133 lab=vdd}
-C {lab_pin.sym} -20 1540 0 0 {name=l134 lab=ln}
-C {lab_pin.sym} 20 1570 0 1 {name=l135 lab=setb}
-C {lab_pin.sym} 20 1540 0 1 {name=l136 lab=vdd}
-T {high trip, ignores common-mode rise} 130 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1540 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1510 0 1 {name=l137 lab=setb}
-C {lab_pin.sym} 580 1540 0 0 {name=l138 lab=ln}
-C {lab_pin.sym} 620 1570 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 620 1540 0 1 {name=l140 lab=vss}
-T {weak, high trip} 730 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1540 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1510 0 1 {name=l141 lab=vdd}
-C {lab_pin.sym} 1180 1540 0 0 {name=l142 lab=lp}
-C {lab_pin.sym} 1220 1570 0 1 {name=l143 lab=resetb}
-C {lab_pin.sym} 1220 1540 0 1 {name=l144 lab=vdd}
-T {high trip, ignores common-mode rise} 1330 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1540 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1510 0 1 {name=l145 lab=resetb}
-C {lab_pin.sym} 1780 1540 0 0 {name=l146 lab=lp}
-C {lab_pin.sym} 1820 1570 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 1820 1540 0 1 {name=l148 lab=vss}
-T {weak, high trip} 1930 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 880 0 0 {name=M16 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 850 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 580 880 0 0 {name=l102 lab=ln}
+C {lab_pin.sym} 620 910 0 1 {name=l103 lab=lp}
+C {lab_pin.sym} 620 880 0 1 {name=l104 lab=vdd}
+T {latch PMOS, joins once lp and ln fall} 730 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 880 0 0 {name=M17 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 850 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 1180 880 0 0 {name=l106 lab=lp}
+C {lab_pin.sym} 1220 910 0 1 {name=l107 lab=ln}
+C {lab_pin.sym} 1220 880 0 1 {name=l108 lab=vdd}
+T {latch PMOS, joins once lp and ln fall} 1330 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 880 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 850 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 1780 880 0 0 {name=l110 lab=clki}
+C {lab_pin.sym} 1820 910 0 1 {name=l111 lab=dp}
+C {lab_pin.sym} 1820 880 0 1 {name=l112 lab=vdd}
+T {precharge, clears memory} 1930 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 880 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 850 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 2380 880 0 0 {name=l114 lab=clki}
+C {lab_pin.sym} 2420 910 0 1 {name=l115 lab=dn}
+C {lab_pin.sym} 2420 880 0 1 {name=l116 lab=vdd}
+T {precharge, clears memory} 2530 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 880 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 850 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 2980 880 0 0 {name=l118 lab=clki}
+C {lab_pin.sym} 3020 910 0 1 {name=l119 lab=lp}
+C {lab_pin.sym} 3020 880 0 1 {name=l120 lab=vdd}
+T {precharge} 3130 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} -20 1100 0 0 {name=l122 lab=clki}
+C {lab_pin.sym} 20 1130 0 1 {name=l123 lab=ln}
+C {lab_pin.sym} 20 1100 0 1 {name=l124 lab=vdd}
+T {precharge} 130 1080 0 0 0.2 0.2 {}
+T {low-threshold inverters} -40 1450 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1540 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1510 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} -20 1540 0 0 {name=l142 lab=lp}
+C {lab_pin.sym} 20 1570 0 1 {name=l143 lab=set}
+C {lab_pin.sym} 20 1540 0 1 {name=l144 lab=vdd}
+T {weak, low trip} 130 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1540 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1510 0 1 {name=l145 lab=set}
+C {lab_pin.sym} 580 1540 0 0 {name=l146 lab=lp}
+C {lab_pin.sym} 620 1570 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 620 1540 0 1 {name=l148 lab=vss}
+T {low trip, ignores common-mode fall} 730 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1540 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1510 0 1 {name=l149 lab=vdd}
+C {lab_pin.sym} 1180 1540 0 0 {name=l150 lab=ln}
+C {lab_pin.sym} 1220 1570 0 1 {name=l151 lab=reset}
+C {lab_pin.sym} 1220 1540 0 1 {name=l152 lab=vdd}
+T {weak, low trip} 1330 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1540 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1510 0 1 {name=l153 lab=reset}
+C {lab_pin.sym} 1780 1540 0 0 {name=l154 lab=ln}
+C {lab_pin.sym} 1820 1570 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 1820 1540 0 1 {name=l156 lab=vss}
+T {low trip, ignores common-mode fall} 1930 1520 0 0 0.2 0.2 {}
 T {SR latch} -40 1670 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1730 0 1 {name=l149 lab=vdd}
-C {lab_pin.sym} -20 1760 0 0 {name=l150 lab=setb}
-C {lab_pin.sym} 20 1790 0 1 {name=l151 lab=q}
-C {lab_pin.sym} 20 1760 0 1 {name=l152 lab=vdd}
-T {minimum NAND} 130 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1760 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1730 0 1 {name=l153 lab=vdd}
-C {lab_pin.sym} 580 1760 0 0 {name=l154 lab=qb}
-C {lab_pin.sym} 620 1790 0 1 {name=l155 lab=q}
-C {lab_pin.sym} 620 1760 0 1 {name=l156 lab=vdd}
-T {minimum NAND} 730 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1760 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1730 0 1 {name=l157 lab=q}
-C {lab_pin.sym} 1180 1760 0 0 {name=l158 lab=setb}
-C {lab_pin.sym} 1220 1790 0 1 {name=l159 lab=nand1}
-C {lab_pin.sym} 1220 1760 0 1 {name=l160 lab=vss}
-T {minimum NAND} 1330 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1760 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1730 0 1 {name=l161 lab=nand1}
-C {lab_pin.sym} 1780 1760 0 0 {name=l162 lab=qb}
-C {lab_pin.sym} 1820 1790 0 1 {name=l163 lab=vss}
-C {lab_pin.sym} 1820 1760 0 1 {name=l164 lab=vss}
-T {minimum NAND} 1930 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1760 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 1730 0 1 {name=l165 lab=vdd}
-C {lab_pin.sym} 2380 1760 0 0 {name=l166 lab=resetb}
-C {lab_pin.sym} 2420 1790 0 1 {name=l167 lab=qb}
-C {lab_pin.sym} 2420 1760 0 1 {name=l168 lab=vdd}
-T {minimum NAND} 2530 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1760 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 1730 0 1 {name=l169 lab=vdd}
-C {lab_pin.sym} 2980 1760 0 0 {name=l170 lab=q}
-C {lab_pin.sym} 3020 1790 0 1 {name=l171 lab=qb}
-C {lab_pin.sym} 3020 1760 0 1 {name=l172 lab=vdd}
-T {minimum NAND} 3130 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1950 0 1 {name=l173 lab=qb}
-C {lab_pin.sym} -20 1980 0 0 {name=l174 lab=resetb}
-C {lab_pin.sym} 20 2010 0 1 {name=l175 lab=nand2}
-C {lab_pin.sym} 20 1980 0 1 {name=l176 lab=vss}
-T {minimum NAND} 130 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1980 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1950 0 1 {name=l177 lab=nand2}
-C {lab_pin.sym} 580 1980 0 0 {name=l178 lab=q}
-C {lab_pin.sym} 620 2010 0 1 {name=l179 lab=vss}
-C {lab_pin.sym} 620 1980 0 1 {name=l180 lab=vss}
-T {minimum NAND} 730 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=M26 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} -20 1760 0 0 {name=l158 lab=reset}
+C {lab_pin.sym} 20 1790 0 1 {name=l159 lab=nor1}
+C {lab_pin.sym} 20 1760 0 1 {name=l160 lab=vdd}
+T {NOR, series PMOS} 130 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1760 0 0 {name=M27 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1730 0 1 {name=l161 lab=nor1}
+C {lab_pin.sym} 580 1760 0 0 {name=l162 lab=qb}
+C {lab_pin.sym} 620 1790 0 1 {name=l163 lab=q}
+C {lab_pin.sym} 620 1760 0 1 {name=l164 lab=vdd}
+T {NOR, series PMOS} 730 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1760 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1730 0 1 {name=l165 lab=q}
+C {lab_pin.sym} 1180 1760 0 0 {name=l166 lab=reset}
+C {lab_pin.sym} 1220 1790 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 1220 1760 0 1 {name=l168 lab=vss}
+T {minimum NOR} 1330 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1760 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1730 0 1 {name=l169 lab=q}
+C {lab_pin.sym} 1780 1760 0 0 {name=l170 lab=qb}
+C {lab_pin.sym} 1820 1790 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 1820 1760 0 1 {name=l172 lab=vss}
+T {minimum NOR} 1930 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1760 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1730 0 1 {name=l173 lab=vdd}
+C {lab_pin.sym} 2380 1760 0 0 {name=l174 lab=set}
+C {lab_pin.sym} 2420 1790 0 1 {name=l175 lab=nor2}
+C {lab_pin.sym} 2420 1760 0 1 {name=l176 lab=vdd}
+T {NOR, series PMOS} 2530 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1760 0 0 {name=M31 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 1730 0 1 {name=l177 lab=nor2}
+C {lab_pin.sym} 2980 1760 0 0 {name=l178 lab=q}
+C {lab_pin.sym} 3020 1790 0 1 {name=l179 lab=qb}
+C {lab_pin.sym} 3020 1760 0 1 {name=l180 lab=vdd}
+T {NOR, series PMOS} 3130 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1950 0 1 {name=l181 lab=qb}
+C {lab_pin.sym} -20 1980 0 0 {name=l182 lab=set}
+C {lab_pin.sym} 20 2010 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 20 1980 0 1 {name=l184 lab=vss}
+T {minimum NOR} 130 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1980 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1950 0 1 {name=l185 lab=qb}
+C {lab_pin.sym} 580 1980 0 0 {name=l186 lab=q}
+C {lab_pin.sym} 620 2010 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 620 1980 0 1 {name=l188 lab=vss}
+T {minimum NOR} 730 1960 0 0 0.2 0.2 {}
 T {output buffer} -40 2110 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=M34 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2170 0 1 {name=l181 lab=vdd}
-C {lab_pin.sym} -20 2200 0 0 {name=l182 lab=qb}
-C {lab_pin.sym} 20 2230 0 1 {name=l183 lab=out}
-C {lab_pin.sym} 20 2200 0 1 {name=l184 lab=vdd}
-T {drives 5 fF cell input} 130 2180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2170 0 1 {name=l189 lab=vdd}
+C {lab_pin.sym} -20 2200 0 0 {name=l190 lab=qb}
+C {lab_pin.sym} 20 2230 0 1 {name=l191 lab=out}
+C {lab_pin.sym} 20 2200 0 1 {name=l192 lab=vdd}
+T {drives a standard-cell input} 130 2180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2200 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2170 0 1 {name=l185 lab=out}
-C {lab_pin.sym} 580 2200 0 0 {name=l186 lab=qb}
-C {lab_pin.sym} 620 2230 0 1 {name=l187 lab=vss}
-C {lab_pin.sym} 620 2200 0 1 {name=l188 lab=vss}
-T {drives 5 fF cell input} 730 2180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 2170 0 1 {name=l193 lab=out}
+C {lab_pin.sym} 580 2200 0 0 {name=l194 lab=qb}
+C {lab_pin.sym} 620 2230 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} 620 2200 0 1 {name=l196 lab=vss}
+T {drives a standard-cell input} 730 2180 0 0 0.2 0.2 {}
 T {wire loads} -40 2330 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2460 0 0 {name=C1 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 0 2430 0 1 {name=l189 lab=gp}
-C {lab_pin.sym} 0 2490 0 1 {name=l190 lab=vss}
+C {lab_pin.sym} 0 2430 0 1 {name=l197 lab=gp}
+C {lab_pin.sym} 0 2490 0 1 {name=l198 lab=vss}
 T {route to pair} 60 2500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 300 2460 0 0 {name=C2 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 300 2430 0 1 {name=l191 lab=gn}
-C {lab_pin.sym} 300 2490 0 1 {name=l192 lab=vss}
+C {lab_pin.sym} 300 2430 0 1 {name=l199 lab=gn}
+C {lab_pin.sym} 300 2490 0 1 {name=l200 lab=vss}
 T {route to pair} 360 2500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 2460 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 2430 0 1 {name=l193 lab=tail}
-C {lab_pin.sym} 600 2490 0 1 {name=l194 lab=vss}
+C {lab_pin.sym} 600 2430 0 1 {name=l201 lab=tail}
+C {lab_pin.sym} 600 2490 0 1 {name=l202 lab=vss}
 T {wide common source} 660 2500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 2460 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 900 2430 0 1 {name=l195 lab=dp}
-C {lab_pin.sym} 900 2490 0 1 {name=l196 lab=vss}
+C {lab_pin.sym} 900 2430 0 1 {name=l203 lab=dp}
+C {lab_pin.sym} 900 2490 0 1 {name=l204 lab=vss}
 T {matched} 960 2500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 2460 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1200 2430 0 1 {name=l197 lab=dn}
-C {lab_pin.sym} 1200 2490 0 1 {name=l198 lab=vss}
+C {lab_pin.sym} 1200 2430 0 1 {name=l205 lab=dn}
+C {lab_pin.sym} 1200 2490 0 1 {name=l206 lab=vss}
 T {matched} 1260 2500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 2460 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1500 2430 0 1 {name=l199 lab=lp}
-C {lab_pin.sym} 1500 2490 0 1 {name=l200 lab=vss}
+C {lab_pin.sym} 1500 2430 0 1 {name=l207 lab=lp}
+C {lab_pin.sym} 1500 2490 0 1 {name=l208 lab=vss}
 T {matched} 1560 2500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 2460 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1800 2430 0 1 {name=l201 lab=ln}
-C {lab_pin.sym} 1800 2490 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 1800 2430 0 1 {name=l209 lab=ln}
+C {lab_pin.sym} 1800 2490 0 1 {name=l210 lab=vss}
 T {matched} 1860 2500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2660 0 0 {name=C8 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 0 2630 0 1 {name=l203 lab=clkb}
-C {lab_pin.sym} 0 2690 0 1 {name=l204 lab=vss}
-T {tail and four resets} 60 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 2660 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 300 2630 0 1 {name=l205 lab=enb}
-C {lab_pin.sym} 300 2690 0 1 {name=l206 lab=vss}
-T {short} 360 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 2660 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 600 2630 0 1 {name=l207 lab=setb}
-C {lab_pin.sym} 600 2690 0 1 {name=l208 lab=vss}
-T {short} 660 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 2660 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 900 2630 0 1 {name=l209 lab=resetb}
-C {lab_pin.sym} 900 2690 0 1 {name=l210 lab=vss}
+C {lab_pin.sym} 0 2630 0 1 {name=l211 lab=clkb}
+C {lab_pin.sym} 0 2690 0 1 {name=l212 lab=vss}
+T {two inverter inputs} 60 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 2660 0 0 {name=C9 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 300 2630 0 1 {name=l213 lab=clki}
+C {lab_pin.sym} 300 2690 0 1 {name=l214 lab=vss}
+T {tail and four precharges} 360 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 2660 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 900 2630 0 1 {name=l217 lab=enb}
+C {lab_pin.sym} 900 2690 0 1 {name=l218 lab=vss}
 T {short} 960 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 2660 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 2630 0 1 {name=l211 lab=q}
-C {lab_pin.sym} 1200 2690 0 1 {name=l212 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 2660 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1200 2630 0 1 {name=l219 lab=set}
+C {lab_pin.sym} 1200 2690 0 1 {name=l220 lab=vss}
 T {short} 1260 2700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 2660 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 2630 0 1 {name=l213 lab=qb}
-C {lab_pin.sym} 1500 2690 0 1 {name=l214 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 2660 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1500 2630 0 1 {name=l221 lab=reset}
+C {lab_pin.sym} 1500 2690 0 1 {name=l222 lab=vss}
 T {short} 1560 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 2660 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1800 2630 0 1 {name=l223 lab=q}
+C {lab_pin.sym} 1800 2690 0 1 {name=l224 lab=vss}
+T {short} 1860 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 2660 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2100 2630 0 1 {name=l225 lab=qb}
+C {lab_pin.sym} 2100 2690 0 1 {name=l226 lab=vss}
+T {short} 2160 2700 0 0 0.2 0.2 {}
