@@ -3,7 +3,7 @@ comp offset bench
 * comp.sp : input-referred offset of ltia_comp
 * =============================================================================
 
-.param cm=0.5
+.param cm=0.55
 .param span=3m
 .param tstart=60n
 .param tramp=1u
