@@ -2,17 +2,17 @@
 
 ## 1 Design
 
-ltia_comp reads the sign of the TIA output offset for the power-up trim search. It is a PMOS-input StrongARM latch behind two transmission gates, followed by high-threshold inverters, a NAND SR latch and an output inverter. Every device is sg13_lv, and the internal nodes carry estimated wire loads (cap_cpara) until the block is drawn.
+ltia_comp reads the sign of the TIA output offset for the power-up trim search. It is an NMOS-input StrongARM latch behind two transmission gates, followed by low-threshold inverters, a NOR SR latch and an output inverter. Every device is sg13_lv, and the internal nodes carry estimated wire loads (cap_cpara) until the block is drawn.
 
-While comp_en is high, the transmission gates M1 to M4 connect outp and outn to the pair gates gp and gn. While comp_en is low they are open and M5 and M6 park both gates at vdd, so the pair is off. The NMOS half of each gate uses a 0.5 um channel, whose lower threshold keeps it conducting with a 0.60 V input at 1.08 V.
+The input pair is NMOS because the output common mode of the macro is V_GS of the NMOS M4. It is 0.548 V at typ, 0.608 V at slow and 0.485 V at fast (plain ngspice operating point of the macro's schematic at code 32). The slow corner raises both the common mode and the NMOS threshold, so the pair keeps its gate drive where the supply is lowest. The cell decides from 0.40 to 0.72 V at every corner (section 5).
 
-The StrongARM resets while comp_clk is low. M18 to M21 clear dp, dn, lp and ln to vss, and the tail switch M11 is off. On the rising edge M11 turns on, the input pair charges dp and dn, and the latch PMOS M14 and M15 pass the difference to lp and ln until the weak NMOS M16 and M17 close the loop. The node ln ends high when v(inp) > v(inn). The inverters M22 to M25 trip only near the top of the swing, so the common-mode rise of lp and ln before regeneration never reaches the SR latch. The latch holds comp_out through the reset phase until the next rising edge.
+While comp_en is high, the transmission gates M1 to M4 connect outp and outn to the pair gates gp and gn. While comp_en is low they are open and M5 and M6 park both gates at vss, so the pair is off. The NMOS half of each gate uses a 0.5 um channel, whose lower threshold keeps it conducting at 0.72 V with a 1.08 V supply.
 
-When the tail switches on, its step couples through the forming channel of the pair onto the gates and kicks both TIA outputs upward. The dummy devices M36 and M37 sit on the same gates with source and drain tied to the node dummy, which M38 and M39 drive in antiphase to the tail, so they return a similar charge at the same edge. Without them the decision depended on how well the source impedances matched. With them, a 1% mismatch of the 2.75 kOhm source resistors moves the offset by less than 0.07 mV.
+The StrongARM resets while comp_clk is low. M18 to M21 precharge dp, dn, lp and ln to vdd, and the tail M11 is off. On the rising edge M11 turns on through the local buffer M9, M10, M40 and M41, the pair discharges dp and dn, and once they are a threshold below lp and ln the latch NMOS M14 and M15 pass the difference up until the latch PMOS M16 and M17 close the loop. The node lp ends low when v(inp) > v(inn). The inverters M22 to M25 have weak PMOS and trip only near the bottom of the swing, so the common-mode fall of lp and ln before regeneration never reaches the SR latch. The latch holds comp_out through the reset phase until the next rising edge.
 
-Each side of the input pair is built from four unit devices of 10 um by 1 um, and each latch PMOS from two units. The kit draws its 2 nm length variation once per instance, whatever the width. In an earlier sizing with an 8 um tail, a 2 nm step on a single 40 um instance moved the offset by 0.84 mV. The units must be drawn as one common-centroid array. Note that the benefit assumes independent length errors between units, as the kit models them.
+Each side of the input pair is built from four unit devices of 10 um by 2 um. The kit draws its 2 nm length variation once per instance, whatever the width, so the units must be drawn as one common-centroid array. The 2 um channel has a lower threshold than 1 um in this kit, which helps at 0.40 V. The tail M11 (2 / 0.5 um) is a switch at low common mode and limits the pair current at high common mode, where the pair would otherwise run in strong inversion with little gain ahead of the latch.
 
-The tail M11 is a compromise. At the slow corner with a 0.60 V input the pair has only 0.48 V of gate drive, and every 30 mV lost across the tail costs about a factor of two in current. At typ the same switch lets the pair run in strong inversion, which lowers the gain ahead of the latch and raises the latch and length-variation terms of the offset.
+The channel charge of the pair leaves the gates at every reset, so both TIA outputs are kicked upward in common mode while dp and dn are precharged. No dummy devices are used (section 6).
 
 ## 2 Ports
 
@@ -30,77 +30,88 @@ The subcircuit ports are listed below in their netlist order.
 
 ## 3 Device Sizes
 
-The device sizes and the reason for each are given in the following table. All channels are in micrometres.
+The device sizes and the reason for each are given in the following table. All dimensions are in micrometres.
 
 | Device | Type | W / L, fingers | Reason |
 |---|---|---|---|
-| M1, M3 | nmos | 8 / 0.5, 1 | transmission gate, low threshold of the long channel passes 0.60 V at 1.08 V |
-| M2, M4 | pmos | 8 / 0.13, 1 | transmission gate, passes the low common mode |
-| M5, M6 | pmos | 0.3 / 0.13, 1 | park the gates at vdd while comp_en is low |
+| M1, M3 | nmos | 8 / 0.5, 1 | transmission gate, low threshold of the long channel passes 0.72 V at 1.08 V |
+| M2, M4 | pmos | 8 / 0.13, 1 | transmission gate, passes the high common mode |
+| M5, M6 | nmos | 0.3 / 0.13, 1 | park the gates at vss while comp_en is low |
 | M7, M8 | pmos, nmos | 1 and 0.5 / 0.13, 1 | comp_en inverter |
-| M9, M10 | pmos, nmos | 6 and 3 / 0.13, 1 | clkb for the tail and the resets |
-| M11 | pmos | 4 / 0.13, 1 | tail switch, small drop at the slow corner |
-| M12A to M12D, M13A to M13D | pmos | 10 / 1, 2 | input pair, 40 um2 a side in four units |
-| M14A, M14B, M15A, M15B | pmos | 4 / 0.5, 1 | latch PMOS, 4 um2 a side in two units |
-| M16, M17 | nmos | 1.5 / 1.5, 1 | weak latch NMOS, joins the regeneration late |
-| M18 to M21 | nmos | 0.3 / 0.13, 1 | reset switches, little charge injection |
-| M36, M37 | pmos | 16 / 1, 4 | kickback dummies |
-| M38, M39 | pmos, nmos | 4 and 1 / 0.13, 1 | dummy driver, edge timed to the tail |
-| M22, M24 | pmos | 1 / 0.13, 1 | high-threshold inverters |
-| M23, M25 | nmos | 0.3 / 0.13, 1 | high-threshold inverters |
-| M26 to M33 | pmos, nmos | 1 / 0.13, 1 | NAND SR latch |
-| M34, M35 | pmos, nmos | 2 and 1 / 0.13, 1 | output inverter for a 5 fF cell input |
+| M9, M10 | pmos, nmos | 4 and 2 / 0.13, 1 | clkb |
+| M40, M41 | pmos, nmos | 8 (2 fingers) and 4 / 0.13 | clki for the tail and the precharge |
+| M11 | nmos | 2 / 0.5, 1 | tail, limits the pair current at high common mode |
+| M12A to M12D, M13A to M13D | nmos | 10 / 2, 2 | input pair, 80 um2 a side in four units |
+| M14A, M14B, M15A, M15B | nmos | 4 / 0.5, 1 | latch NMOS on the pair, 4 um2 a side in two units |
+| M16, M17 | pmos | 2 / 0.5, 1 | latch PMOS |
+| M18 to M21 | pmos | 1 / 0.13, 1 | precharge of dp, dn, lp and ln |
+| M22, M24 | pmos | 0.3 / 0.13, 1 | low-threshold inverters |
+| M23, M25 | nmos | 1 / 0.13, 1 | low-threshold inverters |
+| M26, M27, M30, M31 | pmos | 2 / 0.13, 1 | NOR SR latch, series PMOS |
+| M28, M29, M32, M33 | nmos | 0.5 / 0.13, 1 | NOR SR latch |
+| M34, M35 | pmos, nmos | 2 and 1 / 0.13, 1 | output inverter for a standard-cell input |
 
-The estimated wire loads are 4 fF on gp and gn, 5 fF on tail, 3 fF on dp, dn, lp and ln, 6 fF on clkb and 2 fF on enb, setb, resetb, q and qb.
+The estimated wire loads are 4 fF on gp and gn, 5 fF on tail, 3 fF on dp, dn, lp and ln, 6 fF on clkb and clki, and 2 fF on enb, set, reset, q and qb.
 
-## 4 Offset Bench
+## 4 Benches
 
-benches/comp.sp feeds each input from a 2.75 kOhm source with 100 fF to ground at a common mode of 0.5 V, loads comp_out with 5 fF and drives clk and en through 50 Ohm with 100 ps edges. The differential input ramps from -3 mV to +3 mV over 50 clock cycles, holds, and ramps back. The offset is the mean of the input at the rising and at the falling output flip, because ramp lag and any memory of the previous decision shift the two flips by equal amounts in opposite directions. Half their difference is printed as split_mv. The input moves 0.12 mV a decision, so offset_mv falls on a 0.06 mV grid. The bench stops with an ngspice error when a flip or a level is not found, or when the output is not low, high and low around the two ramps.
+benches/comp.sp gives the offset. It feeds each input from a 2.75 kOhm source with 100 fF to ground at a common mode of 0.55 V (the typical operating point), loads comp_out with 5 fF and drives clk and en through 50 Ohm with 100 ps edges. The differential input ramps from -3 mV to +3 mV over 50 clock cycles, holds, and ramps back. The offset is the mean of the input at the rising and at the falling output flip, and half their difference is printed as split_mv. The input moves 0.12 mV a decision, so offset_mv falls on a 0.06 mV grid. The bench stops with an ngspice error when a flip or a level is not found, or when the output is not low, high and low around the two ramps.
 
-One run took 17.9 s of CPU (ngspice user time) at typ, 20.5 s at slow and 17.1 s at fast.
+benches/decision.sp gives the decision time at the common mode cm, with the same sources and controls and a sg13g2_buf_1 on comp_out. It first finds the trip point of the run by halving plus and minus 4 mV 13 times, each step a fresh transient with one strobe, so the result is within about 1 uV and no earlier decision is remembered. It then applies 0.1 mV below, above and below the trip point, changing the input on the falling clk edge as the trim logic does, so each timed decision reverses the previous one. The decision time is taken from clk to comp_out at half supply, and decision_ns is the larger of the rising and falling decisions. The bench stops with an ngspice error when a level, a strobe or a decision is not found, when a decision is wrong, or when the trip point is outside plus and minus 3.9 mV.
+
+The rows of the decision bench are given below.
+
+| Row | Figure | Limit | Common mode | Runs |
+|---|---|---|---|---|
+| comparator_decision | decision.decision_ns | at most 8 ns | 0.40, 0.56, 0.72 V | typ, slow, fast |
+| comparator_decision_mismatch | decision.decision_ns | at most 8 ns | 0.40, 0.72 V | 6 samples at typ |
+
+The 8 ns limit leaves 20% of the 10 ns half period. The logic reads comp_out 9.6 ns after the strobe.
+
+One offset run takes about 24 s of CPU and one decision run about 17 s, so the three rows cost about 10, 3 and 3.5 CPU minutes.
 
 ## 5 Measured Performance
 
-All figures in the following table come from the schematic with estimated wire loads. Unless stated, a run used a configuration with the corners of ltia.limits.toml and the row comparator_offset (samples = 24, statistic = "sigma", max = 1.0).
+All figures in the following table come from the schematic with estimated wire loads. Runs named signoff sim use signoff/ltia.toml.
 
 | Figure | Value | Run |
 |---|---|---|
-| Offset sigma | 0.896 mV | `signoff sim CONFIG comp --corner typ --samples 24`, typ, 24 samples |
-| Offset mean, range | -0.21 mV, -2.10 to +1.62 mV | same run |
-| Offset, no mismatch | 0.0001 mV typ, 0.0003 mV slow, 0.0001 mV fast | `signoff sim CONFIG comp --corner typ` and `--corner slow,fast`, no samples |
-| split_mv, no mismatch | 0.14 mV typ, 0.15 mV slow, 0.02 mV fast | same runs |
-| Decision time at 0.5 mV (clk to comp_out at half supply), worst of 0.42, 0.50 and 0.60 V common mode | 8.60 ns slow, 3.29 ns typ, 2.54 ns fast | decision-time deck `signoff sim CONFIG decision --corner typ,slow,fast`, no samples |
-| Decision time at slow by common mode | 4.41 ns at 0.42 V, 4.85 ns at 0.50 V, 8.60 ns at 0.60 V | same run |
-| Input capacitance, en high, clk low | 0.37 pF | AC at the operating point, typ, plain ngspice deck |
-| Input capacitance, en high, clk high, latch resolved | 0.61 pF | same deck |
+| Offset sigma at 0.55 V | 0.764 mV | `signoff sim signoff/ltia.toml comp --corner typ --samples 24`, 24 samples |
+| Offset mean, range at 0.55 V | +0.26 mV, -1.50 to +1.50 mV | same run |
+| Offset, no mismatch | -0.0002 mV typ, -0.0003 mV slow, -0.0001 mV fast | `signoff sim signoff/ltia.toml comp --corner typ`, then slow and fast, no samples |
+| split_mv, no mismatch | 0.14 mV typ, 0.14 mV slow, 0.14 mV fast | same runs |
+| Trip point sigma, 6 samples | 0.75 mV at 0.40 V, 1.42 mV at 0.72 V | `signoff sim signoff/ltia.toml decision --corner typ` |
+| Decision time at typ | 3.66 ns at 0.40 V, 2.85 ns at 0.56 V, 2.72 ns at 0.72 V | same run |
+| Decision time at slow | 5.13 ns at 0.40 V, 3.89 ns at 0.56 V, 3.79 ns at 0.72 V | `signoff sim signoff/ltia.toml decision --corner slow,fast`, no samples |
+| Decision time at fast | 3.47 ns at 0.40 V, 2.73 ns at 0.56 V, 2.55 ns at 0.72 V | same run |
+| Decision time in mismatch, typ | 3.60 to 3.73 ns at 0.40 V, 2.67 to 2.79 ns at 0.72 V | `signoff sim signoff/ltia.toml decision --corner typ`, 6 samples |
+| Input capacitance, en high, clk low | 0.20 pF | AC at the operating point, typ, 0.548 V, plain ngspice deck |
+| Input capacitance, en high, clk high | 0.99 pF | same deck, pair in triode after the decision |
 | Input capacitance, en low | 13 fF | same deck |
-| Common-mode kick at inp, rising and falling clk edge | +55 and -88 mV typ, +22 and -38 mV slow, +95 and -143 mV fast | transient at -4 mV input, plain ngspice deck |
-| Offset shift for a 1% mismatch of the source resistors | below the 0.07 mV resolution of the run | comp bench with a 5 mV span and rsourcep 1% high, typ, plain ngspice |
-| Supply current, clk stopped low and en low | 1.3 nA typ, 63 nA fast | transient after three decisions, plain ngspice deck |
+| Common-mode kick at inp, rising and falling clk edge, at the corner's own operating point | -96 and +320 mV typ, -92 and +273 mV slow, -97 and +329 mV fast | decision deck at 0.1 mV, plain ngspice |
+| Common-mode kick at 0.72 V | -150 and +411 mV typ, -158 and +518 mV fast | same deck |
+| Offset shift for a 1% mismatch of the source resistors | +0.18 mV | comp bench with rsourcep 1% high, typ, no mismatch, plain ngspice |
+| Gate difference left from the previous decision at the next strobe | 0.004 mV | decision deck saving gp and gn, typ, 0.72 V, no mismatch, plain ngspice |
+| Trim search in the macro at slow | code 31, offset -0.57 mV before and 0.54 mV after | `signoff sim signoff/ltia.toml trim --corner slow`, no mismatch |
 
-The decision-time deck alternates the sign of a 0.5 mV input at every falling clk edge, so each decision reverses the last, and it times clk to comp_out. It is not one of the project benches.
-
-The bench tolerance was checked on sample 10, which gave -2.039 mV with reltol = 1e-5 and 5 ps steps against -2.098 mV with the bench settings. The difference is within the 0.06 mV grid.
+The kick at the rising edge is spread over the first nanoseconds of the evaluation as dp and dn fall, and the one at the falling edge is the pair's channel charge returning to the gates within the precharge. Both are the same on the two inputs and settle with the 2.75 kOhm source long before the next strobe, as the last line of the table shows.
 
 ## 6 Design Failures
 
 The following failures were met while sizing the block, each with its cause and fix.
 
-1. In the first sizing (36 um2 pair in one instance, 8 um tail, 2 and 4 um transmission gates, no dummies) 8 of 24 samples did not flip within plus or minus 3 mV, and one sample moved by 8 mV with mismatch on the transmission gates alone. The tail jump at each rising edge kicked both gates by about 0.2 V, and the recovery current through mismatched transmission gates appeared as differential input during the decision. The dummies M36 and M37 now cancel most of that charge.
-2. At the slow corner with a 0.60 V input, successive decisions alternated although the input did not change. The NMOS of each transmission gate (then 0.13 um) was almost off, so the gates kept the differential kick of the previous decision. The NMOS moved to a 0.5 um channel and both halves to 8 um.
-3. A current-limiting tail (2.4 / 0.5 um) raised the pair's gm/I at typ but stretched the slow decision at 0.60 V to 9.96 ns, and with larger latch devices the decision was missed. The tail went back to a switch of 4 / 0.13 um.
-4. A latch NMOS of 1 / 0.5 um or 8 / 0.5 um referred 0.8 mV or more to the input, because it regenerated before the PMOS had built up the difference. The weak 1.5 / 1.5 um NMOS joins late and referred about 0.25 mV in the 8 um tail sizing.
-5. With a single 40 um pair instance and the 8 um tail, the 24-sample sigma was 1.38 mV. The largest term was the 2 nm length variation of the pair, which acts strongly because the pair is close to triode when the decision is made at typ. Four units a side brought the sigma to 1.05 mV (24 samples, plain ngspice, 6 mV span), and the 4 um tail to the 0.90 mV of section 5.
-6. With reltol = 1e-3 and a 1 ns step limit the simulator returned wrong decisions at plus or minus 4 mV. The bench uses reltol = 1e-4 with abstol = 1e-10 and vntol = 1e-5, checked as stated in section 5.
+1. The PMOS-input cell of the first plan did not decide at the slow corner's own common mode. The cause and the runs are in the note "PMOS input pair at the slow output common mode". The pair is now NMOS.
+2. Dummy devices of the pair's area on the gates, as in the PMOS cell, cut the common-mode kick by about two thirds but kept 0.41 mV of the previous decision on the gates at the next strobe, and a mismatch sample decided a 0.1 mV input wrongly. They were removed (note "Kickback dummies carried charge from one decision to the next").
+3. A tail of 1 / 1 um, meant to keep the pair in weak inversion at high common mode, stretched the decision at slow and 0.40 V to 7.5 ns (0.1 mV, plain ngspice, pair of 20 / 1 um units). The tail is 2 / 0.5 um, which gives 5.1 ns.
+4. Latch NMOS of 8 / 1 um, meant to reduce their mismatch, lowered their threshold and with it the gain ahead of the latch. The trip point sigma at 0.72 V stayed at 1.1 mV (8 samples, plain ngspice) and the slow decision at 0.40 V grew to 7.6 ns. The latch NMOS stay at 4 / 0.5 um.
 
 ## 7 Open Items and Checks Not Run
 
-- The offset sigma of 0.90 mV meets the 1 mV row but misses the aim of 0.5 mV. In the 8 um tail sizing the latch PMOS alone referred about 0.6 mV, so the 0.2 mV planned for the latch is not met either, and no breakdown was run on the final sizing. Meeting the aim at typ without losing the slow corner probably needs a different first stage (for example a double-tail latch, whose latch has its own tail) or a larger input pair.
-- The input capacitance is above the 0.3 pF of the plan, 0.37 pF while tracking and 0.61 pF after a decision. Its effect on the TIA loop and settling during the trim search has not been simulated.
-- The common-mode kick of up to 143 mV on the TIA outputs at the fast corner has not been run against the real TIA and its common-mode loop.
+- The offset sigma of 0.76 mV at 0.55 V meets the 1 mV row with 24% margin, but the trip point moves with the common mode, with a sigma of 1.42 mV at 0.72 V over six samples. A breakdown with mismatch on single device groups (16 samples at 0.55 V, plain ngspice) gave 0.82 mV from the pair, 0.63 mV from the latch NMOS and 0.13 mV from the rest, so the latch referred about 0.6 mV against the 0.2 mV planned for it. Wider latch NMOS at 0.5 um and a six-unit pair were tried and did not move the sigma beyond the scatter of 16 samples.
+- The common-mode kick at the reset edge is about six times that of the PMOS cell (+320 against +55 mV at typ), and a 1% mismatch of the source resistors moves the offset by 0.18 mV, against less than 0.07 mV for the PMOS cell with its dummies. Its effect on the TIA and its common-mode loop is seen only through the trim and channel benches.
+- The input capacitance while evaluating is 0.99 pF, above the 0.3 pF of the plan. It is connected only while comp_en is high.
 - The benefit of the unit split rests on independent length errors between units, which the kit's model assumes and no run here can confirm.
-- Mismatch was run at typ only, with 24 samples. The decision time was run without mismatch and only at 0.5 mV, and at slow with a 0.60 V input it leaves 1.4 ns of the 10 ns phase.
+- Mismatch was run at typ only.
 - No noise estimate was made. Devices are silent in transient, and ngspice has no periodic noise analysis.
-- The offset was measured at 0.5 V common mode only.
-- Power-up, supply ramps and comp_en switching during a search were not simulated.
-- The input capacitance, kick, resistor-mismatch and idle-current figures come from plain ngspice decks outside the project benches.
+- Power-up, supply ramps, idle supply current and comp_en switching during a search were not simulated for this cell.
+- The input capacitance, kick, resistor-mismatch, breakdown and memory figures come from plain ngspice decks outside the project benches.
