@@ -68,6 +68,8 @@ The rows of the decision bench are given below.
 
 The 8 ns limit leaves 20% of the 10 ns half period. The logic reads comp_out 9.6 ns after the strobe.
 
+The step settings of the decision bench were checked at typ and 0.40 V with 5 ps steps and reltol = 1e-5, which gave 3.666 ns against 3.663 ns with the bench settings (plain ngspice).
+
 One offset run takes about 24 s of CPU and one decision run about 17 s, so the three rows cost about 10, 3 and 3.5 CPU minutes.
 
 ## 5 Measured Performance
