@@ -57,6 +57,7 @@ The results of the NMOS cell are given below.
 | Common-mode kick at the corner's operating point, rising and falling clk edge | -96 and +320 mV typ, -92 and +273 mV slow, -97 and +329 mV fast | +55 and -88 mV typ at 0.5 V | plain ngspice |
 | Offset shift for 1% source resistor mismatch | +0.18 mV | under 0.07 mV | comp bench, plain ngspice |
 | Trim search in the macro at slow | code 31, 0.54 mV after | not run, 10.3 ns to decide at 0.608 V, after the read | `signoff sim signoff/ltia.toml trim --corner slow` |
+| Channel at slow | 0 bit errors after the search | not run | `signoff sim signoff/ltia.toml channel --corner slow` |
 
 The PMOS figures are those recorded for that cell before the change, except the slow decisions at 0.608 and 0.72 V, which were rerun with the decision bench in plain ngspice.
 

@@ -95,6 +95,8 @@ All figures in the following table come from the schematic with estimated wire l
 | Offset shift for a 1% mismatch of the source resistors | +0.18 mV | comp bench with rsourcep 1% high, typ, no mismatch, plain ngspice |
 | Gate difference left from the previous decision at the next strobe | 0.004 mV | decision deck saving gp and gn, typ, 0.72 V, no mismatch, plain ngspice |
 | Trim search in the macro at slow | code 31, offset -0.57 mV before and 0.54 mV after | `signoff sim signoff/ltia.toml trim --corner slow`, no mismatch |
+| Trim search in the macro at typ | code 31, 0.52 mV after; 0.12 and 1.35 mV after in two mismatch samples | `signoff sim signoff/ltia.toml trim --corner typ --samples 2`, and the same without samples |
+| Channel at slow, search then weak, strong and weak packets | search done at 1430 ns, 0 bit errors | `signoff sim signoff/ltia.toml channel --corner slow`, no mismatch |
 
 The kick at the rising edge is spread over the first nanoseconds of the evaluation as dp and dn fall, and the one at the falling edge is the pair's channel charge returning to the gates within the precharge. Both are the same on the two inputs and settle with the 2.75 kOhm source long before the next strobe, as the last line of the table shows.
 
