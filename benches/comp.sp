@@ -44,8 +44,19 @@ renable enablesrc en 50
 
 .control
 set num_threads=1
-save v(out) v(srcp) v(srcn) v(vdd)
+save v(out) v(srcp) v(srcn) v(vdd) i(vsupply)
 tran 1n $&tstop
+
+* idle state before the first strobe
+* A latch left at its balance point draws tens of microamperes here.
+let idle = -1
+meas tran idle avg i(vsupply) from=1n to=4n
+if abs(idle) > 1u
+  echo "Error: ltia_comp draws $&idle A while disabled, its latch is unresolved"
+  quit 1
+end
+let idle_na = abs(idle) * 1e9
+echo "idle_na = $&idle_na"
 
 * flip points
 * Every measure starts from -1, because a failed meas keeps its old value.

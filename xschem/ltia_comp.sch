@@ -238,7 +238,7 @@ T {NOR, series PMOS} 130 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1760 0 0 {name=M27 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1730 0 1 {name=l161 lab=nor1}
 C {lab_pin.sym} 580 1760 0 0 {name=l162 lab=qb}
-C {lab_pin.sym} 620 1790 0 1 {name=l163 lab=q}
+C {lab_pin.sym} 620 1790 0 1 {name=l163 lab=nor3}
 C {lab_pin.sym} 620 1760 0 1 {name=l164 lab=vdd}
 T {NOR, series PMOS} 730 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1760 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -265,6 +265,18 @@ C {lab_pin.sym} 2980 1760 0 0 {name=l178 lab=q}
 C {lab_pin.sym} 3020 1790 0 1 {name=l179 lab=qb}
 C {lab_pin.sym} 3020 1760 0 1 {name=l180 lab=vdd}
 T {NOR, series PMOS} 3130 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1760 0 0 {name=M42 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 1730 0 1 {name=l227 lab=nor3}
+C {lab_pin.sym} 3580 1760 0 0 {name=l228 lab=enb}
+C {lab_pin.sym} 3620 1790 0 1 {name=l229 lab=q}
+C {lab_pin.sym} 3620 1760 0 1 {name=l230 lab=vdd}
+T {third NOR input, q low while disabled} 3730 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1760 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 1730 0 1 {name=l231 lab=q}
+C {lab_pin.sym} 4180 1760 0 0 {name=l232 lab=enb}
+C {lab_pin.sym} 4220 1790 0 1 {name=l233 lab=vss}
+C {lab_pin.sym} 4220 1760 0 1 {name=l234 lab=vss}
+T {known state before the first strobe} 4330 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1980 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1950 0 1 {name=l181 lab=qb}
 C {lab_pin.sym} -20 1980 0 0 {name=l182 lab=set}
