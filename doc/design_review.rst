@@ -153,3 +153,66 @@ that held for the plan are kept with their fix.
      - The last loaded code is held until the next search or reset.
      - benches/logic/ltia_trim_tb.sv; trim bench prints
        load_hold_errors; row load_hold
+
+3 Comparator with an NMOS Input Pair
+====================================
+
+At the slow corner the output common mode of the macro is 0.608 V, and the
+PMOS-input StrongARM decided a 0.1 mV input after the trim logic had read
+comp_out, so the search was blind there. The change replaces the PMOS pair
+by an NMOS pair of 80 um2 a side in a mirrored StrongARM, parks the inputs
+at vss while comp_en is low, and drops the kickback dummies. Before it
+landed, it was reviewed by a reviewer with no part in it, given only the
+specification, the plan and the change. The reviewer ran the cell's
+schematic in plain ngspice decks at the three corners and five crossings.
+The findings are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The strobe drags the input gates down by 36 to 171 mV, so unequal
+       source impedances become offset: 0.15 to 0.24 mV per 1% of source
+       resistance and 0.14 to 0.17 mV per fF of load (110 fF against
+       100 fF on inn moves the trip point by 1.68 mV at typ).
+     - moderate
+     - Open. A search that swaps the comparator inputs at the existing
+       gates and averages the two codes would cancel every static
+       comparator offset. The outp and outn loads at the comparator must
+       match to about 1 fF in the macro's layout.
+     - not yet covered; listed in signoff/pending
+   * - 16
+     - The offset sigma is over the plan's budget: 0.76 mV at typ and
+       1.02 mV at slow (24 samples each), 1.13 mV at 0.72 V. At slow,
+       three sigma, one trim step and the DAC nonlinearity add to 4.36 to
+       4.56 mV against the 4 mV limit after trim, before noise. CI draws
+       mismatch at typ only.
+     - serious
+     - Open, as finding 15, or a latch of four times the area and a pair
+       of about 120 um2 a side with the decision time checked again.
+     - rows comparator_offset and offset_trimmed at typ; the slow corner
+       is listed in signoff/pending
+   * - 17
+     - With comp_en low and no strobe yet, the NOR latch sits at its
+       balance point: comp_out at 0.18 V and 47 uA drawn until the first
+       strobe, and for ever when the code is loaded at the pins.
+     - minor
+     - enb is a third input of the NOR that drives q, so comp_out is low
+       while comp_en is low (1.5 nA at typ).
+     - comp bench stops when the cell draws more than 1 uA before its
+       first strobe (caught on a netlist without the fix)
+   * - 18
+     - At ff, 1.08 V, -20 C and 0.40 V, an input 2 uV from the trip point
+       pulses comp_out high from 3.3 to 4.0 ns after the strobe, then
+       low again before the read at 9.6 ns.
+     - minor
+     - None while comp_out is only sampled at the read. The datasheet
+       must state it.
+     - decision bench and rows comparator_decision and
+       comparator_decision_mismatch (decision within 8 ns)

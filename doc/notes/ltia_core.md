@@ -10,7 +10,7 @@ The stage-1 current is 0.56 mA a side rather than the 0.70 mA of the architectur
 
 The first stage sets its own common mode. M2 is driven from vb2, the gate of the diode Mla, which carries the current of a quarter-scale replica of one stage-1 half (Mr1 on two tail units Mrt). M2 is four times Mla, so the replica covers all of I_D1 and the stage-1 current into x does not change with the input common mode. Mr1 has the density of M1 and its gate sits on the real input common mode (icm, sensed by Rip and Rin with the bypass capacitors Cip and Cin). The replica tail therefore sees the drain voltage of M3, and M2 follows every change of the tail current, including the triode region that the tail enters when the common mode falls. A trim pair (Ma, Mb on one tail unit) compares the output common mode with the x common mode through 200 kOhm rhigh sense resistors, which need to match each other but not Rf. Ma adds its current to the Mla diode and Mlc, a copy of the Mlb diode, takes the Mb current out of it, so the trim adds nothing when balanced and can turn M2 off when the output common mode collapses. Cto and Ctx keep this trim below a few megahertz, where it removes the DC error of the replica. vb2 is a node inside the core. Section 9 gives the failures that led to this structure.
 
-The Rf clamps (120u/0.25u) conduct before the Rl clamps (25u/0.25u), so the TIA loop stays closed while the output is limited and the inputs move little. A 0.25 um clamp has the knee of a 0.5 um clamp of the same width and less than half its gate capacitance when conducting. Cf across each Rf and Cl across each Rl set the damping of the recovery from limiting (section 7). M7 and M9 use 0.7 um channels, which slows the Class AB path just enough to keep the rebound after a strong packet under the threshold at the fast corner. Estimated wire loads (cap_cpara) of 30 fF on the inputs, 20 fF on x and 30 fF on the outputs are in the schematic until the block is drawn. Junction areas are left to the kit, which computes them from w and ng.
+The Rf clamps (120u/0.25u) conduct before the Rl clamps (25u/0.25u), so the TIA loop stays closed while the output is limited and the inputs move little. A 0.25 um clamp has the knee of a 0.5 um clamp of the same width and less than half its gate capacitance when conducting. Cf across each Rf and Cl across each Rl set the damping of the recovery from limiting (section 7). M7 and M9 use 0.7 um channels, which slows the Class AB path just enough to keep the rebound after a strong packet under the threshold at the fast corner. The block is drawn (see "ltia_core Layout"), so its schematic carries no estimated wire loads, which LVS refuses as ideal elements. The figures of sections 4 to 8 were taken with the earlier wire loads of 30 fF on the inputs, 20 fF on x and 30 fF on the outputs, and the macro's rows now run on the extracted core. Junction areas are left to the kit, which computes them from w and ng.
 
 ## 2 Ports
 
