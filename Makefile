@@ -120,7 +120,7 @@ signoff: all
 # -----------------------------------------------------------------------------
 
 CROSSED_CORNERS := ff_hot_low,ss_hot_high,ss_bcs,ff_wcs,sf,fs
-CROSSED_BENCHES := tz ac noise loop startup comp eye
+CROSSED_BENCHES := tz ac noise loop classab startup comp decision eye
 
 crossed: all
 	signoff sim benches/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
