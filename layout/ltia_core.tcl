@@ -15,15 +15,15 @@ box values 0 0 0 0
 # schematic's ng is nf times that count.
 
 array set device {
-  M1p    {nmos 10   0.5   6   xp    inp   sp    40}
-  M1n    {nmos 10   0.5   6   xn    inn   sn    40}
+  M1p    {nmos 10   0.5   4   xp    inp   sp    40}
+  M1n    {nmos 10   0.5   4   xn    inn   sn    40}
   M3p    {nmos 10   0.5   4   sp    vbn   vss   100}
   M3n    {nmos 10   0.5   4   sn    vbn   vss   100}
-  Mr1    {nmos 10   0.5   3   vb2   icm   sr    100}
-  Mrt    {nmos 10   0.5   1   sr    vbn   vss   100}
+  Mr1    {nmos 10   0.5   2   vb2   icm   sr    100}
+  Mrt    {nmos 10   0.5   4   sr    vbn   vss   100}
   Ma     {nmos 10   0.5   1   vb2   ocm   sa    100}
   Mb     {nmos 10   0.5   1   db    xcm   sa    100}
-  Mat    {nmos 10   0.5   1   sa    vbn   vss   100}
+  Mat    {nmos 10   0.5   4   sa    vbn   vss   100}
   Dn10   {nmos 10   0.5   1   vss   vss   vss   100}
   M4p    {nmos 3    0.5   2   outp  xp    vss   100}
   M4n    {nmos 3    0.5   2   outn  xn    vss   100}
@@ -46,11 +46,11 @@ array set device {
   Mlb    {pmos 5    0.5   1   db    db    vdd   100}
   Mlc    {pmos 5    0.5   1   vb2   db    vdd   100}
   Dp5    {pmos 5    0.5   1   vdd   vdd   vdd   100}
-  M7p    {pmos 5    0.5   4   g7p   g7p   vdd   100}
-  M7n    {pmos 5    0.5   4   g7n   g7n   vdd   100}
-  M9p    {pmos 5    0.5   4   outn  g7p   vdd   100}
-  M9n    {pmos 5    0.5   4   outp  g7n   vdd   100}
-  Dp4    {pmos 5    0.5   4   vdd   vdd   vdd   100}
+  M7p    {pmos 5    0.7   4   g7p   g7p   vdd   100}
+  M7n    {pmos 5    0.7   4   g7n   g7n   vdd   100}
+  M9p    {pmos 5    0.7   4   outn  g7p   vdd   100}
+  M9n    {pmos 5    0.7   4   outp  g7n   vdd   100}
+  Dp4    {pmos 5    0.7   4   vdd   vdd   vdd   100}
 }
 
 # resistors: type, w and l of one segment, segments in series, ends a and b
@@ -60,23 +60,23 @@ array set resistor {
   Rfp  {rppd   1    10.4   1   outp  fbn}
   Rfn  {rppd   1    10.4   1   outn  fbp}
   Rd   {rppd   1    10.4   1   vss   vss}
-  Rs   {rppd   2    0.887  1   sp    sn}
-  Rip  {rppd   0.5  19.2   1   inp   icm}
-  Rin  {rppd   0.5  19.2   1   inn   icm}
-  Rop  {rppd   0.5  38.9   10  outp  ocm}
-  Ron  {rppd   0.5  38.9   10  outn  ocm}
-  Rxp  {rppd   0.5  38.9   10  xp    xcm}
-  Rxn  {rppd   0.5  38.9   10  xn    xcm}
+  Rs   {rppd   2    0.55   1   sp    sn}
+  Rip  {rppd   0.5  9.6    2   inp   icm}
+  Rin  {rppd   0.5  9.6    2   inn   icm}
+  Rop  {rhigh  0.5  10.25  6   outp  ocm}
+  Ron  {rhigh  0.5  10.25  6   outn  ocm}
+  Rxp  {rhigh  0.5  10.25  6   xp    xcm}
+  Rxn  {rhigh  0.5  10.25  6   xn    xcm}
 }
 
 # MIM capacitors: w, l, top plate, bottom plate
 array set capacitor {
   Cip  {8   8   inp  icm}
   Cin  {8   8   inn  icm}
-  Cfp  {9   9   outp fbn}
-  Cfn  {9   9   outn fbp}
-  Clp  {11  11  outp xp}
-  Cln  {11  11  outn xn}
+  Cfp  {7.5 7.5 outp fbn}
+  Cfn  {7.5 7.5 outn fbp}
+  Clp  {10  10  outp xp}
+  Cln  {10  10  outn xn}
   Cto  {25  25  ocm  vss}
   Ctx  {25  25  xcm  vss}
 }
@@ -545,7 +545,7 @@ lassign [stack_tracks {ocm vss xcm} [expr {$cap_size + 2.5}]] tracks y_cursor
 lappend zones [list $tracks [place_caps {Cto} {} 1 0 $tracks {ocm vss xcm}]]
 
 # split tails with Rs, input pair with the replica and trim pair, M4 with M6, clamps
-place_row nmos {Dn10 M3p M3n Mrt} {Rs}
+place_row nmos {Dn10 M3p M3n M3p M3n M3p M3n M3p M3n Mrt} {Rs}
 place_row nmos {Dn10 M1p M1n M1n M1p} {Mr1 Ma Mat Mb Mr1}
 place_row nmos {Dn3 M4p*5 M6p M4p*5} {}
 place_row nmos {Mcfp1 Mcfp2 Mclp1 Mclp2} {}
@@ -554,9 +554,8 @@ place_row nmos {Mcfp1 Mcfp2 Mclp1 Mclp2} {}
 place_row pmos {Dp5 M5p M2p M5p M2p} {Mlc Mla Mlb}
 place_row pmos {Dp4 M9p*3 M7p M9p*4} {}
 
-# input sense, then Rf and Rl between dummies; output and x sense chains
-place_row res {Rip Rd Rlp Rfp} {}
-place_row res {Rxp Rop} {} {fbn fbp inp inn icm}
+# x and output sense chains, input sense, then Rf and Rl between dummies
+place_row res {Rxp Rop Rip Rd Rlp Rfp} {} {fbn fbp inp inn icm}
 
 # compensation and input sense capacitors, tabs down into the last tracks
 trunk_spans
