@@ -613,7 +613,12 @@ foreach net $ports {
     lassign $zone tracks zone_stubs
     if {![dict exists $tracks $net]} continue
     lassign [dict get $tracks $net] yt
-    set x [expr {[info exists trunk($net)] ? [lindex $trunk($net) 0] : [lindex [lindex $zone_stubs 0] 1]}]
+    lassign $span($net) lo hi
+    if {$lo < $hi} {
+      set x [lindex $trunk($net) 0]
+    } else {
+      set x [lindex [lsearch -inline -index 0 $zone_stubs $net] 1]
+    }
     box values [g $x]um [g $yt]um [g $x]um [g $yt]um
     label $net c metal4
     port make
