@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The drawn core is built by one Magic script, layout/ltia_core.tcl, from the kit's device generators with explicit placement and wires. `make layout` runs it in batch and writes build/gds/ltia_core.gds, and layout/extblock.py then adds the resistor marker layers that Magic leaves out. The schematic that it matches is xschem/ltia_core.sch as described in "ltia_core and ltia_cmfb", section 3. The block is 84.8 um wide and 266.7 um high (22,602 um2), with its axis of symmetry at x = 0.
+The drawn core is built by one Magic script, layout/ltia_core.tcl, from the kit's device generators with explicit placement and wires. `make layout` runs it in batch and writes build/gds/ltia_core.gds, and layout/extblock.py then adds the resistor marker layers that Magic leaves out. The schematic that it matches is xschem/ltia_core.sch as described in "ltia_core and ltia_cmfb", section 3. The block is 99.2 um wide and 203.1 um high (20,139 um2), with its axis of symmetry at x = 0. The picture doc/plots/ltia_core_layout.png is drawn from the GDS by layout/ltia_core_png.py in KLayout with the kit's layer properties (sg13g2.lyp).
 
 Devices are placed in rows of units. Every row is written as its left half and its middle, and the right half is the left half mirrored about the axis, each unit drawn as the mirror image of its partner (M1p and M1n, Rfp and Rfn, and so on). Every MOS row sits in its own guard ring of body ties (p+ to vss for NMOS, n+ in the row's n-well to vdd for PMOS).
 
@@ -11,15 +11,16 @@ The rows are listed below from the bottom up.
 | Row | Left half, left to right | Middle |
 |---|---|---|
 | trim filter capacitors | Cto | |
-| split tails | dummy, M3p, M3n, Mrt (4 fingers a unit) | Rs |
-| input pair | dummy, M1p, M1n, M1n, M1p (6 fingers a unit) | Mr1, Ma, Mat, Mb, Mr1 |
+| split tails | dummy, 4 x (M3p, M3n), Mrt (4 fingers a unit) | Rs |
+| input pair | dummy, M1p, M1n, M1n, M1p (4 fingers a unit) | Mr1 (2 fingers), Ma, Mat (4 fingers), Mb, Mr1 |
 | second stage | dummy, 5 x M4p, M6p, 5 x M4p (2 fingers a unit) | |
 | clamps | Mcfp1, Mcfp2, Mclp1, Mclp2 | |
 | loads | dummy, M5p, M2p, M5p, M2p | Mlc, Mla, Mlb |
-| Class AB mirror | dummy, 3 x M9p, M7p, 4 x M9p (4 fingers a unit) | |
-| resistors | Rip, dummy, Rlp, Rfp (Rf and Rl equal rppd units) | |
-| sense chains | Rxp, Rop (10 segments of 38.9 um each) | |
+| Class AB mirror | dummy, 3 x M9p, M7p, 4 x M9p (4 fingers of 0.7 um a unit) | |
+| resistors | Rxp, Rop, Rip, dummy, Rlp, Rfp | |
 | capacitors | Clp, Cfp, Cip | |
+
+Rf and Rl are equal rppd units of 10.4 um. The sense resistors are folded into chains of equal segments so that the resistor row is as tall as Rf, with Rop, Ron, Rxp and Rxn as six rhigh segments of 10.25 um and Rip and Rin as two rppd segments of 9.6 um.
 
 The input pair is a common centroid along its row. Each half holds two M1p and two M1n units (M1p, M1n, M1n, M1p on the left and M1n, M1p, M1p, M1n on the right, left to right), so the centroids of M1p and M1n both lie on the axis, with the replica and trim pair between the halves and a dummy at each end. M6 is one unit among the ten M4 units of its side and M7 one unit among the eight M7 and M9 units of its side, at the same unit size, so R = 1/10 and K = 7 are set by unit counts.
 
@@ -47,57 +48,46 @@ Every size is in one of three tables at the head of the script, and every unit c
 | K = 7 with M9 seven units of M7's unit | the M7p and M9p rows; the placement line already holds 7 x M9p and 1 x M7p |
 | finger count or width of any device | its row in the device table |
 | resistor length or value | its row in the resistor table (l of one segment, number of segments) |
-| 200 kOhm sense resistors in rhigh | type rhigh, l and segments in the rows Rop, Ron, Rxp, Rxn |
+| resistor type | the first column of its row (rppd or rhigh) |
 | capacitor value | its row in the capacitor table |
 
-The partner list names each left-hand device's mirror image, so a new device needs a partner entry only if it has a p and an n copy. A new net needs a trunk entry (x and width), and the script stops with an error if a trunk runs into another trunk or a capacitor tab. The rhigh variant of the sense chains was built and passed DRC, and extracted as four rhigh devices.
+The partner list names each left-hand device's mirror image, so a new device needs a partner entry only if it has a p and an n copy. A new net needs a trunk entry (x and width), and the script stops with an error if a trunk runs into another trunk or a capacitor tab. A net whose tracks lie in one row only gets no trunk, and its port label is placed on its own stub.
 
 ## 4 Sign-off
 
-`signoff run signoff/ltia_core.toml` checks the drawn core. Its results are given below.
+`signoff run signoff/ltia_core.toml` checks the drawn core. Its results on the present sizes are given below.
 
 | Check | Result |
 |---|---|
 | DRC, kit KLayout deck | 0 errors (density and antenna rules not run) |
-| LVS, Magic and netgen | match |
-| Planted fault m1p_gate_on_inn | caught by LVS ("port inp lacks 1 sg13_lv_nmos gate") |
-| Verdict | SIGNOFF OPEN, the core_bandwidth row being pending |
+| LVS, Magic and netgen | match, 51 devices and 12 ports |
+| core_bandwidth | 272.8 MHz at slow (at least 180) |
+| Planted fault m1p_gate_on_inn | caught by LVS ("in the layout, port inp lacks 1 sg13_lv_nmos gate") |
+| Verdict | SIGNOFF PASS |
 
-The row core_bandwidth comes from benches/ac.sp with ltia_core as extracted by Magic (capacitance only) and the other three cells as schematics. The table below compares it with the schematic figure, which carried 30, 20 and 30 fF of estimated wire load on the inputs, x nodes and outputs.
+The row core_bandwidth comes from benches/ac.sp with ltia_core as extracted by Magic (capacitance only) and the other three cells as schematics. The table below compares it at every corner with `signoff sim signoff/ltia.toml ac --corner CORNER`, which simulates the core schematic without wire loads.
 
-| Corner | Extracted core (MHz) | Schematic (MHz) | Limit (MHz) |
-|---|---|---|---|
-| typ | 275.2 | 323 | at least 180 |
-| slow | 223.3 | 267 | at least 180 |
-| fast | 355.4 | 395 | at least 180 |
+| Corner | Bandwidth, extracted core (MHz) | Bandwidth, schematic (MHz) | Transimpedance, extracted core (kOhm) | Transimpedance, schematic (kOhm) |
+|---|---|---|---|---|
+| typ | 331.3 | 378.4 | 4.994 | 4.992 |
+| slow | 272.8 | 324.9 | 5.519 | 5.518 |
+| fast | 404.2 | 438.8 | 4.412 | 4.410 |
 
-signoff reports the row as failed with "ltia_cmfb, ltia_bias, ltia_comp has no layout yet", although the plan draws only the core. The figures above are its item core_bandwidth/schematic, which is the same run. The row stands in signoff/pending with a "tool:" reason.
+At typ ngspice reports a singular matrix at a node inside the Rxn chain before its operating point, and then converges by gmin stepping.
 
-The extracted capacitance of the nodes that set the bandwidth is listed below (wiring and the layout's own device surroundings, without the devices' model capacitance).
+The extracted capacitance of the nodes that set the bandwidth is listed below (wiring and the layout's own device surroundings, without the devices' model capacitance), summed from the netlist of `signoff extract signoff/ltia_core.toml ltia_core`. The whole core holds 1321 fF of wiring capacitance.
 
 | Nodes | Capacitance (fF) |
 |---|---|
-| fbp to outn, fbn to outp (in parallel with Rf and Cf) | 29.1, 26.9 |
-| outn to xn, outp to xp (in parallel with Rl and Cl) | 22.8, 21.0 |
-| inp to xp, inn to xn | 4.9, 5.2 |
-| inp to outp, inn to outn | 1.5, 1.7 |
-| total on inp, inn | 73.5, 68.3 |
-| total on xp, xn | 139.4, 138.7 |
-| total on outp, outn | 155.9, 171.8 |
+| fbp to outn, fbn to outp (in parallel with Rf and Cf) | 29.0, 26.5 |
+| outn to xn, outp to xp (in parallel with Rl and Cl) | 20.7, 18.9 |
+| inp to xp, inn to xn | 3.7, 3.9 |
+| inp to outp, inn to outn | 1.6, 1.7 |
+| total on inp, inn | 56.4, 53.2 |
+| total on xp, xn | 125.9, 125.7 |
+| total on outp, outn | 147.7, 163.6 |
 
-The 1 mA pulse-width row fails at typ on the drawn core. The eye bench was run at typ with copies of signoff/ltia.toml (not committed) that give the core its layout key or add ideal capacitors to a copy of its netlist, and its results are listed below.
-
-| Core in the macro | Pulse-width distortion at 1 mA, typ (% UI) |
-|---|---|
-| schematic with the estimated wire loads | 18.36 |
-| schematic without wire loads | 18.11 |
-| schematic plus 110 fF on each x node | 18.11 |
-| schematic plus 130 fF on each output | 18.41 |
-| schematic plus 28 fF across each Rf and 22 fF across each Rl | 18.95 |
-| extracted layout | 20.44 |
-| extracted layout with Cf of 8u x 8u (schematic and layout) | 20.11 |
-
-The first figure is the one in "ltia_core and ltia_cmfb", section 5. The capacitance across Rf and Rl costs the most per femtofarad, and the rest of the 2.3% is not located yet. The transimpedance at typ is 4.971 kOhm on the extracted core against 4.97 on the schematic. No other bench of signoff/ltia.toml was run on the extracted core.
+The eye bench was not run on the extracted core of the present sizes. On the previous sizing (M1 of 240u, Cf of 9u x 9u, Cl of 11u x 11u) it was run at typ with copies of signoff/ltia.toml (not committed) that gave the core its layout key, and the 1 mA pulse-width distortion was 20.44% of a unit interval on the extracted core against 18.11% on the schematic without wire loads. Ideal capacitors added to the schematic showed that the capacitance across Rf and Rl costs the most per femtofarad (18.95% with 28 fF across each Rf and 22 fF across each Rl).
 
 ## 5 Failures Met
 
@@ -107,14 +97,16 @@ The failures below were met while drawing the core, each with its fix and the ru
 2. **EXTBlock only on the resistor heads.** Copying the kit PCell, which draws EXTBlock over the contact heads only, left signoff extract failing with "the resistor at (0,170.57) has no EXTBlock (111/0), so it is no device". EXTBlock is now the whole resistor's poly grown by 0.18 um, the same shape as its pSD.
 3. **Via4 at the end of a trunk.** KLayout reported M5.c1 and V4.c1 (endcap enclosure of Via4) where the via array of a 1.2 um track reached past the end of a trunk. Trunks now run 1.2 um past their last track, and tracks 0.3 um past a trunk's edge.
 4. **Same-net notch on metal5.** M5.b (0.21 um space) was reported where a capacitor tab of outp ran 0.1 um from the outp trunk. Tabs now keep clear of every trunk, of their own net too.
-5. **Coupling across Rf.** The first cut, with full-length contacts and source, drain and gate stubs every 1.8 um, put 89 fF between fbp and outn and 26 fF between inn and xn, and the extracted bandwidth was 184.8 MHz at slow (223.3 typ, 303.4 fast). A clamp unit extracted alone gives only 8 fF from drain to source, so most of it was the stubs running side by side to the tracks. Stubs every 4 um with one gate stub a unit, 40% contacts on the input pair and clamps, and the track order of section 2 brought the coupling to 29 fF and the bandwidth to the figures of section 4.
+5. **Coupling across Rf.** The first cut, with full-length contacts and source, drain and gate stubs every 1.8 um, put 89 fF between fbp and outn and 26 fF between inn and xn, and the extracted bandwidth was 184.8 MHz at slow (223.3 typ, 303.4 fast). A clamp unit extracted alone gives only 8 fF from drain to source, so most of it was the stubs running side by side to the tracks. Stubs every 4 um with one gate stub a unit, 40% contacts on the input pair and clamps, and the track order of section 2 brought the coupling to 29 fF and the bandwidth at slow to 223.3 MHz on the previous sizing.
+6. **Fault caught by a stray label.** On the present sizes the first `signoff run` caught m1p_gate_on_inn only with "the port inp has no label on a drawn shape of the top cell". With M1p on inn, inp had tracks in the resistor row alone, so no trunk was drawn, and the label was still placed at its trunk's x, off the track. The label of such a net is now placed on its own stub, and the fault is caught by the gate mismatch of section 4.
 
 ## 6 Not Done
 
 The following were not run or not drawn, and must not be taken as checked:
-- Electromigration is not checked. A source or drain stub is 0.3 um of metal3 and carries up to 0.29 mA (a tail unit).
+- Electromigration is not checked. A source or drain stub is 0.3 um of metal3 and carries up to 0.27 mA (an M5 unit at slow).
 - Wire resistance is not extracted (parasitics "c"), so the 40% contacts and the long trunks are judged only by capacitance.
-- Rf and Rl are one unit each, mirrored as Rlp, Rfp, Rfn, Rln between two dummies, not interleaved. A trial with each split into two series units of 5.2 um (Rlp, Rfp, Rlp, Rfp in each half) matched LVS, but its two extra contact heads raised the transimpedance at typ from 4.971 to 5.107 kOhm and lowered the bandwidth at slow from 223.3 to 216.6 MHz. LVS can't see that difference, because it compares the summed length. In a mirrored array the split also leaves the p and n units on their own sides, so it was not kept.
+- Rf and Rl are one unit each, mirrored as Rlp, Rfp, Rfn, Rln between two dummies, not interleaved. A trial on the previous sizing with each split into two series units of 5.2 um (Rlp, Rfp, Rlp, Rfp in each half) matched LVS, but its two extra contact heads raised the transimpedance at typ from 4.971 to 5.107 kOhm and lowered the bandwidth at slow from 223.3 to 216.6 MHz. LVS can't see that difference, because it compares the summed length. In a mirrored array the split also leaves the p and n units on their own sides, so it was not kept.
 - The common centroid of M1 is along one row only. Mismatch was not simulated on the extracted core.
-- The block is tall for its width (about 1 to 3), because the sense chains and the capacitors take their own rows.
+- The width is set by the Class AB mirror row (0.7 um channels) and the tail row (16 tail units). A two-finger dummy at the ends of the mirror row would take about 4 um off the width, and was not tried.
+- No bench of signoff/ltia.toml was run on the extracted core of the present sizes, and the core is not in the macro's configuration.
 - Density and antenna rules were not run.
