@@ -50,7 +50,7 @@ array set device {
   M7n    {pmos 5    0.7   4   g7n   g7n   vdd   100}
   M9p    {pmos 5    0.7   4   outn  g7p   vdd   100}
   M9n    {pmos 5    0.7   4   outp  g7n   vdd   100}
-  Dp4    {pmos 5    0.7   4   vdd   vdd   vdd   100}
+  Dp7    {pmos 5    0.7   2   vdd   vdd   vdd   100}
 }
 
 # resistors: type, w and l of one segment, segments in series, ends a and b
@@ -552,7 +552,7 @@ place_row nmos {Mcfp1 Mcfp2 Mclp1 Mclp2} {}
 
 # loads with the stage-1 replica diodes, then M7 among the M9 units
 place_row pmos {Dp5 M5p M2p M5p M2p} {Mlc Mla Mlb}
-place_row pmos {Dp4 M9p*3 M7p M9p*4} {}
+place_row pmos {Dp7 M9p*3 M7p M9p*4} {}
 
 # x and output sense chains, input sense, then Rf and Rl between dummies
 place_row res {Rxp Rop Rip Rd Rlp Rfp} {} {fbn fbp inp inn icm}
