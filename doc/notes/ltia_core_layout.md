@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The drawn core is built by one Magic script, layout/ltia_core.tcl, from the kit's device generators with explicit placement and wires. `make layout` runs it in batch and writes build/gds/ltia_core.gds, and layout/extblock.py then adds the resistor marker layers that Magic leaves out. The schematic that it matches is xschem/ltia_core.sch as described in "ltia_core and ltia_cmfb", section 3. The block is 99.2 um wide and 203.1 um high (20,139 um2), with its axis of symmetry at x = 0. The picture doc/plots/ltia_core_layout.png is drawn from the GDS by layout/ltia_core_png.py in KLayout with the kit's layer properties (sg13g2.lyp).
+The drawn core is built by one Magic script, layout/ltia_core.tcl, from the kit's device generators with explicit placement and wires. `make layout` runs it in batch and writes build/gds/ltia_core.gds, and layout/extblock.py then adds the resistor marker layers that Magic leaves out. The schematic that it matches is xschem/ltia_core.sch as described in "ltia_core and ltia_cmfb", section 3. The block is 94.8 um wide and 203.1 um high (19,262 um2), with its axis of symmetry at x = 0. The picture doc/plots/ltia_core_layout.png is drawn from the GDS by layout/ltia_core_png.py in KLayout with the kit's layer properties (sg13g2.lyp).
 
 Devices are placed in rows of units. Every row is written as its left half and its middle, and the right half is the left half mirrored about the axis, each unit drawn as the mirror image of its partner (M1p and M1n, Rfp and Rfn, and so on). Every MOS row sits in its own guard ring of body ties (p+ to vss for NMOS, n+ in the row's n-well to vdd for PMOS).
 
@@ -16,11 +16,11 @@ The rows are listed below from the bottom up.
 | second stage | dummy, 5 x M4p, M6p, 5 x M4p (2 fingers a unit) | |
 | clamps | Mcfp1, Mcfp2, Mclp1, Mclp2 | |
 | loads | dummy, M5p, M2p, M5p, M2p | Mlc, Mla, Mlb |
-| Class AB mirror | dummy, 3 x M9p, M7p, 4 x M9p (4 fingers of 0.7 um a unit) | |
+| Class AB mirror | dummy (2 fingers), 3 x M9p, M7p, 4 x M9p (4 fingers of 0.7 um a unit) | |
 | resistors | Rxp, Rop, Rip, dummy, Rlp, Rfp | |
 | capacitors | Clp, Cfp, Cip | |
 
-Rf and Rl are equal rppd units of 10.4 um. The sense resistors are folded into chains of equal segments so that the resistor row is as tall as Rf, with Rop, Ron, Rxp and Rxn as six rhigh segments of 10.25 um and Rip and Rin as two rppd segments of 9.6 um.
+Rf and Rl are equal rppd units of 10.4 um. The sense resistors are folded into chains of equal segments so that the resistor row is as tall as Rf, with Rop, Ron, Rxp and Rxn as six rhigh segments of 10.25 um and Rip and Rin as two rppd segments of 9.6 um. The Class AB mirror row, with its 0.7 um channels, sets the width of the block, and the tail row is nearly as wide.
 
 The input pair is a common centroid along its row. Each half holds two M1p and two M1n units (M1p, M1n, M1n, M1p on the left and M1n, M1p, M1p, M1n on the right, left to right), so the centroids of M1p and M1n both lie on the axis, with the replica and trim pair between the halves and a dummy at each end. M6 is one unit among the ten M4 units of its side and M7 one unit among the eight M7 and M9 units of its side, at the same unit size, so R = 1/10 and K = 7 are set by unit counts.
 
@@ -73,7 +73,7 @@ The row core_bandwidth comes from benches/ac.sp with ltia_core as extracted by M
 | slow | 272.8 | 324.9 | 5.519 | 5.518 |
 | fast | 404.2 | 438.8 | 4.412 | 4.410 |
 
-At typ ngspice reports a singular matrix at a node inside the Rxn chain before its operating point, and then converges by gmin stepping.
+At typ ngspice reports a singular matrix at the inner node of a folded sense resistor before the operating point, and then converges by gmin stepping.
 
 The extracted capacitance of the nodes that set the bandwidth is listed below (wiring and the layout's own device surroundings, without the devices' model capacitance), summed from the netlist of `signoff extract signoff/ltia_core.toml ltia_core`. The whole core holds 1321 fF of wiring capacitance.
 
@@ -85,7 +85,7 @@ The extracted capacitance of the nodes that set the bandwidth is listed below (w
 | inp to outp, inn to outn | 1.6, 1.7 |
 | total on inp, inn | 56.4, 53.2 |
 | total on xp, xn | 125.9, 125.7 |
-| total on outp, outn | 147.7, 163.6 |
+| total on outp, outn | 147.8, 163.7 |
 
 The eye bench was not run on the extracted core of the present sizes. On the previous sizing (M1 of 240u, Cf of 9u x 9u, Cl of 11u x 11u) it was run at typ with copies of signoff/ltia.toml (not committed) that gave the core its layout key, and the 1 mA pulse-width distortion was 20.44% of a unit interval on the extracted core against 18.11% on the schematic without wire loads. Ideal capacitors added to the schematic showed that the capacitance across Rf and Rl costs the most per femtofarad (18.95% with 28 fF across each Rf and 22 fF across each Rl).
 
@@ -107,6 +107,5 @@ The following were not run or not drawn, and must not be taken as checked:
 - Wire resistance is not extracted (parasitics "c"), so the 40% contacts and the long trunks are judged only by capacitance.
 - Rf and Rl are one unit each, mirrored as Rlp, Rfp, Rfn, Rln between two dummies, not interleaved. A trial on the previous sizing with each split into two series units of 5.2 um (Rlp, Rfp, Rlp, Rfp in each half) matched LVS, but its two extra contact heads raised the transimpedance at typ from 4.971 to 5.107 kOhm and lowered the bandwidth at slow from 223.3 to 216.6 MHz. LVS can't see that difference, because it compares the summed length. In a mirrored array the split also leaves the p and n units on their own sides, so it was not kept.
 - The common centroid of M1 is along one row only. Mismatch was not simulated on the extracted core.
-- The width is set by the Class AB mirror row (0.7 um channels) and the tail row (16 tail units). A two-finger dummy at the ends of the mirror row would take about 4 um off the width, and was not tried.
 - No bench of signoff/ltia.toml was run on the extracted core of the present sizes, and the core is not in the macro's configuration.
 - Density and antenna rules were not run.
