@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The drawn core is built by one Magic script, layout/ltia_core.tcl, from the kit's device generators with explicit placement and wires. `make layout` runs it in batch and writes build/gds/ltia_core.gds, and layout/extblock.py then adds the resistor marker layers that Magic leaves out. The schematic that it matches is xschem/ltia_core.sch as described in "ltia_core and ltia_cmfb", section 3. The block is 94.8 um wide and 203.1 um high (19,262 um2), with its axis of symmetry at x = 0. The picture doc/plots/ltia_core_layout.png is drawn from the GDS by layout/ltia_core_png.py in KLayout with the kit's layer properties (sg13g2.lyp).
+The drawn core is built by one Magic script, layout/ltia_core.tcl, from the kit's device generators with explicit placement and wires. `make layout` runs it in batch and writes build/gds/ltia_core.gds, and layout/extblock.py then adds the resistor marker layers that Magic leaves out. The schematic that it matches is xschem/ltia_core.sch as described in "ltia_core and ltia_cmfb", section 3. The block is 94.8 um wide and 203.1 um high (19,262 um2), with its axis of symmetry at x = 0. The picture doc/plots/ltia_core_layout.png is drawn from that GDS with `klayout -zz -r layout/ltia_core_png.py -rd gds=build/gds/ltia_core.gds -rd png=doc/plots/ltia_core_layout.png -rd lyp=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp`.
 
 Devices are placed in rows of units. Every row is written as its left half and its middle, and the right half is the left half mirrored about the axis, each unit drawn as the mirror image of its partner (M1p and M1n, Rfp and Rfn, and so on). Every MOS row sits in its own guard ring of body ties (p+ to vss for NMOS, n+ in the row's n-well to vdd for PMOS).
 
