@@ -11,12 +11,11 @@ must be filled by at least one device, or the bench fails.
 
 import os
 import re
-import subprocess
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from signoff_deck import ROOT, DeckError, environment, head, run
+
 CORE = "xdut.xblocks.xcore"
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 TOKEN = re.compile(r"^\{(\w+):(\w+)\}$")
 
 # role: model, gate, the two channel nets
@@ -33,14 +32,7 @@ ROLES = {
 
 
 class BenchError(Exception):
-    """The netlist or the simulation cannot give the figures."""
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
+    """The netlist cannot fill the roles."""
 
 
 # -----------------------------------------------------------------------------
@@ -106,9 +98,7 @@ def role_lines(role, vector, roles):
 def compose(roles):
     pdk_root = environment("PDK_ROOT")
     lines = open(os.path.join(ROOT, "benches", "classab.sp")).read().splitlines()
-    deck = [lines[0],
-            f".include {environment('SIGNOFF_HEADER')}",
-            f".include {environment('SIGNOFF_NETLIST')}"]
+    deck = head(lines[0])
     for line in lines[1:]:
         line = line.replace("$ROOT", ROOT).replace("$PDK_ROOT", pdk_root)
         match = TOKEN.match(line.strip())
@@ -119,35 +109,15 @@ def compose(roles):
     return "\n".join(deck) + "\n"
 
 
-def run(deck):
-    folder = environment("SIGNOFF_DIR")
-    path = os.path.join(folder, "classab.run.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, "classab.run.log"), "w") as handle:
-        handle.write(output)
-    errors = [line for line in output.splitlines() if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"classab.sp failed: {errors[:3] or result.returncode}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = match.group(2)
-    return figures
-
-
 def main():
     try:
         netlist = open(environment("SIGNOFF_NETLIST")).read()
         roles = fill_roles(core_devices(netlist))
-        figures = run(compose(roles))
+        figures = run("classab", compose(roles))
         for name in ("rk_0", "rk_500u"):
             if name not in figures:
                 raise BenchError(f"classab.sp printed no {name}")
-    except (BenchError, OSError) as error:
+    except (BenchError, DeckError, OSError) as error:
         print(f"classab: {error}", file=sys.stderr)
         return 1
     for role, members in roles.items():

@@ -10,21 +10,12 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST and run in $SIGNOFF_DIR.
 """
 
 import os
-import re
-import subprocess
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+from signoff_deck import ROOT, DeckError, environment, head, run as run_deck
+
 # rms of the held Gaussian sequence after the 250 MHz filter, per unit sigma
 FILTERED_RMS = 0.63
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"trim_search: {name} is not set")
-    return value
 
 
 def resolve(lines):
@@ -41,37 +32,15 @@ def resolve(lines):
     return resolved
 
 
-def compose(deck, params):
-    """The deck with its paths resolved, the corner header and the cells."""
-    lines = open(os.path.join(ROOT, "benches", deck)).read().splitlines()
-    body = resolve(lines[1:])
-    head = [lines[0],
-            f".include {environment('SIGNOFF_HEADER')}",
-            f".include {environment('SIGNOFF_NETLIST')}"]
-    head += [f".param {name} = {value}" for name, value in params.items()]
-    return "\n".join(head + body) + "\n"
-
-
 def run(deck, params):
-    folder = environment("SIGNOFF_DIR")
-    stem = os.path.splitext(deck)[0]
-    path = os.path.join(folder, f"{stem}.run.sp")
-    with open(path, "w") as handle:
-        handle.write(compose(deck, params))
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder,
-                            capture_output=True, text=True)
-    with open(os.path.join(folder, f"{stem}.run.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise SystemExit(f"trim_search: {deck} failed: {errors[:3] or result.returncode}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = match.group(2)
-    return figures
+    lines = open(os.path.join(ROOT, "benches", deck)).read().splitlines()
+    text = head(lines[0])
+    text += [f".param {name} = {value}" for name, value in params.items()]
+    text += resolve(lines[1:])
+    try:
+        return run_deck(os.path.splitext(deck)[0], "\n".join(text) + "\n")
+    except DeckError as error:
+        raise SystemExit(f"trim_search: {error}")
 
 
 def main():
