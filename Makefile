@@ -20,9 +20,9 @@ VENV      := $(BUILD)/venv
 STIMULI   := prbs_1ma prbs_1m5a prbs_ladder channel
 STIMULUS_FILES := $(STIMULI:%=$(BUILD)/stimuli/%.sp)
 
-.PHONY: all kit netlists rtl stimuli layout test channel signoff crossed clean
+.PHONY: all kit netlists rtl stimuli layout extract test channel signoff crossed clean
 
-all: netlists rtl stimuli layout
+all: netlists rtl stimuli layout extract
 
 # xschem writes an empty netlist without a word when the kit is missing
 kit:
@@ -59,6 +59,20 @@ $(BUILD)/gds/ltia_core.gds: layout/ltia_core.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ltia_core.tcl > $(@D)/ltia_core.log 2>&1 || true
 	@test -s $@ || { grep -i error $(@D)/ltia_core.log; echo "magic wrote no $@"; exit 1; }
 	$(PYTHON) layout/extblock.py $@
+
+# Capacitance extraction with parallel fingers merged, which the macro's
+# benches simulate
+CORE_PORTS := vdd vss inp inn outp outn xp xn vbn vb5 fbp fbn
+
+extract: $(BUILD)/pex/ltia_core.spice
+
+$(BUILD)/pex/ltia_core.spice: $(BUILD)/gds/ltia_core.gds layout/flatten.py layout/ltia_core_extract.tcl layout/pex_finish.py
+	@mkdir -p $(@D)
+	@rm -f $@ $(@D)/ltia_core_magic.spice
+	$(PYTHON) layout/flatten.py $< $(@D)/ltia_core_flat.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ltia_core_extract.tcl > $(@D)/extract.log 2>&1 || true
+	@test -s $(@D)/ltia_core_magic.spice || { tail $(@D)/extract.log; echo "magic extracted no netlist"; exit 1; }
+	$(PYTHON) layout/pex_finish.py $(@D)/ltia_core_magic.spice $@ ltia_core $(CORE_PORTS)
 
 # -----------------------------------------------------------------------------
 # Trim logic for d_cosim

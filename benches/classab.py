@@ -4,9 +4,10 @@
 # =============================================================================
 """Runs classab.sp with every role filled from the core's netlist.
 
-The extracted core has one device a finger under numbered names, so the
-mirror devices are found by their model, gate and channel nets. Each role
-must be filled by at least one device, or the bench fails.
+The extracted core has numbered devices and unnamed inner nets, so the
+mirror devices are found by their model, gate and channel nets. The gate of
+M7 and M9 is the gate of the PMOS devices from vdd to the opposite output
+that vb5 does not drive. Each role must be filled, or the bench fails.
 """
 
 import os
@@ -70,10 +71,25 @@ def core_devices(text, cell="ltia_core"):
     return devices
 
 
+def mirror_gates(devices):
+    """Inner nets g7p and g7n under the names that the netlist gives them."""
+    gates = {}
+    for side, output in (("p", "outn"), ("n", "outp")):
+        found = {gate for _, model, drain, gate, source in devices
+                 if model == "sg13_lv_pmos" and {drain, source} == {output, "vdd"} and gate != "vb5"}
+        if len(found) != 1:
+            raise BenchError(f"M9{side}: expected one gate net among the PMOS from vdd to {output}, found {sorted(found)}")
+        gates[f"g7{side}"] = found.pop()
+    return gates
+
+
 def fill_roles(devices):
     """Devices of each role, every role filled."""
+    gates = mirror_gates(devices)
     roles = {}
     for role, (model, gate, channel) in ROLES.items():
+        gate = gates.get(gate, gate)
+        channel = {gates.get(net, net) for net in channel}
         members = [name for name, kind, drain, net, source in devices
                    if kind == model and net == gate and {drain, source} == channel]
         if not members:
@@ -121,7 +137,7 @@ def main():
         print(f"classab: {error}", file=sys.stderr)
         return 1
     for role, members in roles.items():
-        print(f"{role.lower()}_fingers = {len(members)}")
+        print(f"{role.lower()}_devices = {len(members)}")
     for name, value in figures.items():
         print(f"{name} = {value}")
     return 0

@@ -67,3 +67,27 @@ def test_role_lines_sum_every_finger():
     assert lines[0] == "let id4p = 0"
     assert len(lines) == 3
     assert "@n.xdut.xblocks.xcore.x1.nsg13_lv_nmos[ids]" in lines[2]
+
+
+def test_unnamed_mirror_gates_are_found_from_the_outputs():
+    roles = roles_of("core_merged.spice")
+    assert roles["M9p"] == ["x1"]
+    assert roles["M7p"] == ["x2"]
+    assert roles["M6p"] == ["x4"]
+    assert roles["M9n"] == ["x0"]
+    assert roles["M7n"] == ["x3"]
+    assert roles["M6n"] == ["x5"]
+
+
+def test_m5_and_other_diodes_fill_no_mirror_role():
+    roles = roles_of("core_merged.spice")
+    every = [name for members in roles.values() for name in members]
+    assert "x8" not in every and "x9" not in every
+    assert "x10" not in every
+
+
+def test_two_gates_on_one_output_fail():
+    with open(os.path.join(HERE, "cases", "core_merged.spice")) as handle:
+        text = handle.read().replace("X8 outp vb5 vdd", "X8 outp a_7_7# vdd")
+    with pytest.raises(classab.BenchError, match="M9n"):
+        classab.fill_roles(classab.core_devices(text))
