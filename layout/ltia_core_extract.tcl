@@ -5,9 +5,12 @@
 # Fingers stay apart here. layout/pex_finish.py merges them with their
 # junction areas summed, which Magic's own merge does not do.
 
+# Magic writes its .ext files into the working folder
+cd build/pex
+
 crashbackups stop
 drc off
-gds read build/pex/ltia_core_flat.gds
+gds read ltia_core_flat.gds
 load ltia_core
 select top cell
 expand
@@ -22,5 +25,5 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge none
-ext2spice -o build/pex/ltia_core_magic.spice
+ext2spice -o ltia_core_magic.spice
 quit -noprompt
