@@ -89,23 +89,29 @@ The extracted capacitance of the nodes that set the bandwidth is listed below (w
 
 The eye bench was not run on the extracted core of the present sizes. On the previous sizing (M1 of 240u, Cf of 9u x 9u, Cl of 11u x 11u) it was run at typ with copies of signoff/ltia.toml (not committed) that gave the core its layout key, and the 1 mA pulse-width distortion was 20.44% of a unit interval on the extracted core against 18.11% on the schematic without wire loads. Ideal capacitors added to the schematic showed that the capacitance across Rf and Rl costs the most per femtofarad (18.95% with 28 fF across each Rf and 22 fF across each Rl).
 
-## 5 Failures Met
+## 5 Extraction in the Macro
+
+The macro's benches (signoff/ltia.toml) simulate the core from the project's own extraction, build/pex/ltia_core.spice, made by `make extract`. layout/flatten.py flattens the GDS after removing the device cells' own terminal labels, layout/ltia_core_extract.tcl extracts it in Magic with capacitance only, and layout/pex_finish.py writes the ports in the schematic's order, merges parallel fingers of equal width, length and nets into one instance with m (each junction area and perimeter the mean over the fingers), sets pre_layout=0 on every MOS as the sign-off's own extraction does, and drops the capacitors of the 35 resistor-body nodes (50.4 fF in all). Those nodes are reached by capacitors only, the kit's resistor models carry their body capacitance already, and with them the operating point of the transimpedance bench failed with a singular matrix at typ.
+
+Merging turns 414 fingers into 36 devices. The 1 mA eye bench at typ took 50 s on the merged netlist against 197 s on the sign-off's per-finger extraction, and gave 19.61% of a unit interval against 19.64% (rebound 16.64 and 16.6 mV under the threshold). The Class AB bench gave the same RK at typ on both (0.68769 at 0 mA, 0.73916 at 0.5 mA). Each bench was run with `signoff sim signoff/ltia.toml BENCH --corner typ`. The drawn core's own configuration (signoff/ltia_core.toml) keeps the sign-off's extraction. Note that a merged device takes one mismatch draw for all its fingers, scaled by its whole area.
+
+## 6 Failures Met
 
 The failures below were met while drawing the core, each with its fix and the run that showed it.
 
-1. **Estimated wire loads refused by LVS.** `signoff run signoff/ltia_core.toml` failed LVS with "the schematic holds ideal elements, which can't be drawn: XCwinp, XCwinn, XCwxp, XCwxn, XCwoutp and 1 more", while `signoff extract` had matched. The six cap_cpara instances were removed from xschem/ltia_core.sch. signoff/ltia.toml therefore simulates the core schematic without wire loads, and it can't take the core's layout key yet, because benches/loop.sp and benches/headroom.sp probe core devices by schematic name (@n.xdut.xcore.xm4p...), which the extracted netlist renumbers. With the key, the loop bench gave "no such device or model name n.xdut.xcore.xm4p.nsg13_lv_nmos".
+1. **Estimated wire loads refused by LVS.** `signoff run signoff/ltia_core.toml` failed LVS with "the schematic holds ideal elements, which can't be drawn: XCwinp, XCwinn, XCwxp, XCwxn, XCwoutp and 1 more", while `signoff extract` had matched. The six cap_cpara instances were removed from xschem/ltia_core.sch. With the core's layout key, the loop bench then gave "no such device or model name n.xdut.xcore.xm4p.nsg13_lv_nmos", because the extracted netlist renumbers the devices. R and K moved to benches/classab.py, which finds the mirror devices by their nets, and the headroom bench runs on the schematic.
 2. **EXTBlock only on the resistor heads.** Copying the kit PCell, which draws EXTBlock over the contact heads only, left signoff extract failing with "the resistor at (0,170.57) has no EXTBlock (111/0), so it is no device". EXTBlock is now the whole resistor's poly grown by 0.18 um, the same shape as its pSD.
 3. **Via4 at the end of a trunk.** KLayout reported M5.c1 and V4.c1 (endcap enclosure of Via4) where the via array of a 1.2 um track reached past the end of a trunk. Trunks now run 1.2 um past their last track, and tracks 0.3 um past a trunk's edge.
 4. **Same-net notch on metal5.** M5.b (0.21 um space) was reported where a capacitor tab of outp ran 0.1 um from the outp trunk. Tabs now keep clear of every trunk, of their own net too.
 5. **Coupling across Rf.** The first cut, with full-length contacts and source, drain and gate stubs every 1.8 um, put 89 fF between fbp and outn and 26 fF between inn and xn, and the extracted bandwidth was 184.8 MHz at slow (223.3 typ, 303.4 fast). A clamp unit extracted alone gives only 8 fF from drain to source, so most of it was the stubs running side by side to the tracks. Stubs every 4 um with one gate stub a unit, 40% contacts on the input pair and clamps, and the track order of section 2 brought the coupling to 29 fF and the bandwidth at slow to 223.3 MHz on the previous sizing.
 6. **Fault caught by a stray label.** On the present sizes the first `signoff run` caught m1p_gate_on_inn only with "the port inp has no label on a drawn shape of the top cell". With M1p on inn, inp had tracks in the resistor row alone, so no trunk was drawn, and the label was still placed at its trunk's x, off the track. The label of such a net is now placed on its own stub, and the fault is caught by the gate mismatch of section 4.
 
-## 6 Not Done
+## 7 Not Done
 
 The following were not run or not drawn, and must not be taken as checked:
 - Electromigration is not checked. A source or drain stub is 0.3 um of metal3 and carries up to 0.27 mA (an M5 unit at slow).
 - Wire resistance is not extracted (parasitics "c"), so the 40% contacts and the long trunks are judged only by capacitance.
 - Rf and Rl are one unit each, mirrored as Rlp, Rfp, Rfn, Rln between two dummies, not interleaved. A trial on the previous sizing with each split into two series units of 5.2 um (Rlp, Rfp, Rlp, Rfp in each half) matched LVS, but its two extra contact heads raised the transimpedance at typ from 4.971 to 5.107 kOhm and lowered the bandwidth at slow from 223.3 to 216.6 MHz. LVS can't see that difference, because it compares the summed length. In a mirrored array the split also leaves the p and n units on their own sides, so it was not kept.
 - The common centroid of M1 is along one row only. Mismatch was not simulated on the extracted core.
-- No bench of signoff/ltia.toml was run on the extracted core of the present sizes, and the core is not in the macro's configuration.
+- The macro's configuration now takes the core extracted (section 5). Its figures are in the README.
 - Density and antenna rules were not run.
