@@ -14,7 +14,7 @@ import os
 import re
 import sys
 
-from signoff_deck import ROOT, DeckError, environment, head, run
+from signoff_deck import ROOT, DeckError, environment, head, resolve, run
 
 CORE = "xdut.xblocks.xcore"
 TOKEN = re.compile(r"^\{(\w+):(\w+)\}$")
@@ -112,11 +112,10 @@ def role_lines(role, vector, roles):
 # -----------------------------------------------------------------------------
 
 def compose(roles):
-    pdk_root = environment("PDK_ROOT")
-    lines = open(os.path.join(ROOT, "benches", "classab.sp")).read().splitlines()
+    with open(os.path.join(ROOT, "benches", "classab.sp")) as handle:
+        lines = handle.read().splitlines()
     deck = head(lines[0])
-    for line in lines[1:]:
-        line = line.replace("$ROOT", ROOT).replace("$PDK_ROOT", pdk_root)
+    for line in resolve(lines[1:]):
         match = TOKEN.match(line.strip())
         if match:
             deck += role_lines(match.group(1), match.group(2), roles)

@@ -26,6 +26,21 @@ def environment(name):
     return value
 
 
+def resolve(lines):
+    """Paths made absolute, and the project's own parts inlined."""
+    pdk_root = environment("PDK_ROOT")
+    resolved = []
+    for line in lines:
+        line = line.replace("$ROOT", ROOT).replace("$PDK_ROOT", pdk_root)
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith(ROOT):
+            with open(fields[1]) as handle:
+                resolved += resolve(handle.read().splitlines())
+        else:
+            resolved.append(line)
+    return resolved
+
+
 def head(title):
     """Title line, the corner header and the cells."""
     return [title,

@@ -12,34 +12,21 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST and run in $SIGNOFF_DIR.
 import os
 import sys
 
-from signoff_deck import ROOT, DeckError, environment, head, run as run_deck
+from signoff_deck import ROOT, DeckError, head, resolve, run as run_deck
 
 # rms of the held Gaussian sequence after the 250 MHz filter, per unit sigma
 FILTERED_RMS = 0.63
 
 
-def resolve(lines):
-    """Paths made absolute, and the project's own parts inlined."""
-    pdk_root = environment("PDK_ROOT")
-    resolved = []
-    for line in lines:
-        line = line.replace("$ROOT", ROOT).replace("$PDK_ROOT", pdk_root)
-        fields = line.split()
-        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith(ROOT):
-            resolved += resolve(open(fields[1]).read().splitlines())
-        else:
-            resolved.append(line)
-    return resolved
-
-
 def run(deck, params):
-    lines = open(os.path.join(ROOT, "benches", deck)).read().splitlines()
-    text = head(lines[0])
-    text += [f".param {name} = {value}" for name, value in params.items()]
-    text += resolve(lines[1:])
     try:
+        with open(os.path.join(ROOT, "benches", deck)) as handle:
+            lines = handle.read().splitlines()
+        text = head(lines[0])
+        text += [f".param {name} = {value}" for name, value in params.items()]
+        text += resolve(lines[1:])
         return run_deck(os.path.splitext(deck)[0], "\n".join(text) + "\n")
-    except DeckError as error:
+    except (DeckError, OSError) as error:
         raise SystemExit(f"trim_search: {error}")
 
 

@@ -88,7 +88,7 @@ def finish(lines, cell, ports):
             header = True
             continue
         if fields and fields[0][0] in "Cc" and set(fields[1:3]) & floating:
-            dropped += capacitance(fields[3])
+            dropped += number(fields[3])
             continue
         finished.append(line)
     if not header:
@@ -97,10 +97,6 @@ def finish(lines, cell, ports):
     kept, merged, fingers = merge_fingers(finished)
     ends = max(index for index, line in enumerate(kept) if line.lower().startswith(".ends"))
     return kept[:ends] + merged + kept[ends:], len(floating), dropped, fingers, len(merged)
-
-
-def capacitance(text):
-    return number(text)
 
 
 def main(source, target, cell, *ports):

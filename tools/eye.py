@@ -126,14 +126,22 @@ def crossings(times, values, threshold, begin, end):
 # One packet
 # -----------------------------------------------------------------------------
 
-def count_errors(times, values, packet, threshold, delay):
+def centre_samples(times, values, packet, delay):
+    """(bit, level) at every bit centre, shifted by the delay."""
     start, unit = packet["start"], packet["unit_interval"]
-    errors = 0
-    for index, bit in enumerate(packet["bits"]):
-        level = sample(times, values, start + (index + 0.5) * unit + delay)
-        if (level >= threshold) != bool(bit):
-            errors += 1
-    return errors
+    return [(bit, sample(times, values, start + (index + 0.5) * unit + delay))
+            for index, bit in enumerate(packet["bits"])]
+
+
+def count_errors(times, values, packet, threshold, delay):
+    return sum((level >= threshold) != bool(bit)
+               for bit, level in centre_samples(times, values, packet, delay))
+
+
+def near_crossings(found, aligned, direction, unit):
+    """Positions in found of the crossings of one direction within half a UI."""
+    return [position for position, (time, sense) in enumerate(found)
+            if sense == direction and abs(time - aligned) <= 0.5 * unit]
 
 
 def align(times, values, packet, threshold, max_delay, steps=200):
@@ -176,9 +184,7 @@ def measure_packet(times, values, packet, threshold, max_delay):
     matched, used = [], set()
     missing = 0
     for index, direction in ideal_edges(packet["bits"]):
-        aligned = start + index * unit + delay
-        near = [position for position, (time, sense) in enumerate(found)
-                if sense == direction and abs(time - aligned) <= 0.5 * unit]
+        near = near_crossings(found, start + index * unit + delay, direction, unit)
         if len(near) != 1:
             missing += 1
             matched.append(None)
@@ -206,10 +212,8 @@ def measure_packet(times, values, packet, threshold, max_delay):
 
 def centre_levels(times, values, packet, delay):
     """Highest zero and lowest one at the aligned bit centres (V)."""
-    start, unit = packet["start"], packet["unit_interval"]
     zeros, ones = [], []
-    for index, bit in enumerate(packet["bits"]):
-        level = sample(times, values, start + (index + 0.5) * unit + delay)
+    for bit, level in centre_samples(times, values, packet, delay):
         (ones if bit else zeros).append(level)
     if not zeros or not ones:
         raise EyeError("a packet needs both zeros and ones for its levels")
@@ -226,9 +230,8 @@ def largest_rebound(times, values, packet, found, delay, end):
     start, unit = packet["start"], packet["unit_interval"]
 
     def near(index, direction):
-        aligned = start + index * unit + delay
-        return [time for time, sense in found
-                if sense == direction and abs(time - aligned) <= 0.5 * unit]
+        positions = near_crossings(found, start + index * unit + delay, direction, unit)
+        return [found[position][0] for position in positions]
 
     edges = ideal_edges(packet["bits"])
     windows = []
