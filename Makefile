@@ -16,6 +16,7 @@ XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XHOME     := $(CURDIR)/$(BUILD)/xschem_home
 PYTHON    ?= python3
 VENV      := $(BUILD)/venv
+TOOLS_PY  := $(VENV)/bin/python
 
 STIMULI   := prbs_1ma prbs_1m5a prbs_ladder channel
 STIMULUS_FILES := $(STIMULI:%=$(BUILD)/stimuli/%.sp)
@@ -44,6 +45,17 @@ $(BUILD)/spice/%.spice: xschem/%.sch | kit
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
 # -----------------------------------------------------------------------------
+# Python packages
+# -----------------------------------------------------------------------------
+
+# The layout steps and the tests run in a virtual environment of their own,
+# because the system Python may refuse packages from pip.
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(TOOLS_PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# -----------------------------------------------------------------------------
 # Drawn core
 # -----------------------------------------------------------------------------
 
@@ -53,12 +65,12 @@ layout: $(BUILD)/gds/ltia_core.gds
 
 # Magic exits 0 when the script stops on an error, so the GDS is removed first
 # and its absence is the failure.
-$(BUILD)/gds/ltia_core.gds: layout/ltia_core.tcl layout/extblock.py
+$(BUILD)/gds/ltia_core.gds: layout/ltia_core.tcl layout/extblock.py $(VENV)/installed
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ltia_core.tcl > $(@D)/ltia_core.log 2>&1 || true
 	@test -s $@ || { grep -i error $(@D)/ltia_core.log; echo "magic wrote no $@"; exit 1; }
-	$(PYTHON) layout/extblock.py $@
+	$(TOOLS_PY) layout/extblock.py $@
 
 # Capacitance extraction with parallel fingers merged, which the macro's
 # benches simulate
@@ -66,13 +78,13 @@ CORE_PORTS := vdd vss inp inn outp outn xp xn vbn vb5 fbp fbn
 
 extract: $(BUILD)/pex/ltia_core.spice
 
-$(BUILD)/pex/ltia_core.spice: $(BUILD)/gds/ltia_core.gds layout/flatten.py layout/ltia_core_extract.tcl layout/pex_finish.py
+$(BUILD)/pex/ltia_core.spice: $(BUILD)/gds/ltia_core.gds layout/flatten.py layout/ltia_core_extract.tcl layout/pex_finish.py $(VENV)/installed
 	@mkdir -p $(@D)
 	@rm -f $@ $(@D)/ltia_core_magic.spice
-	$(PYTHON) layout/flatten.py $< $(@D)/ltia_core_flat.gds
+	$(TOOLS_PY) layout/flatten.py $< $(@D)/ltia_core_flat.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ltia_core_extract.tcl > $(@D)/extract.log 2>&1 || true
 	@test -s $(@D)/ltia_core_magic.spice || { tail $(@D)/extract.log; echo "magic extracted no netlist"; exit 1; }
-	$(PYTHON) layout/pex_finish.py $(@D)/ltia_core_magic.spice $@ ltia_core $(CORE_PORTS)
+	$(TOOLS_PY) layout/pex_finish.py $(@D)/ltia_core_magic.spice $@ ltia_core $(CORE_PORTS)
 
 # -----------------------------------------------------------------------------
 # Trim logic for d_cosim
@@ -111,15 +123,8 @@ $(BUILD)/stimuli/channel.sp: tools/prbs.py Makefile
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-# pytest lives in a virtual environment of its own, because the system
-# Python may refuse packages from pip
-$(VENV)/installed: tests/requirements.txt
-	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r tests/requirements.txt
-	touch $@
-
-test: all $(VENV)/installed
-	$(VENV)/bin/python -m pytest -q tests
+test: all
+	$(TOOLS_PY) -m pytest -q tests
 
 channel: all
 	signoff sim signoff/ltia.toml channel --corner typ | tee $(BUILD)/channel.txt
@@ -128,6 +133,7 @@ channel: all
 
 signoff: all
 	signoff run signoff/ltia.toml
+	signoff run signoff/ltia_core.toml
 
 # -----------------------------------------------------------------------------
 # Crossed corners, run once outside CI

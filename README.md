@@ -96,7 +96,7 @@ Two commands do all the set-up and work on a fresh machine with the tools listed
 
 ## 5 Tools
 
-The project needs `signoff`, the sign-off tool of the team, which judges every row of the specification from the project's benches. It also needs ngspice 45 with the XSPICE code models and d_cosim, xschem, Icarus Verilog 12 or newer, Magic, netgen, KLayout with its Python module, GNU make, Python 3.9 or newer with venv, and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk). `make test` installs pytest from PyPI into build/venv.
+The project needs `signoff`, the sign-off tool of the team, which judges every row of the specification from the project's benches. It also needs ngspice 45 with the XSPICE code models and d_cosim, xschem, Icarus Verilog 12 or newer, Magic, netgen, KLayout, GNU make, Python 3.9 or newer with venv, and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk). `make test` installs the Python packages of requirements.txt (pytest, and KLayout's module for the layout steps) from PyPI into build/venv.
 
 ## 6 Files
 
