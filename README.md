@@ -40,7 +40,7 @@ The ports of the macro are listed in the next table. Digital pins use 1.2 V CMOS
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/ltia.toml` as .ci/run calls it on a clean clone (commit e5589c5), over the corners typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C), with mismatch samples at typ where a row asks for them. In that run ltia_core is the extracted layout (capacitance only, the project's own extraction with merged fingers, `make extract`), and ltia_cmfb, ltia_bias and ltia_comp are schematics. The schematic column gives the same sizing with the earlier estimated wire loads on the core, from `signoff sim` runs of each bench at commit 243a86c. Rows that are not met stand in signoff/pending, with the real-number model and the trim logic's flow, which are not built yet. The 1.5 mA distortion, the dynamic range and the spread before trim are stretch rows and gate nothing.
+The figures below come from `signoff run signoff/ltia.toml` as .ci/run calls it on a clean clone (commit e5589c5, and again at e95ddad with the same figures), over the corners typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C), with mismatch samples at typ where a row asks for them. In that run ltia_core is the extracted layout (capacitance only, the project's own extraction with merged fingers, `make extract`), and ltia_cmfb, ltia_bias and ltia_comp are schematics. The schematic column gives the same sizing with the earlier estimated wire loads on the core, from `signoff sim` runs of each bench at commit 243a86c. Rows that are not met stand in signoff/pending, with the real-number model and the trim logic's flow, which are not built yet. The 1.5 mA distortion, the dynamic range and the spread before trim are stretch rows and gate nothing.
 
 | Row | Limit | Extracted core: typ, slow, fast | Schematic: typ, slow, fast | Bench | Status |
 |---|---|---|---|---|---|
@@ -69,9 +69,9 @@ The figures below come from `signoff run signoff/ltia.toml` as .ci/run calls it 
 | Pulse-width distortion, 1.5 mA (% UI, stretch) | at most 20 | 20.3, 43.1, 100 | 18.3, 37.9, 15.0 | overload | missed |
 | Dynamic range (dB, stretch) | at least 74 | 51.6, 52.6, 50.5 | 51.9, 52.9, 58.7 | range | missed |
 
-The comparator rows involve no core device, so their schematic figures are the same runs. At the fast corner the 1.5 mA packet has extra crossings (100), where rebounds cross the threshold. The trim search found code 31 in 330 ns after trim_start at each corner of the channel bench.
+The comparator rows involve no core device, so their schematic figures are the same runs. At the fast corner the 1.5 mA packet has extra crossings (100), where rebounds cross the threshold. The trim search found code 31 in 330 ns after trim_start at each corner (channel bench on the extracted core, same run).
 
-The least M4 current on the starving side during a 1 mA burst shows the Class AB technique at work. It is 39.3 uA at typ, 2.7 uA at slow and 95.4 uA at fast, against 1.39 mA at rest (headroom bench on the schematic, as .ci/run runs it).
+The least M4 current on the starving side during a 1 mA burst shows the Class AB technique at work. It is 39.3 uA at typ, 2.7 uA at slow and 95.4 uA at fast, against 1.39 mA at rest (headroom bench on the schematic, which .ci/run runs after the sign-off, same clean-clone run).
 
 The distortion of each rung of the range ladder is given below in % of a unit interval (range bench on the extracted core, same run). A value of 100 means extra crossings of the threshold or wrong bits. The limit of 20% is missed from 50 uA to 0.5 mA and from 1.5 mA up at typ, from 50 uA up at slow, and from 50 to 200 uA and from 1.5 mA up at fast.
 
