@@ -13,6 +13,7 @@ import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+COSIM = re.compile(r'sim_args=\["([^"]+)"\]')
 
 
 class DeckError(Exception):
@@ -26,12 +27,29 @@ def environment(name):
     return value
 
 
+def link_cosim(line):
+    """A d_cosim module path replaced by a lower-case link in the run folder.
+
+    ngspice lowers the case of a .model line, quoted strings included, so a
+    project path with capitals would name a file that does not exist.
+    """
+    match = COSIM.search(line)
+    if not match:
+        return line
+    target = match.group(1)
+    name = "cosim_" + os.path.basename(target).lower()
+    link = os.path.join(environment("SIGNOFF_DIR"), name)
+    if not os.path.lexists(link):
+        os.symlink(target, link)
+    return line.replace(target, name)
+
+
 def resolve(lines):
-    """Paths made absolute, and the project's own parts inlined."""
+    """Paths made absolute, the project's own parts inlined, d_cosim linked."""
     pdk_root = environment("PDK_ROOT")
     resolved = []
     for line in lines:
-        line = line.replace("$ROOT", ROOT).replace("$PDK_ROOT", pdk_root)
+        line = link_cosim(line.replace("$ROOT", ROOT).replace("$PDK_ROOT", pdk_root))
         fields = line.split()
         if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith(ROOT):
             with open(fields[1]) as handle:
