@@ -21,7 +21,7 @@ TOOLS_PY  := $(VENV)/bin/python
 STIMULI   := prbs_1ma prbs_1m5a prbs_ladder channel
 STIMULUS_FILES := $(STIMULI:%=$(BUILD)/stimuli/%.sp)
 
-.PHONY: all kit netlists rtl stimuli layout extract test channel signoff crossed clean
+.PHONY: all kit netlists rtl stimuli layout extract antenna test channel signoff crossed clean
 
 all: netlists rtl stimuli layout extract
 
@@ -85,6 +85,18 @@ $(BUILD)/pex/ltia_core.spice: $(BUILD)/gds/ltia_core.gds layout/flatten.py layou
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ltia_core_extract.tcl > $(@D)/extract.log 2>&1 || true
 	@test -s $(@D)/ltia_core_magic.spice || { tail $(@D)/extract.log; echo "magic extracted no netlist"; exit 1; }
 	$(TOOLS_PY) layout/pex_finish.py $(@D)/ltia_core_magic.spice $@ ltia_core $(CORE_PORTS)
+
+# Antenna ratios by the kit's KLayout deck, which the sign-off leaves out. The
+# deck exits 1 on a violation.
+DRC_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+
+antenna: $(BUILD)/gds/ltia_core.gds $(VENV)/installed
+	@rm -rf $(BUILD)/antenna
+	$(TOOLS_PY) $(DRC_DECK) --path=$< --topcell=ltia_core --run_dir=$(CURDIR)/$(BUILD)/antenna \
+	  --antenna_only --mp=1 > $(BUILD)/antenna.log 2>&1 \
+	  || { grep -E 'ERROR|Violated' $(BUILD)/antenna.log; echo "make: antenna check of ltia_core failed"; exit 1; }
+	@grep -q 'Completed running Antenna checks' $(BUILD)/antenna.log || { echo "make: the antenna deck did not finish"; exit 1; }
+	@echo "antenna: ltia_core has no antenna violation"
 
 # -----------------------------------------------------------------------------
 # Trim logic for d_cosim

@@ -25,11 +25,11 @@ array set device {
   Mb     {nmos 10   0.5   1   db    xcm   sa    100}
   Mat    {nmos 10   0.5   4   sa    vbn   vss   100}
   Dn10   {nmos 10   0.5   1   vss   vss   vss   100}
-  M4p    {nmos 3    0.5   2   outp  xp    vss   100}
-  M4n    {nmos 3    0.5   2   outn  xn    vss   100}
-  M6p    {nmos 3    0.5   2   g7p   xp    vss   100}
-  M6n    {nmos 3    0.5   2   g7n   xn    vss   100}
-  Dn3    {nmos 3    0.5   2   vss   vss   vss   100}
+  M4p    {nmos 3.5  0.5   2   outp  xp    vss   100}
+  M4n    {nmos 3.5  0.5   2   outn  xn    vss   100}
+  M6p    {nmos 3.5  0.5   2   g7p   xp    vss   100}
+  M6n    {nmos 3.5  0.5   2   g7n   xn    vss   100}
+  Dn3    {nmos 3.5  0.5   2   vss   vss   vss   100}
   Mcfp1  {nmos 5    0.25  24  outp  outp  fbn   40}
   Mcfp2  {nmos 5    0.25  24  fbn   fbn   outp  40}
   Mclp1  {nmos 5    0.25  5   outp  outp  xp    40}
@@ -46,11 +46,11 @@ array set device {
   Mlb    {pmos 5    0.5   1   db    db    vdd   100}
   Mlc    {pmos 5    0.5   1   vb2   db    vdd   100}
   Dp5    {pmos 5    0.5   1   vdd   vdd   vdd   100}
-  M7p    {pmos 5    0.7   4   g7p   g7p   vdd   100}
-  M7n    {pmos 5    0.7   4   g7n   g7n   vdd   100}
-  M9p    {pmos 5    0.7   4   outn  g7p   vdd   100}
-  M9n    {pmos 5    0.7   4   outp  g7n   vdd   100}
-  Dp7    {pmos 5    0.7   2   vdd   vdd   vdd   100}
+  M7p    {pmos 5    0.75  4   g7p   g7p   vdd   100}
+  M7n    {pmos 5    0.75  4   g7n   g7n   vdd   100}
+  M9p    {pmos 5    0.75  4   outn  g7p   vdd   100}
+  M9n    {pmos 5    0.75  4   outp  g7n   vdd   100}
+  Dp7    {pmos 5    0.75  2   vdd   vdd   vdd   100}
 }
 
 # resistors: type, w and l of one segment, segments in series, ends a and b
@@ -547,7 +547,7 @@ lappend zones [list $tracks [place_caps {Cto} {} 1 0 $tracks {ocm vss xcm}]]
 # split tails with Rs, input pair with the replica and trim pair, M4 with M6, clamps
 place_row nmos {Dn10 M3p M3n M3p M3n M3p M3n M3p M3n Mrt} {Rs}
 place_row nmos {Dn10 M1p M1n M1n M1p} {Mr1 Ma Mat Mb Mr1}
-place_row nmos {Dn3 M4p*5 M6p M4p*5} {}
+place_row nmos {Dn3 M4p*4 M6p M4p*5} {}
 place_row nmos {Mcfp1 Mcfp2 Mclp1 Mclp2} {}
 
 # loads with the stage-1 replica diodes, then M7 among the M9 units

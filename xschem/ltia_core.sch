@@ -151,12 +151,12 @@ C {lab_pin.sym} 4220 950 0 1 {name=l77 lab=vb2}
 C {lab_pin.sym} 4220 920 0 1 {name=l78 lab=vdd}
 T {takes the Mb current out of Mla} 4260 965 0 0 0.15 0.15 {}
 T {---- Second stage and feedback ---------------} -240 1150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=M4p l=0.5u w=60u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=M4p l=0.5u w=63u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 1 {name=l79 lab=outp}
 C {lab_pin.sym} -20 1280 0 0 {name=l80 lab=xp}
 C {lab_pin.sym} 20 1310 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 20 1280 0 1 {name=l82 lab=vss}
-T {20 x vcmref replica, 1.40 mA} 60 1325 0 0 0.15 0.15 {}
+T {9 units of 2 x 3.5u, 1.50 mA} 60 1325 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1280 0 0 {name=M5p l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1250 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 400 1280 0 0 {name=l84 lab=vb5}
@@ -179,12 +179,12 @@ C {sg13g2_pr/cap_cmim.sym} 2100 1280 0 0 {name=Clp model=cap_cmim w=10u l=10u m=
 C {lab_pin.sym} 2100 1250 0 1 {name=l93 lab=outp}
 C {lab_pin.sym} 2100 1310 0 1 {name=l94 lab=xp}
 T {152 fF, damps the recovery} 2160 1325 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1280 0 0 {name=M4n l=0.5u w=60u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1280 0 0 {name=M4n l=0.5u w=63u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 1250 0 1 {name=l95 lab=outn}
 C {lab_pin.sym} 2500 1280 0 0 {name=l96 lab=xn}
 C {lab_pin.sym} 2540 1310 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 2540 1280 0 1 {name=l98 lab=vss}
-T {20 x vcmref replica, 1.40 mA} 2580 1325 0 0 0.15 0.15 {}
+T {9 units of 2 x 3.5u, 1.50 mA} 2580 1325 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2940 1280 0 0 {name=M5n l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2960 1250 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 2920 1280 0 0 {name=l100 lab=vb5}
@@ -257,37 +257,37 @@ C {lab_pin.sym} 2960 1670 0 1 {name=l141 lab=outn}
 C {lab_pin.sym} 2960 1640 0 1 {name=l142 lab=vss}
 T {reverse clamp, same size} 3000 1685 0 0 0.15 0.15 {}
 T {---- Class AB transconductor -----------------} -240 1870 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=M6p l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=M6p l=0.5u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=l143 lab=g7p}
 C {lab_pin.sym} -20 2000 0 0 {name=l144 lab=xp}
 C {lab_pin.sym} 20 2030 0 1 {name=l145 lab=vss}
 C {lab_pin.sym} 20 2000 0 1 {name=l146 lab=vss}
-T {2 of 20 M4 fingers, R = 1/10} 60 2045 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 2000 0 0 {name=M7p l=0.7u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one M4 unit, R = 1/9} 60 2045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 2000 0 0 {name=M7p l=0.75u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1970 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 400 2000 0 0 {name=l148 lab=g7p}
 C {lab_pin.sym} 440 2030 0 1 {name=l149 lab=g7p}
 C {lab_pin.sym} 440 2000 0 1 {name=l150 lab=vdd}
-T {0.7u, slower path, smaller rebound} 480 2045 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 2000 0 0 {name=M9p l=0.7u w=140u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4u fingers hold the M6 drain near the output} 480 2045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2000 0 0 {name=M9p l=0.75u w=140u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1970 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 820 2000 0 0 {name=l152 lab=g7p}
 C {lab_pin.sym} 860 2030 0 1 {name=l153 lab=outn}
 C {lab_pin.sym} 860 2000 0 1 {name=l154 lab=vdd}
 T {7 x M7, K = 7} 900 2045 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2000 0 0 {name=M6n l=0.5u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2000 0 0 {name=M6n l=0.5u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1970 0 1 {name=l155 lab=g7n}
 C {lab_pin.sym} 1240 2000 0 0 {name=l156 lab=xn}
 C {lab_pin.sym} 1280 2030 0 1 {name=l157 lab=vss}
 C {lab_pin.sym} 1280 2000 0 1 {name=l158 lab=vss}
-T {2 of 20 M4 fingers, R = 1/10} 1320 2045 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2000 0 0 {name=M7n l=0.7u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one M4 unit, R = 1/9} 1320 2045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2000 0 0 {name=M7n l=0.75u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 1970 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 1660 2000 0 0 {name=l160 lab=g7n}
 C {lab_pin.sym} 1700 2030 0 1 {name=l161 lab=g7n}
 C {lab_pin.sym} 1700 2000 0 1 {name=l162 lab=vdd}
-T {0.7u, slower path, smaller rebound} 1740 2045 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2000 0 0 {name=M9n l=0.7u w=140u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4u fingers hold the M6 drain near the output} 1740 2045 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2000 0 0 {name=M9n l=0.75u w=140u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1970 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 2080 2000 0 0 {name=l164 lab=g7n}
 C {lab_pin.sym} 2120 2030 0 1 {name=l165 lab=outp}

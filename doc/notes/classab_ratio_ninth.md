@@ -29,6 +29,26 @@ Narrower or longer M7 and M9 units (K still 7) raise V_SG7, lower the M6 drain a
 
 The design of that date gave 18.4% and 35.4% on the same packet. Only the 1 um units meet the RK rows, and they cost 8% of a unit interval at typ, because the least I_D4 in the packet falls from 69 uA to 19 uA.
 
-## 4 Decision
+## 4 First Decision
 
-M6 stays at 2 of the 20 M4 fingers (R = 1/10). M7 and M9 use 0.7 um units for the rebound at fast (see "Rebound at the Fast Corner after the Cf Cut"), which also brings rk_500u at fast to 0.848. Meeting R = 1/9 needs the M6 drain to follow the output, which no fixed bias does.
+M6 was kept at 2 of the 20 M4 fingers (R = 1/10), with M7 and M9 at 0.7 um for the rebound at fast (see "Rebound at the Fast Corner after the Cf Cut"), which gave rk_500u of 0.848 at fast. Sections 5 and 6 replace this decision.
+
+## 5 Later Attempt
+
+The landed core (M7 of 20u and M9 of 140u at 0.7 um) was run again with M4 at 18 fingers of 3.5 um and M6 at 2 (R = 1/9, M4 still 63 um wide), by a plain ngspice operating point of the macro's schematic at fast (scratch netlist). RK was 0.818 at 0 and 0.929 at 0.5 mA. At 0.5 mA the heavy half gives R = 0.135 and K = 6.86, and the other half R = 0.109 and K = 7.18. M4 of the heavy half sits at V_DS = 0.226 V, close to the edge of saturation, while M6 sits at 0.56 V, so the excess is the triode region of M4 rather than channel-length modulation. A wider M4 with a lower saturation voltage is the next lever. With M7 and M9 at 0.5 um (30u and 210u) RK at 0.5 mA rose to 0.946.
+
+## 6 One Ninth Built
+
+R = 1/9 is now built as unit counts: M4 is nine units of two 3.5 um fingers and M6 one such unit, M7 four and M9 twenty-eight 5 um units. M4 runs at the density of the 3 um vcmref replica, so I_D4 rose from 1.40 to 1.50 mA. The rows that bind were run on the extracted core by `signoff sim` while choosing the channel of M7 and M9 (1 mA eye at typ, slow and fast in % of a unit interval, extra crossings in brackets, and rk_0 and rk_500u at fast).
+
+| M4 finger, M7 and M9 | eye typ | eye slow | eye fast | rk_0, rk_500u at fast |
+|---|---|---|---|---|
+| 3.5u, 5u at 0.7 um | 19.19 | 38.51 | 100 (3) | 0.818, 0.930 |
+| 3u, 5u at 0.7 um | 19.65 | 39.88 | 100 (51) | 0.826, 0.936 |
+| 3.5u, 4u at 0.7 um | 19.52 | 40.14 | 100 (32) | 0.807, 0.911 |
+| 3.5u, 4u at 0.8 um | 20.43 | 43.09 | 15.85 | 0.799, 0.900 |
+| 3.5u, 5u at 0.75 um (built) | 19.60 | 39.84 | 15.58 | 0.814, 0.925 |
+
+The design with R = 1/10 gave 19.61, 40.26 and 16.0 on the same benches. The larger RK raises the rebound at fast, and the longer channel of M7 and M9 takes it back, so the built design gives the same eye at typ and a slightly better one at slow and fast.
+
+RK holds 0.82 at typ and slow, also over the eight mismatch samples at typ (rk_0 at most 0.778, rk_500u at most 0.8197). At fast it does not. rk_500u is 0.925 nominal, and the mismatch rows run at fast outside CI (`signoff sim signoff/ltia.toml classab --corner fast`, eight samples) gave rk_0 from 0.801 to 0.842 and rk_500u from 0.907 to 0.960. Every figure stays under 1, so the bias cannot run away, and the CMFB holds I_D4 whatever RK is. The cause is section 5's: M4 of the heavy half near the edge of saturation, and the drain of M6 at the M7 diode voltage, 0.15 V above the output at fast.

@@ -4,13 +4,13 @@
 
 ltia_core is the amplifier of LTIA, a fully differential two-stage Cherry-Hooper TIA with rppd feedback resistors Rf and load resistors Rl, anti-parallel diode-connected NMOS clamps across every Rf and Rl, and the Class AB transconductor of "CMOS Limiting Optical Preamplifiers Using Dynamic Biasing for Wide Dynamic Range" (section 3.2). ltia_cmfb senses the common mode of the M4 gates (xp, xn) and drives the M5 gates through vb5, which pins I_D4 to the vcmref replica. Both cells use sg13_lv devices at 1.2 V with rppd, rhigh and cap_cmim passives only. Rf, Rl, Rs and the smaller sense resistors are rppd. The four 200 kOhm trim sense resistors are rhigh, a sixth of the rppd length, because they need to match only each other.
 
-Per half circuit, the input device M1 sits on its own tail half M3 of eight tail units, and the two M1 sources are joined by the degeneration resistor Rs, which sets the loop gain T near 10 without costing tail headroom. A tail unit is 40 um wide (four 10 um fingers) at 70 uA, so M3 runs at a low saturation voltage. M2 is the PMOS load of the first stage. M4 is the second-stage NMOS with Rl from its drain to its gate, and M5 is the PMOS source that the CMFB controls. Each Rf runs from an output to the opposite input, because the two stages together do not invert. M6 copies M4 at R = 1/10 into the diode M7, and M9 copies M7 at K = 7 into the opposite output. In quiescence I_D4 = I_D5/(1 - RK), and under a strong pulse the starving side of the second stage gets current from the side that has too much.
+Per half circuit, the input device M1 sits on its own tail half M3 of eight tail units, and the two M1 sources are joined by the degeneration resistor Rs, which sets the loop gain T near 10 without costing tail headroom. A tail unit is 40 um wide (four 10 um fingers) at 70 uA, so M3 runs at a low saturation voltage. M2 is the PMOS load of the first stage. M4 is the second-stage NMOS with Rl from its drain to its gate, and M5 is the PMOS source that the CMFB controls. Each Rf runs from an output to the opposite input, because the two stages together do not invert. M6 copies M4 at R = 1/9 into the diode M7, and M9 copies M7 at K = 7 into the opposite output. Both ratios are unit counts: M6 is one unit among nine M4 units, and M9 seven units of M7's unit. In quiescence I_D4 = I_D5/(1 - RK), and under a strong pulse the starving side of the second stage gets current from the side that has too much.
 
 The stage-1 current is 0.56 mA a side rather than the 0.70 mA of the architecture's design point, so N is 2.48. The pair still steers up to 0.56 mA, the lower current leaves 23 mV more on the tail, and the macro draws 0.6 mA less. The loop rows at 0.5 mA are met at every corner (section 6).
 
 The first stage sets its own common mode. M2 is driven from vb2, the gate of the diode Mla, which carries the current of a quarter-scale replica of one stage-1 half (Mr1 on two tail units Mrt). M2 is four times Mla, so the replica covers all of I_D1 and the stage-1 current into x does not change with the input common mode. Mr1 has the density of M1 and its gate sits on the real input common mode (icm, sensed by Rip and Rin with the bypass capacitors Cip and Cin). The replica tail therefore sees the drain voltage of M3, and M2 follows every change of the tail current, including the triode region that the tail enters when the common mode falls. A trim pair (Ma, Mb on one tail unit) compares the output common mode with the x common mode through 200 kOhm rhigh sense resistors, which need to match each other but not Rf. Ma adds its current to the Mla diode and Mlc, a copy of the Mlb diode, takes the Mb current out of it, so the trim adds nothing when balanced and can turn M2 off when the output common mode collapses. Cto and Ctx keep this trim below a few megahertz, where it removes the DC error of the replica. vb2 is a node inside the core. Section 9 gives the failures that led to this structure.
 
-The Rf clamps (120u/0.25u) conduct before the Rl clamps (25u/0.25u), so the TIA loop stays closed while the output is limited and the inputs move little. A 0.25 um clamp has the knee of a 0.5 um clamp of the same width and less than half its gate capacitance when conducting. Cf across each Rf and Cl across each Rl set the damping of the recovery from limiting (section 7). M7 and M9 use 0.7 um channels, which slows the Class AB path just enough to keep the rebound after a strong packet under the threshold at the fast corner. The block is drawn (see "ltia_core Layout"), so its schematic carries no estimated wire loads, which LVS refuses as ideal elements. The figures of sections 4 to 8 were taken with the earlier wire loads of 30 fF on the inputs, 20 fF on x and 30 fF on the outputs, and the macro's rows now run on the extracted core. Junction areas are left to the kit, which computes them from w and ng.
+The Rf clamps (120u/0.25u) conduct before the Rl clamps (25u/0.25u), so the TIA loop stays closed while the output is limited and the inputs move little. A 0.25 um clamp has the knee of a 0.5 um clamp of the same width and less than half its gate capacitance when conducting. Cf across each Rf and Cl across each Rl set the damping of the recovery from limiting (section 7). M7 and M9 use 0.75 um channels, which slows the Class AB path just enough to keep the rebound after a strong packet under the threshold at the fast corner. The block is drawn (see "ltia_core Layout"), so its schematic carries no estimated wire loads, which LVS refuses as ideal elements. The figures of sections 4 to 8 were taken with R = 1/10 (M4 of 20 fingers of 3u, M6 of 2, M7 and M9 at 0.7 um) and with the earlier wire loads of 30 fF on the inputs, 20 fF on x and 30 fF on the outputs, and the macro's rows now run on the extracted core. Junction areas are left to the kit, which computes them from w and ng.
 
 ## 2 Ports
 
@@ -49,16 +49,16 @@ The sizes and the reason for each are listed below, per side where a device has 
 | Mlb, Mlc | 5u | Mlc takes the Mb current out of Mla |
 | Rop, Ron, Rxp, Rxn | rhigh 0.5u x 61.5u, 200 kOhm each | output and x common-mode sense for the trim pair, a sixth of the rppd length |
 | Cto, Ctx | cap_cmim 25u x 25u, 0.94 pF | trim acts below a few megahertz |
-| M4 | 60u, ng=20 | 20 fingers of the 3u vcmref replica, 1.40 mA |
+| M4 | 63u, ng=18 (9 units of 2 x 3.5u) | 1.50 mA at the density of the 3u vcmref replica |
 | M5 | 60u, ng=12 | 6 x the CMFB load at the same density |
 | Rf, Rl | rppd 1u x 10.4u, 2.76 kOhm | equal units, 2 Rf T/(1+T) near 5 kOhm |
 | Cf | cap_cmim 7.5u x 7.5u, 86 fF | loop zero with the Rf clamps, rebound at fast under 25 mV |
 | Cl | cap_cmim 10u x 10u, 152 fF | damps the ring after a clamped run |
 | Rf clamps (2 per side) | 120u, 0.25u, ng=24 | limit the output with the loop closed, 99 fF across Rf when off |
 | Rl clamps (2 per side) | 25u, 0.25u, ng=5 | hold the loop gain at 0.5 mA below 1.7, 22 fF across Rl when off |
-| M6 | 6u, ng=2 | 2 of the 20 M4 fingers, R = 1/10 |
-| M7 | 20u, 0.7u, ng=4 (4 units of 5u) | slower Class AB path, smaller rebound at fast |
-| M9 | 140u, 0.7u, ng=28 (28 units of 5u) | K = 7 |
+| M6 | 7u, ng=2 (one M4 unit) | R = 1/9 |
+| M7 | 20u, 0.75u, ng=4 (4 units of 5u) | slower Class AB path, rebound at fast under the threshold |
+| M9 | 140u, 0.75u, ng=28 (28 units of 5u) | K = 7 |
 | Rsp, Rsn (ltia_cmfb) | rppd 20 kOhm | x common-mode sense |
 | Cbp, Cbn (ltia_cmfb) | cap_cmim 4u x 4u, 25 fF | cancel the sense pole |
 | Mc, Md (ltia_cmfb) | 20u, ng=2 | pair at 60 uA a side |
@@ -252,7 +252,7 @@ The following were not run and must not be taken as checked:
 The weak spots found so far are listed below.
 - The 1 mA pulse-width row fails at slow (35.32% UI, eye bench). The high side of the second stage leaves saturation at 1.08 V, and the starving M4 falls to 2.7 uA in the headroom bench's burst, so the fall waits for M4 to recover.
 - The range rungs of 50 to 200 uA miss 20% at typ (22.2 to 27.2%) and slow (26.7 to 34.1%), and 100 uA misses it at fast (20.8%). Section 7.4 gives the cause.
-- RK at 0.5 mA DC is 0.848 at fast, above the 0.82 limit, and R stays 1/10 instead of the 1/9 of the specification ("Class AB Ratio of One Ninth").
+- RK at 0.5 mA DC is 0.925 at fast, above the 0.82 limit, and RK with no photocurrent reaches 0.842 at fast in mismatch ("Class AB Ratio of One Ninth", section 6).
 - At slow and 0.5 mA DC the CMFB return ratio is 0.35, because M5 of the high side leaves saturation. The x common mode is then held only loosely.
 - The largest rebound after a 1 mA fall at fast is 13.2 mV on a copy of the eye deck (scratch netlist of the final design), 11.8 mV under the threshold. The TIA margin is 59.5 degrees at fast and 4.5 degrees above the limit at worst, and the drawn block's wiring will lower it, so the loop and eye rows must be run again on the extracted netlist.
 - The tail M3 has 29 to 46 mV of saturation margin over the three corners, under the 50 mV aimed at, although the six mismatch samples of section 4 kept it above 31 mV at typ.

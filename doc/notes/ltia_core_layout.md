@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The drawn core is built by one Magic script, layout/ltia_core.tcl, from the kit's device generators with explicit placement and wires. `make layout` runs it in batch and writes build/gds/ltia_core.gds, and layout/extblock.py then adds the resistor marker layers that Magic leaves out. The schematic that it matches is xschem/ltia_core.sch as described in "ltia_core and ltia_cmfb", section 3. The block is 94.8 um wide and 203.1 um high (19,262 um2), with its axis of symmetry at x = 0. The picture doc/plots/ltia_core_layout.png is drawn from that GDS with `klayout -zz -r layout/ltia_core_png.py -rd gds=build/gds/ltia_core.gds -rd png=doc/plots/ltia_core_layout.png -rd lyp=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp`.
+The drawn core is built by one Magic script, layout/ltia_core.tcl, from the kit's device generators with explicit placement and wires. `make layout` runs it in batch and writes build/gds/ltia_core.gds, and layout/extblock.py then adds the resistor marker layers that Magic leaves out. The schematic that it matches is xschem/ltia_core.sch as described in "ltia_core and ltia_cmfb", section 3. The block is 98.2 um wide and 203.6 um high (20,002 um2), with its axis of symmetry at x = 0. The picture doc/plots/ltia_core_layout.png is drawn from that GDS with `klayout -zz -r layout/ltia_core_png.py -rd gds=build/gds/ltia_core.gds -rd png=doc/plots/ltia_core_layout.png -rd lyp=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp`.
 
 Devices are placed in rows of units. Every row is written as its left half and its middle, and the right half is the left half mirrored about the axis, each unit drawn as the mirror image of its partner (M1p and M1n, Rfp and Rfn, and so on). Every MOS row sits in its own guard ring of body ties (p+ to vss for NMOS, n+ in the row's n-well to vdd for PMOS).
 
@@ -13,16 +13,16 @@ The rows are listed below from the bottom up.
 | trim filter capacitors | Cto | |
 | split tails | dummy, 4 x (M3p, M3n), Mrt (4 fingers a unit) | Rs |
 | input pair | dummy, M1p, M1n, M1n, M1p (4 fingers a unit) | Mr1 (2 fingers), Ma, Mat (4 fingers), Mb, Mr1 |
-| second stage | dummy, 5 x M4p, M6p, 5 x M4p (2 fingers a unit) | |
+| second stage | dummy, 4 x M4p, M6p, 5 x M4p (2 fingers of 3.5 um a unit) | |
 | clamps | Mcfp1, Mcfp2, Mclp1, Mclp2 | |
 | loads | dummy, M5p, M2p, M5p, M2p | Mlc, Mla, Mlb |
-| Class AB mirror | dummy (2 fingers), 3 x M9p, M7p, 4 x M9p (4 fingers of 0.7 um a unit) | |
+| Class AB mirror | dummy (2 fingers), 3 x M9p, M7p, 4 x M9p (4 fingers of 0.75 um a unit) | |
 | resistors | Rxp, Rop, Rip, dummy, Rlp, Rfp | |
 | capacitors | Clp, Cfp, Cip | |
 
-Rf and Rl are equal rppd units of 10.4 um. The sense resistors are folded into chains of equal segments so that the resistor row is as tall as Rf, with Rop, Ron, Rxp and Rxn as six rhigh segments of 10.25 um and Rip and Rin as two rppd segments of 9.6 um. The Class AB mirror row, with its 0.7 um channels, sets the width of the block, and the tail row is nearly as wide.
+Rf and Rl are equal rppd units of 10.4 um. The sense resistors are folded into chains of equal segments so that the resistor row is as tall as Rf, with Rop, Ron, Rxp and Rxn as six rhigh segments of 10.25 um and Rip and Rin as two rppd segments of 9.6 um. The Class AB mirror row, with its 0.75 um channels, sets the width of the block, and the tail row is nearly as wide.
 
-The input pair is a common centroid along its row. Each half holds two M1p and two M1n units (M1p, M1n, M1n, M1p on the left and M1n, M1p, M1p, M1n on the right, left to right), so the centroids of M1p and M1n both lie on the axis, with the replica and trim pair between the halves and a dummy at each end. M6 is one unit among the ten M4 units of its side and M7 one unit among the eight M7 and M9 units of its side, at the same unit size, so R = 1/10 and K = 7 are set by unit counts.
+The input pair is a common centroid along its row. Each half holds two M1p and two M1n units (M1p, M1n, M1n, M1p on the left and M1n, M1p, M1p, M1n on the right, left to right), so the centroids of M1p and M1n both lie on the axis, with the replica and trim pair between the halves and a dummy at each end. M6 is one unit among the nine M4 units of its side and M7 one unit among the eight M7 and M9 units of its side, at the same unit size, so R = 1/9 and K = 7 are set by unit counts.
 
 ## 2 Wiring
 
@@ -44,7 +44,7 @@ Every size is in one of three tables at the head of the script, and every unit c
 
 | Change | Edit |
 |---|---|
-| R = 1/9 with M6 one unit among nine M4 units | the M4p and M6p rows (w, nf of the new unit) and the placement line, for example `{Dn3 M4p*4 M6p M4p*5}` |
+| R as another ratio of units | the M4p and M6p rows (w, nf of the unit) and the placement line, now `{Dn3 M4p*4 M6p M4p*5}` for R = 1/9 |
 | K = 7 with M9 seven units of M7's unit | the M7p and M9p rows; the placement line already holds 7 x M9p and 1 x M7p |
 | finger count or width of any device | its row in the device table |
 | resistor length or value | its row in the resistor table (l of one segment, number of segments) |
@@ -59,13 +59,13 @@ The partner list names each left-hand device's mirror image, so a new device nee
 
 | Check | Result |
 |---|---|
-| DRC, kit KLayout deck | 0 errors (density and antenna rules not run) |
+| DRC, kit KLayout deck | 0 errors (density rules not run, antenna rules by `make antenna`, section 7) |
 | LVS, Magic and netgen | match, 51 devices and 12 ports |
-| core_bandwidth | 272.8 MHz at slow (at least 180) |
+| core_bandwidth | 269.4 MHz at slow (at least 180) |
 | Planted fault m1p_gate_on_inn | caught by LVS ("in the layout, port inp lacks 1 sg13_lv_nmos gate") |
 | Verdict | SIGNOFF PASS |
 
-The row core_bandwidth comes from benches/ac.sp with ltia_core as extracted by Magic (capacitance only) and the other three cells as schematics. The table below compares it at every corner with `signoff sim signoff/ltia.toml ac --corner CORNER`, which simulates the core schematic without wire loads.
+The row core_bandwidth comes from benches/ac.sp with ltia_core as extracted by Magic (capacitance only) and the other three cells as schematics. It gave 326.5, 269.4 and 403.5 MHz at typ, slow and fast with R = 1/9 (`signoff sim signoff/ltia_core.toml ac`). The table below is from the layout with R = 1/10 and compares it at every corner with `signoff sim signoff/ltia.toml ac --corner CORNER`, which simulated the core schematic without wire loads.
 
 | Corner | Bandwidth, extracted core (MHz) | Bandwidth, schematic (MHz) | Transimpedance, extracted core (kOhm) | Transimpedance, schematic (kOhm) |
 |---|---|---|---|---|
@@ -106,12 +106,27 @@ The failures below were met while drawing the core, each with its fix and the ru
 5. **Coupling across Rf.** The first cut, with full-length contacts and source, drain and gate stubs every 1.8 um, put 89 fF between fbp and outn and 26 fF between inn and xn, and the extracted bandwidth was 184.8 MHz at slow (223.3 typ, 303.4 fast). A clamp unit extracted alone gives only 8 fF from drain to source, so most of it was the stubs running side by side to the tracks. Stubs every 4 um with one gate stub a unit, 40% contacts on the input pair and clamps, and the track order of section 2 brought the coupling to 29 fF and the bandwidth at slow to 223.3 MHz on the previous sizing.
 6. **Fault caught by a stray label.** On the present sizes the first `signoff run` caught m1p_gate_on_inn only with "the port inp has no label on a drawn shape of the top cell". With M1p on inn, inp had tracks in the resistor row alone, so no trunk was drawn, and the label was still placed at its trunk's x, off the track. The label of such a net is now placed on its own stub, and the fault is caught by the gate mismatch of section 4.
 
-## 7 Not Done
+## 7 Antenna and Electromigration
+
+`make antenna` runs the kit's KLayout deck with its antenna rules only on build/gds/ltia_core.gds, and CI runs it after the tests. It reported no violation on the present layout.
+
+Electromigration was estimated by hand, not by a tool. The limits are those of "SG13G2 Process Specification", section 2.15 (11 years at 105 C): 0.6 mA for a metal3 line of 0.2 to 0.3 um, 2 mA/um for metal4 and metal5 wider than 0.3 um, 0.4 mA a via and 0.3 mA a contact. The largest quiescent currents of the schematic's operating point are below.
+
+| Path | Current (slow, worst) | Limit |
+|---|---|---|
+| source or drain stub of an M5 unit (0.3 um metal3, one cut of each via) | 0.27 mA | 0.6 mA, 0.4 mA a via |
+| output track (1.2 um metal4), M4 of one side | 1.4 mA | 2.4 mA |
+| vss track of the tail row (2.0 um metal4) | 1.2 mA | 4.0 mA |
+| vss trunk on the axis (3.0 um metal5), whole core | 4.5 mA | 6.0 mA |
+| contact of an M4 finger (3 um, full coverage) | under 0.08 mA a finger | 0.3 mA a contact |
+
+During a 1 mA packet M4 of the heavy side carries up to 2.8 mA while a one lasts. A PRBS7 packet is half ones, so its average is 2.1 mA, under the 2.4 mA of the output track. A continuous 1 mA of DC photocurrent would hold 2.8 mA in that track, over its limit, so the datasheet must state the largest DC photocurrent.
+
+## 8 Not Done
 
 The following were not run or not drawn, and must not be taken as checked:
-- Electromigration is not checked. A source or drain stub is 0.3 um of metal3 and carries up to 0.27 mA (an M5 unit at slow).
 - Wire resistance is not extracted (parasitics "c"), so the 40% contacts and the long trunks are judged only by capacitance.
 - Rf and Rl are one unit each, mirrored as Rlp, Rfp, Rfn, Rln between two dummies, not interleaved. A trial on the previous sizing with each split into two series units of 5.2 um (Rlp, Rfp, Rlp, Rfp in each half) matched LVS, but its two extra contact heads raised the transimpedance at typ from 4.971 to 5.107 kOhm and lowered the bandwidth at slow from 223.3 to 216.6 MHz. LVS can't see that difference, because it compares the summed length. In a mirrored array the split also leaves the p and n units on their own sides, so it was not kept.
 - The common centroid of M1 is along one row only. Mismatch was not simulated on the extracted core.
 - The macro's configuration now takes the core extracted (section 5). Its figures are in the README.
-- Density and antenna rules were not run.
+- Density rules were not run. Fill is placed at the level of the chip, which holds the macro.
