@@ -15,25 +15,25 @@ C {ipin.sym} 320 -120 0 0 {name=p5 lab=clk}
 C {ipin.sym} 400 -120 0 0 {name=p6 lab=en}
 C {opin.sym} 480 -120 0 0 {name=p7 lab=out}
 T {input switches and parking} -40 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=inp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=gp}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {long L, low Vt, passes 0.72 V at slow} 130 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long L passes 0.72 V at slow, width cuts the kick offset} 130 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2 l=0.3u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=inp}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=enb}
 C {lab_pin.sym} 620 30 0 1 {name=l7 lab=gp}
 C {lab_pin.sym} 620 0 0 1 {name=l8 lab=vdd}
-T {passes the high common mode} 730 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {passes the high common mode, L of 0.3 um for less dL offset} 730 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l9 lab=inn}
 C {lab_pin.sym} 1180 0 0 0 {name=l10 lab=en}
 C {lab_pin.sym} 1220 30 0 1 {name=l11 lab=gn}
 C {lab_pin.sym} 1220 0 0 1 {name=l12 lab=vss}
 T {matches M1} 1330 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M4 l=0.3u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l13 lab=inn}
 C {lab_pin.sym} 1780 0 0 0 {name=l14 lab=enb}
 C {lab_pin.sym} 1820 30 0 1 {name=l15 lab=gn}
@@ -95,114 +95,198 @@ C {lab_pin.sym} -20 440 0 0 {name=l50 lab=clki}
 C {lab_pin.sym} 20 470 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 20 440 0 1 {name=l52 lab=vss}
 T {limits the pair current at high common mode} 130 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 440 0 0 {name=M12A l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 440 0 0 {name=M12A l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 410 0 1 {name=l53 lab=dp}
 C {lab_pin.sym} 580 440 0 0 {name=l54 lab=gp}
 C {lab_pin.sym} 620 470 0 1 {name=l55 lab=tail}
 C {lab_pin.sym} 620 440 0 1 {name=l56 lab=vss}
-T {pair unit, 4 x 20 um2, own dL draw} 730 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 440 0 0 {name=M12B l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair unit, 8 x 20 um2, own dL draw} 730 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 440 0 0 {name=M12B l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 410 0 1 {name=l57 lab=dp}
 C {lab_pin.sym} 1180 440 0 0 {name=l58 lab=gp}
 C {lab_pin.sym} 1220 470 0 1 {name=l59 lab=tail}
 C {lab_pin.sym} 1220 440 0 1 {name=l60 lab=vss}
-T {pair unit} 1330 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 440 0 0 {name=M12C l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L of 1 um, gain ahead of the latch at 0.72 V} 1330 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 440 0 0 {name=M12C l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 410 0 1 {name=l61 lab=dp}
 C {lab_pin.sym} 1780 440 0 0 {name=l62 lab=gp}
 C {lab_pin.sym} 1820 470 0 1 {name=l63 lab=tail}
 C {lab_pin.sym} 1820 440 0 1 {name=l64 lab=vss}
 T {pair unit} 1930 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 440 0 0 {name=M12D l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 440 0 0 {name=M12D l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 410 0 1 {name=l65 lab=dp}
 C {lab_pin.sym} 2380 440 0 0 {name=l66 lab=gp}
 C {lab_pin.sym} 2420 470 0 1 {name=l67 lab=tail}
 C {lab_pin.sym} 2420 440 0 1 {name=l68 lab=vss}
 T {pair unit} 2530 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 440 0 0 {name=M13A l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 410 0 1 {name=l69 lab=dn}
-C {lab_pin.sym} 2980 440 0 0 {name=l70 lab=gn}
-C {lab_pin.sym} 3020 470 0 1 {name=l71 lab=tail}
-C {lab_pin.sym} 3020 440 0 1 {name=l72 lab=vss}
-T {pair unit, 4 x 20 um2, own dL draw} 3130 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=M13B l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l73 lab=dn}
-C {lab_pin.sym} -20 660 0 0 {name=l74 lab=gn}
-C {lab_pin.sym} 20 690 0 1 {name=l75 lab=tail}
-C {lab_pin.sym} 20 660 0 1 {name=l76 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 440 0 0 {name=M12E l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 410 0 1 {name=l235 lab=dp}
+C {lab_pin.sym} 2980 440 0 0 {name=l236 lab=gp}
+C {lab_pin.sym} 3020 470 0 1 {name=l237 lab=tail}
+C {lab_pin.sym} 3020 440 0 1 {name=l238 lab=vss}
+T {pair unit} 3130 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 440 0 0 {name=M12F l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 410 0 1 {name=l239 lab=dp}
+C {lab_pin.sym} 3580 440 0 0 {name=l240 lab=gp}
+C {lab_pin.sym} 3620 470 0 1 {name=l241 lab=tail}
+C {lab_pin.sym} 3620 440 0 1 {name=l242 lab=vss}
+T {pair unit} 3730 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 440 0 0 {name=M12G l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 410 0 1 {name=l243 lab=dp}
+C {lab_pin.sym} 4180 440 0 0 {name=l244 lab=gp}
+C {lab_pin.sym} 4220 470 0 1 {name=l245 lab=tail}
+C {lab_pin.sym} 4220 440 0 1 {name=l246 lab=vss}
+T {pair unit} 4330 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=M12H l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l247 lab=dp}
+C {lab_pin.sym} -20 660 0 0 {name=l248 lab=gp}
+C {lab_pin.sym} 20 690 0 1 {name=l249 lab=tail}
+C {lab_pin.sym} 20 660 0 1 {name=l250 lab=vss}
 T {pair unit} 130 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 660 0 0 {name=M13C l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 630 0 1 {name=l77 lab=dn}
-C {lab_pin.sym} 580 660 0 0 {name=l78 lab=gn}
-C {lab_pin.sym} 620 690 0 1 {name=l79 lab=tail}
-C {lab_pin.sym} 620 660 0 1 {name=l80 lab=vss}
-T {pair unit} 730 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 660 0 0 {name=M13D l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 630 0 1 {name=l81 lab=dn}
-C {lab_pin.sym} 1180 660 0 0 {name=l82 lab=gn}
-C {lab_pin.sym} 1220 690 0 1 {name=l83 lab=tail}
-C {lab_pin.sym} 1220 660 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 660 0 0 {name=M13A l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 630 0 1 {name=l69 lab=dn}
+C {lab_pin.sym} 580 660 0 0 {name=l70 lab=gn}
+C {lab_pin.sym} 620 690 0 1 {name=l71 lab=tail}
+C {lab_pin.sym} 620 660 0 1 {name=l72 lab=vss}
+T {pair unit, 8 x 20 um2, own dL draw} 730 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 660 0 0 {name=M13B l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 630 0 1 {name=l73 lab=dn}
+C {lab_pin.sym} 1180 660 0 0 {name=l74 lab=gn}
+C {lab_pin.sym} 1220 690 0 1 {name=l75 lab=tail}
+C {lab_pin.sym} 1220 660 0 1 {name=l76 lab=vss}
 T {pair unit} 1330 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 660 0 0 {name=M14A l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 630 0 1 {name=l85 lab=lp}
-C {lab_pin.sym} 1780 660 0 0 {name=l86 lab=ln}
-C {lab_pin.sym} 1820 690 0 1 {name=l87 lab=dp}
-C {lab_pin.sym} 1820 660 0 1 {name=l88 lab=vss}
-T {latch unit, 4 um2 a side} 1930 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 660 0 0 {name=M14B l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 630 0 1 {name=l89 lab=lp}
-C {lab_pin.sym} 2380 660 0 0 {name=l90 lab=ln}
-C {lab_pin.sym} 2420 690 0 1 {name=l91 lab=dp}
-C {lab_pin.sym} 2420 660 0 1 {name=l92 lab=vss}
-T {latch unit} 2530 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 660 0 0 {name=M15A l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 630 0 1 {name=l93 lab=ln}
-C {lab_pin.sym} 2980 660 0 0 {name=l94 lab=lp}
-C {lab_pin.sym} 3020 690 0 1 {name=l95 lab=dn}
-C {lab_pin.sym} 3020 660 0 1 {name=l96 lab=vss}
-T {latch unit, 4 um2 a side} 3130 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=M15B l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 850 0 1 {name=l97 lab=ln}
-C {lab_pin.sym} -20 880 0 0 {name=l98 lab=lp}
-C {lab_pin.sym} 20 910 0 1 {name=l99 lab=dn}
-C {lab_pin.sym} 20 880 0 1 {name=l100 lab=vss}
-T {latch unit} 130 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 880 0 0 {name=M16 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 850 0 1 {name=l101 lab=vdd}
-C {lab_pin.sym} 580 880 0 0 {name=l102 lab=ln}
-C {lab_pin.sym} 620 910 0 1 {name=l103 lab=lp}
-C {lab_pin.sym} 620 880 0 1 {name=l104 lab=vdd}
-T {latch PMOS, joins once lp and ln fall} 730 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 880 0 0 {name=M17 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 850 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 1180 880 0 0 {name=l106 lab=lp}
-C {lab_pin.sym} 1220 910 0 1 {name=l107 lab=ln}
-C {lab_pin.sym} 1220 880 0 1 {name=l108 lab=vdd}
-T {latch PMOS, joins once lp and ln fall} 1330 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 880 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 850 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} 1780 880 0 0 {name=l110 lab=clki}
-C {lab_pin.sym} 1820 910 0 1 {name=l111 lab=dp}
-C {lab_pin.sym} 1820 880 0 1 {name=l112 lab=vdd}
-T {precharge, clears memory} 1930 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 880 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 850 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 2380 880 0 0 {name=l114 lab=clki}
-C {lab_pin.sym} 2420 910 0 1 {name=l115 lab=dn}
-C {lab_pin.sym} 2420 880 0 1 {name=l116 lab=vdd}
-T {precharge, clears memory} 2530 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 880 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 850 0 1 {name=l117 lab=vdd}
-C {lab_pin.sym} 2980 880 0 0 {name=l118 lab=clki}
-C {lab_pin.sym} 3020 910 0 1 {name=l119 lab=lp}
-C {lab_pin.sym} 3020 880 0 1 {name=l120 lab=vdd}
-T {precharge} 3130 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 1 {name=l121 lab=vdd}
-C {lab_pin.sym} -20 1100 0 0 {name=l122 lab=clki}
-C {lab_pin.sym} 20 1130 0 1 {name=l123 lab=ln}
-C {lab_pin.sym} 20 1100 0 1 {name=l124 lab=vdd}
-T {precharge} 130 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 660 0 0 {name=M13C l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 630 0 1 {name=l77 lab=dn}
+C {lab_pin.sym} 1780 660 0 0 {name=l78 lab=gn}
+C {lab_pin.sym} 1820 690 0 1 {name=l79 lab=tail}
+C {lab_pin.sym} 1820 660 0 1 {name=l80 lab=vss}
+T {pair unit} 1930 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 660 0 0 {name=M13D l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 630 0 1 {name=l81 lab=dn}
+C {lab_pin.sym} 2380 660 0 0 {name=l82 lab=gn}
+C {lab_pin.sym} 2420 690 0 1 {name=l83 lab=tail}
+C {lab_pin.sym} 2420 660 0 1 {name=l84 lab=vss}
+T {pair unit} 2530 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 660 0 0 {name=M13E l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 630 0 1 {name=l251 lab=dn}
+C {lab_pin.sym} 2980 660 0 0 {name=l252 lab=gn}
+C {lab_pin.sym} 3020 690 0 1 {name=l253 lab=tail}
+C {lab_pin.sym} 3020 660 0 1 {name=l254 lab=vss}
+T {pair unit} 3130 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 660 0 0 {name=M13F l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 630 0 1 {name=l255 lab=dn}
+C {lab_pin.sym} 3580 660 0 0 {name=l256 lab=gn}
+C {lab_pin.sym} 3620 690 0 1 {name=l257 lab=tail}
+C {lab_pin.sym} 3620 660 0 1 {name=l258 lab=vss}
+T {pair unit} 3730 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 660 0 0 {name=M13G l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 630 0 1 {name=l259 lab=dn}
+C {lab_pin.sym} 4180 660 0 0 {name=l260 lab=gn}
+C {lab_pin.sym} 4220 690 0 1 {name=l261 lab=tail}
+C {lab_pin.sym} 4220 660 0 1 {name=l262 lab=vss}
+T {pair unit} 4330 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=M13H l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 850 0 1 {name=l263 lab=dn}
+C {lab_pin.sym} -20 880 0 0 {name=l264 lab=gn}
+C {lab_pin.sym} 20 910 0 1 {name=l265 lab=tail}
+C {lab_pin.sym} 20 880 0 1 {name=l266 lab=vss}
+T {pair unit} 130 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 880 0 0 {name=M14A l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 850 0 1 {name=l85 lab=lp}
+C {lab_pin.sym} 580 880 0 0 {name=l86 lab=ln}
+C {lab_pin.sym} 620 910 0 1 {name=l87 lab=dp}
+C {lab_pin.sym} 620 880 0 1 {name=l88 lab=vss}
+T {latch unit, 4 x 4 um2 a side, L kept for gain} 730 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 880 0 0 {name=M14B l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 850 0 1 {name=l89 lab=lp}
+C {lab_pin.sym} 1180 880 0 0 {name=l90 lab=ln}
+C {lab_pin.sym} 1220 910 0 1 {name=l91 lab=dp}
+C {lab_pin.sym} 1220 880 0 1 {name=l92 lab=vss}
+T {latch unit} 1330 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 880 0 0 {name=M14C l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 850 0 1 {name=l267 lab=lp}
+C {lab_pin.sym} 1780 880 0 0 {name=l268 lab=ln}
+C {lab_pin.sym} 1820 910 0 1 {name=l269 lab=dp}
+C {lab_pin.sym} 1820 880 0 1 {name=l270 lab=vss}
+T {latch unit} 1930 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 880 0 0 {name=M14D l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 850 0 1 {name=l271 lab=lp}
+C {lab_pin.sym} 2380 880 0 0 {name=l272 lab=ln}
+C {lab_pin.sym} 2420 910 0 1 {name=l273 lab=dp}
+C {lab_pin.sym} 2420 880 0 1 {name=l274 lab=vss}
+T {latch unit} 2530 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 880 0 0 {name=M15A l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 850 0 1 {name=l93 lab=ln}
+C {lab_pin.sym} 2980 880 0 0 {name=l94 lab=lp}
+C {lab_pin.sym} 3020 910 0 1 {name=l95 lab=dn}
+C {lab_pin.sym} 3020 880 0 1 {name=l96 lab=vss}
+T {latch unit, 4 x 4 um2 a side, L kept for gain} 3130 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 880 0 0 {name=M15B l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 850 0 1 {name=l97 lab=ln}
+C {lab_pin.sym} 3580 880 0 0 {name=l98 lab=lp}
+C {lab_pin.sym} 3620 910 0 1 {name=l99 lab=dn}
+C {lab_pin.sym} 3620 880 0 1 {name=l100 lab=vss}
+T {latch unit} 3730 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 880 0 0 {name=M15C l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 850 0 1 {name=l275 lab=ln}
+C {lab_pin.sym} 4180 880 0 0 {name=l276 lab=lp}
+C {lab_pin.sym} 4220 910 0 1 {name=l277 lab=dn}
+C {lab_pin.sym} 4220 880 0 1 {name=l278 lab=vss}
+T {latch unit} 4330 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=M15D l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l279 lab=ln}
+C {lab_pin.sym} -20 1100 0 0 {name=l280 lab=lp}
+C {lab_pin.sym} 20 1130 0 1 {name=l281 lab=dn}
+C {lab_pin.sym} 20 1100 0 1 {name=l282 lab=vss}
+T {latch unit} 130 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1100 0 0 {name=M16A l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1070 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 580 1100 0 0 {name=l102 lab=ln}
+C {lab_pin.sym} 620 1130 0 1 {name=l103 lab=lp}
+C {lab_pin.sym} 620 1100 0 1 {name=l104 lab=vdd}
+T {latch PMOS unit, 2 x 2 um2 a side} 730 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1100 0 0 {name=M16B l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1070 0 1 {name=l283 lab=vdd}
+C {lab_pin.sym} 1180 1100 0 0 {name=l284 lab=ln}
+C {lab_pin.sym} 1220 1130 0 1 {name=l285 lab=lp}
+C {lab_pin.sym} 1220 1100 0 1 {name=l286 lab=vdd}
+T {latch PMOS unit} 1330 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1100 0 0 {name=M17A l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1070 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 1780 1100 0 0 {name=l106 lab=lp}
+C {lab_pin.sym} 1820 1130 0 1 {name=l107 lab=ln}
+C {lab_pin.sym} 1820 1100 0 1 {name=l108 lab=vdd}
+T {latch PMOS unit, 2 x 2 um2 a side} 1930 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1100 0 0 {name=M17B l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1070 0 1 {name=l287 lab=vdd}
+C {lab_pin.sym} 2380 1100 0 0 {name=l288 lab=lp}
+C {lab_pin.sym} 2420 1130 0 1 {name=l289 lab=ln}
+C {lab_pin.sym} 2420 1100 0 1 {name=l290 lab=vdd}
+T {latch PMOS unit} 2530 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1100 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 1070 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 2980 1100 0 0 {name=l110 lab=clki}
+C {lab_pin.sym} 3020 1130 0 1 {name=l111 lab=dp}
+C {lab_pin.sym} 3020 1100 0 1 {name=l112 lab=vdd}
+T {precharge, clears memory} 3130 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1100 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 1070 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 3580 1100 0 0 {name=l114 lab=clki}
+C {lab_pin.sym} 3620 1130 0 1 {name=l115 lab=dn}
+C {lab_pin.sym} 3620 1100 0 1 {name=l116 lab=vdd}
+T {precharge, clears memory} 3730 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1100 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 1070 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 4180 1100 0 0 {name=l118 lab=clki}
+C {lab_pin.sym} 4220 1130 0 1 {name=l119 lab=lp}
+C {lab_pin.sym} 4220 1100 0 1 {name=l120 lab=vdd}
+T {precharge} 4330 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} -20 1320 0 0 {name=l122 lab=clki}
+C {lab_pin.sym} 20 1350 0 1 {name=l123 lab=ln}
+C {lab_pin.sym} 20 1320 0 1 {name=l124 lab=vdd}
+T {precharge} 130 1300 0 0 0.2 0.2 {}
 T {low-threshold inverters} -40 1450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1540 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1510 0 1 {name=l141 lab=vdd}
@@ -303,31 +387,31 @@ C {lab_pin.sym} 620 2230 0 1 {name=l195 lab=vss}
 C {lab_pin.sym} 620 2200 0 1 {name=l196 lab=vss}
 T {drives a standard-cell input} 730 2180 0 0 0.2 0.2 {}
 T {wire loads} -40 2330 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2460 0 0 {name=C1 model=cparasitic C=4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 2460 0 0 {name=C1 model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 0 2430 0 1 {name=l197 lab=gp}
 C {lab_pin.sym} 0 2490 0 1 {name=l198 lab=vss}
 T {route to pair} 60 2500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 2460 0 0 {name=C2 model=cparasitic C=4f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 300 2460 0 0 {name=C2 model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 300 2430 0 1 {name=l199 lab=gn}
 C {lab_pin.sym} 300 2490 0 1 {name=l200 lab=vss}
 T {route to pair} 360 2500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 2460 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 2460 0 0 {name=C3 model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 600 2430 0 1 {name=l201 lab=tail}
 C {lab_pin.sym} 600 2490 0 1 {name=l202 lab=vss}
 T {wide common source} 660 2500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 2460 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 900 2460 0 0 {name=C4 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 900 2430 0 1 {name=l203 lab=dp}
 C {lab_pin.sym} 900 2490 0 1 {name=l204 lab=vss}
 T {matched} 960 2500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 2460 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 2460 0 0 {name=C5 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 1200 2430 0 1 {name=l205 lab=dn}
 C {lab_pin.sym} 1200 2490 0 1 {name=l206 lab=vss}
 T {matched} 1260 2500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 2460 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 2460 0 0 {name=C6 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 1500 2430 0 1 {name=l207 lab=lp}
 C {lab_pin.sym} 1500 2490 0 1 {name=l208 lab=vss}
 T {matched} 1560 2500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 2460 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1800 2460 0 0 {name=C7 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 1800 2430 0 1 {name=l209 lab=ln}
 C {lab_pin.sym} 1800 2490 0 1 {name=l210 lab=vss}
 T {matched} 1860 2500 0 0 0.2 0.2 {}
