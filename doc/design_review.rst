@@ -194,10 +194,17 @@ The findings are listed in the next table.
        4.56 mV against the 4 mV limit after trim, before noise. CI draws
        mismatch at typ only.
      - serious
-     - Open, as finding 15, or a latch of four times the area and a pair
-       of about 120 um2 a side with the decision time checked again.
-     - rows comparator_offset and offset_trimmed at typ; the slow corner
-       is listed in signoff/pending
+     - Pair of eight 20 / 1 um units a side (160 um2), latch NMOS and
+       PMOS of four times the area (16 and 4 um2 a side), transmission
+       gates of 24 / 0.5 and 48 / 0.3 um, since their mismatch turned the
+       strobe's gate current into offset at 0.72 V. Sigma 0.41 mV at typ,
+       0.41 and 0.46 mV at slow at 0.56 and 0.72 V (24 samples each),
+       decision within 6.7 ns. The input capacitance rises to 0.64 pF in
+       reset and 2.0 pF while evaluating.
+     - rows comparator_offset and offset_trimmed (typ); slow corner by a
+       recorded run outside CI, ``signoff sim signoff/ltia.toml comp
+       --corner slow --samples 24 --at cm=0.56,0.72``; rows
+       comparator_decision and comparator_decision_mismatch
    * - 17
      - With comp_en low and no strobe yet, the NOR latch sits at its
        balance point: comp_out at 0.18 V and 47 uA drawn until the first
