@@ -21,7 +21,7 @@ TOOLS_PY  := $(VENV)/bin/python
 STIMULI   := prbs_1ma prbs_1m5a prbs_ladder channel
 STIMULUS_FILES := $(STIMULI:%=$(BUILD)/stimuli/%.sp)
 
-.PHONY: all kit netlists rtl stimuli layout extract antenna test channel signoff crossed clean
+.PHONY: all kit netlists rtl stimuli layout extract antenna flow test channel signoff crossed clean
 
 all: netlists rtl stimuli layout extract
 
@@ -107,6 +107,14 @@ rtl: $(BUILD)/rtl/ltia_trim.vvp
 $(BUILD)/rtl/ltia_trim.vvp: rtl/ltia_trim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
+
+# -----------------------------------------------------------------------------
+# Trim logic through OpenROAD
+# -----------------------------------------------------------------------------
+
+# Every run starts from the RTL in a cleared folder and prints its figures.
+flow:
+	sh flow/run.sh $(BUILD)/flow
 
 # -----------------------------------------------------------------------------
 # PRBS7 photocurrent stimuli
