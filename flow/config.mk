@@ -31,8 +31,8 @@ export SETUP_SLACK_MARGIN = 0.1
 # Floorplan
 # -----------------------------------------------------------------------------
 
-# The stock power ring sits inside the core margin, so the core is 100 um
-# square and 20 um inside the die whatever the cell count.
+# The stock power ring needs a core of 100 um or more, 20 um inside the die,
+# whatever the cell count.
 export DIE_AREA           = 0 0 140 140
 export CORE_AREA          = 20 20 120 120
 export PLACE_DENSITY      = 0.50
@@ -52,8 +52,8 @@ export CTS_BUF_DISTANCE   = 100
 # Route and finish
 # -----------------------------------------------------------------------------
 
-# The platform's decap cells are left out of the fill, because they broke
-# the deck's rules where they were placed.
+# The platform's decap cells are left out of the fill, as the tool notes on
+# this kit ask.
 export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2
 
 export OR_SEED            = 42

@@ -9,7 +9,7 @@ folder=${1:-${SIGNOFF_DIR:-$root/build/flow}}
 FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 export FLOW_HOME
 
-# abc writes its scratch files under TMPDIR and fails where that is unset
+# abc of the synthesis step needs TMPDIR at /tmp on this machine
 export TMPDIR=/tmp
 
 mkdir -p "$folder"
