@@ -21,7 +21,7 @@ TOOLS_PY  := $(VENV)/bin/python
 STIMULI   := prbs_1ma prbs_1m5a prbs_ladder channel
 STIMULUS_FILES := $(STIMULI:%=$(BUILD)/stimuli/%.sp)
 
-.PHONY: all kit netlists rtl stimuli layout extract antenna test channel signoff crossed clean
+.PHONY: all kit netlists rtl stimuli layout extract antenna test channel signoff crossed model-eye clean
 
 all: netlists rtl stimuli layout extract
 
@@ -146,6 +146,13 @@ channel: all
 signoff: all
 	signoff run signoff/ltia.toml
 	signoff run signoff/ltia_core.toml
+
+# -----------------------------------------------------------------------------
+# Long PRBS7 eyes of the model, run once outside CI
+# -----------------------------------------------------------------------------
+
+model-eye: all
+	$(PYTHON) tools/model_eye.py --out doc/model_eye.md
 
 # -----------------------------------------------------------------------------
 # Crossed corners, run once outside CI
