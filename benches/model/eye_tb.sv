@@ -5,6 +5,10 @@
 `timescale 1ns / 1ps
 `include "model_params.svh"
 
+`ifndef MODEL_OFFSET
+`define MODEL_OFFSET 0.0
+`endif
+
 module eye_tb;
 
     // written every SAMPLE ns, read by tools/eye.py
@@ -33,6 +37,7 @@ module eye_tb;
         .K_RATIO       (`MODEL_K),
         .DAC_STEP      (`MODEL_DAC_STEP),
         .NOISE_DENSITY (`MODEL_NOISE_DENSITY),
+        .OFFSET        (`MODEL_OFFSET),
         .SEED          (`MODEL_SEED)
     ) dut (
         .i_pd       (i_pd),
