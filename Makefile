@@ -21,7 +21,7 @@ TOOLS_PY  := $(VENV)/bin/python
 STIMULI   := prbs_1ma prbs_1m5a prbs_ladder channel
 STIMULUS_FILES := $(STIMULI:%=$(BUILD)/stimuli/%.sp)
 
-.PHONY: all kit netlists rtl stimuli layout extract antenna flow test channel signoff crossed model-eye clean
+.PHONY: all kit netlists rtl stimuli layout extract antenna flow test channel signoff crossed model-eye plots clean
 
 all: netlists rtl stimuli layout extract
 
@@ -154,6 +154,15 @@ channel: all
 signoff: all
 	signoff run signoff/ltia.toml
 	signoff run signoff/ltia_core.toml
+
+# -----------------------------------------------------------------------------
+# Datasheet curves, drawn outside CI by tools/plots.py
+# -----------------------------------------------------------------------------
+
+plots: all $(VENV)/installed
+	# the sign-off rows may miss here; only the waveforms are read
+	signoff sim signoff/ltia.toml ac eye --corner typ,slow,fast --samples 0 --out $(BUILD)/plots || true
+	$(TOOLS_PY) tools/plots.py --run $(BUILD)/plots/spec --record $(BUILD)/stimuli/prbs_1ma.json --out doc/plots
 
 # -----------------------------------------------------------------------------
 # Long PRBS7 eyes of the model, run once outside CI

@@ -28,6 +28,7 @@ let zt_peak = vecmax(zt)
 let corner = zt_low / sqrt(2)
 let bw = -1
 meas ac bw when zt=corner fall=1
+wrdata ac.txt zt
 let zt_ac_kohm = zt_low / 1000
 let peaking_db = 20 * log10(zt_peak / zt_low)
 echo "zt_ac_kohm = $&zt_ac_kohm"

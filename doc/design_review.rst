@@ -196,11 +196,11 @@ The findings are listed in the next table.
      - serious
      - Pair of eight 20 / 1 um units a side (160 um2), latch NMOS and
        PMOS of four times the area (16 and 4 um2 a side), transmission
-       gates of 24 / 0.5 and 48 / 0.3 um, since their mismatch turned the
-       strobe's gate current into offset at 0.72 V. Sigma 0.41 mV at typ,
-       0.41 and 0.46 mV at slow at 0.56 and 0.72 V (24 samples each),
-       decision within 6.7 ns. The input capacitance rises to 0.64 pF in
-       reset and 2.0 pF while evaluating.
+       gates of 12 / 0.5 and 24 / 0.3 um. Sigma 0.41 and 0.49 mV at slow
+       at 0.56 and 0.72 V, and 0.41 mV at typ with gates of twice that
+       width (24 samples each), decision within 6.7 ns with those gates. The wider gates loaded the TIA outputs enough to
+       let the rebound at ff_wcs cross the threshold, so they were halved
+       ("Comparator Load and the Rebound at Fast").
      - rows comparator_offset and offset_trimmed (typ); slow corner by a
        recorded run outside CI, ``signoff sim signoff/ltia.toml comp
        --corner slow --samples 24 --at cm=0.56,0.72``; rows

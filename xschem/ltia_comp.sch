@@ -15,25 +15,25 @@ C {ipin.sym} 320 -120 0 0 {name=p5 lab=clk}
 C {ipin.sym} 400 -120 0 0 {name=p6 lab=en}
 C {opin.sym} 480 -120 0 0 {name=p7 lab=out}
 T {input switches and parking} -40 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=inp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=gp}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {long L passes 0.72 V at slow, width cuts the kick offset} 130 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2 l=0.3u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long L passes 0.72 V at slow, width held down by the TIA rebound at fast} 130 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2 l=0.3u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=inp}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=enb}
 C {lab_pin.sym} 620 30 0 1 {name=l7 lab=gp}
 C {lab_pin.sym} 620 0 0 1 {name=l8 lab=vdd}
 T {passes the high common mode, L of 0.3 um for less dL offset} 730 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 l=0.5u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l9 lab=inn}
 C {lab_pin.sym} 1180 0 0 0 {name=l10 lab=en}
 C {lab_pin.sym} 1220 30 0 1 {name=l11 lab=gn}
 C {lab_pin.sym} 1220 0 0 1 {name=l12 lab=vss}
 T {matches M1} 1330 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M4 l=0.3u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M4 l=0.3u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l13 lab=inn}
 C {lab_pin.sym} 1780 0 0 0 {name=l14 lab=enb}
 C {lab_pin.sym} 1820 30 0 1 {name=l15 lab=gn}

@@ -36,8 +36,8 @@ The device sizes and the reason for each are given in the following table. All d
 
 | Device | Type | W / L, fingers | Reason |
 |---|---|---|---|
-| M1, M3 | nmos | 24 / 0.5, 4 | transmission gate, low threshold of the long channel passes 0.72 V at 1.08 V, width sets the kick offset at 0.72 V |
-| M2, M4 | pmos | 48 / 0.3, 4 | transmission gate, passes the high common mode, 0.3 um for less offset from the length variation |
+| M1, M3 | nmos | 12 / 0.5, 2 | transmission gate, low threshold of the long channel passes 0.72 V at 1.08 V; wider gates cut the kick offset but load the TIA outputs ("Comparator Load and the Rebound at Fast") |
+| M2, M4 | pmos | 24 / 0.3, 2 | transmission gate, passes the high common mode, 0.3 um for less offset from the length variation |
 | M5, M6 | nmos | 0.3 / 0.13, 1 | park the gates at vss while comp_en is low |
 | M7, M8 | pmos, nmos | 1 and 0.5 / 0.13, 1 | comp_en inverter |
 | M9, M10 | pmos, nmos | 4 and 2 / 0.13, 1 | clkb |
@@ -93,9 +93,9 @@ All figures in the following table come from the schematic with estimated wire l
 | Decision time at slow | 6.68 ns at 0.40 V, 4.35 ns at 0.56 V, 4.17 ns at 0.72 V | `signoff sim signoff/ltia.toml decision --corner slow,fast --samples 0` |
 | Decision time at fast | 4.41 ns at 0.40 V, 3.19 ns at 0.56 V, 2.78 ns at 0.72 V | same run |
 | Decision time in mismatch, typ | 4.65 to 4.74 ns at 0.40 V, 2.98 to 3.07 ns at 0.72 V | `signoff sim signoff/ltia.toml decision --corner typ`, 6 samples |
-| Input capacitance, en high, clk low | 0.64 pF typ at 0.548 V, 0.60 pF slow at 0.608 V | AC at 10 MHz at the operating point, plain ngspice deck |
+| Input capacitance, en high, clk low | 0.64 pF typ at 0.548 V, 0.60 pF slow at 0.608 V, with the gates of twice the present width (not run again) | AC at 10 MHz at the operating point, plain ngspice deck |
 | Input capacitance, en high, clk high | 2.01 pF typ, 2.05 pF slow | same deck, pair in triode after the decision |
-| Input capacitance, en low | 42 fF typ, 44 fF slow | same deck |
+| Input capacitance, en low | 42 fF typ, 44 fF slow, with the gates of twice the present width (not run again) | same deck |
 | Common-mode kick at inp, rising and falling clk edge, at the corner's own operating point | -113 and +328 mV typ, -117 and +291 mV slow, -114 and +356 mV fast | decision deck at 0.1 mV, plain ngspice |
 | Common-mode kick at 0.72 V | -167 and +458 mV typ, -189 and +553 mV fast | same deck |
 | Gate difference left from the previous decision at the next strobe | 0.17 mV typ, 0.20 mV slow, 0.18 mV fast at the own operating point; 0.23 mV typ and 0.25 mV fast at 0.72 V | decision deck saving gp and gn, no mismatch, plain ngspice (memory deck) |
