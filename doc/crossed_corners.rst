@@ -63,7 +63,10 @@ the design with R = 1/9 and the comparator of the larger input pair. The
 core's benches ran with ``signoff sim benches/crossed/crossed.toml tz ac
 noise loop classab startup eye --corner`` (the six crossings, no mismatch)
 and the comparator's with ``signoff sim benches/crossed/crossed.toml comp
-decision`` in the same way, which together are ``make crossed``. The core is
+decision`` in the same way, which together are ``make crossed``. The eye
+bench ran again after the comparator's gates were halved
+("Comparator Load and the Rebound at Fast"), and its row gives that run.
+The comparator's rows are from the gates of twice the present width. The core is
 the extracted layout and the other cells are schematics. The figures were
 read from the values.csv and run logs of those runs. Where a row has several
 values at one crossing (the decision time over 0.40, 0.56 and 0.72 V of
@@ -180,20 +183,20 @@ with an asterisk.
      - 4.44
    * - distortion at 1 mA, % UI (eye)
      - 20 max
-     - 19.1
+     - 19.2
      - 21.6 *
-     - 34.9 *
+     - 34.8 *
      - 18.4
-     - 21.6 *
+     - 21.7 *
      - 18.2
    * - largest rebound less threshold, mV (eye)
      -
-     - -11.3
-     - -13.2
-     - -19.4
-     - -3.3
-     - -15.8
-     - -17.7
+     - -10.1
+     - -12.0
+     - -19.0
+     - -1.9
+     - -14.8
+     - -16.7
 
 Every bench ran to its end at every crossing, the comparator offset bench
 included (no mismatch, trip point within 0.4 uV of zero), and no 1 mA
@@ -206,7 +209,7 @@ Two rows miss at the crossings, and both already miss at a locked corner
 and stand in signoff/pending.
 
 * The 1 mA distortion misses with slow NMOS at either supply (ss_hot_high
-  21.6%, ss_bcs 34.9%) and at sf (21.6%). It is the same slow fall out of
+  21.6%, ss_bcs 34.8%) and at sf (21.7%). It is the same slow fall out of
   saturation that gives 39.8% at the slow corner ("Saturation of the Second
   Stage at the Slow Corner"). It is worst at ss_bcs, where slow transistors
   at 1.08 V meet low passive values.
@@ -216,7 +219,7 @@ and stand in signoff/pending.
   at 0.5 mA at ff_wcs, and start-up ends 6.3 mV from vcmref, so the bias
   does not run away, but RK at 0.5 mA stands within 0.4% of 1.
 
-The rebound after a strong packet comes within 3.3 mV of the threshold at
+The rebound after a strong packet comes within 1.9 mV of the threshold at
 ff_wcs. The comparator decides within 6.6 ns at every crossing, and its
 idle current before the first strobe is at most 69 nA (ff_wcs). No block
 stopped working, so no crossing was added as a row of its own. The locked
