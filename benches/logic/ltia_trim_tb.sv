@@ -11,6 +11,13 @@ module ltia_trim_tb;
     localparam real LIMIT_MV  = 4.0;
     localparam int  SEARCHES  = 200;
 
+    // comparator timing: decision within 8 ns of the strobe, and near the
+    // trip point a pulse that can meet the following reset edge
+    localparam real DECISION_NS  = 8.0;
+    localparam real PULSE_FROM_NS = 9.0;
+    localparam real PULSE_TO_NS   = 12.0;
+    localparam real TRIP_BAND_MV  = 0.1;
+
     logic       clk = 1'b0;
     logic       rst_n;
     logic       trim_start = 1'b0;
@@ -21,6 +28,8 @@ module ltia_trim_tb;
     logic       trim_done;
     logic       comp_clk;
     logic       comp_en;
+
+    real start_widths_ns [4] = '{1.0, 4.0, 9.0, 18.0};
 
     int failures = 0;
     int unknown_outputs = 0;
@@ -44,6 +53,9 @@ module ltia_trim_tb;
     logic       scripted = 1'b0;
     logic [9:0] script = '0;
 
+    // timed comparator: comp_out unknown while it may still move
+    logic       timed = 1'b0;
+
     function automatic real output_mv(input logic [5:0] code);
         return offset_mv - STEP_MV * code;
     endfunction
@@ -56,15 +68,27 @@ module ltia_trim_tb;
     endfunction
 
     always @(posedge comp_clk) begin
+        real input_mv;
+        logic decision;
+
         strobes++;
         if (!comp_en) begin
             failures++;
             $display("FAIL %0t: comparator strobed while disconnected", $time);
         end
-        if (scripted && strobes > 4)
-            comp_out <= script[14 - strobes];
-        else
-            comp_out <= (output_mv(trim_code) + noise_mv * gaussian()) > 0.0;
+        input_mv = output_mv(trim_code) + noise_mv * gaussian();
+        decision = scripted && strobes > 4 ? script[14 - strobes] : input_mv > 0.0;
+
+        if (!timed) begin
+            comp_out <= decision;
+        end else begin
+            comp_out <= 1'bx;
+            comp_out <= #(DECISION_NS) decision;
+            if (input_mv < TRIP_BAND_MV && input_mv > -TRIP_BAND_MV) begin
+                comp_out <= #(PULSE_FROM_NS) 1'bx;
+                comp_out <= #(PULSE_TO_NS) decision;
+            end
+        end
     end
 
     // -------------------------------------------------------------------------
@@ -213,6 +237,48 @@ module ltia_trim_tb;
         check(trim_done && trim_code == 6'd20, "search ignores trim_load and a second start");
         repeat (20) @(posedge clk);
         check(!comp_en, "no second search after the ignored start");
+
+        // trim_in set one period before trim_load falls and changed one period
+        // after it, at several phases of the fall against the clock
+        for (int phase = 1; phase < 20; phase += 4) begin
+            @(posedge clk) #(phase) begin trim_in = 6'd17; trim_load = 1'b1; end
+            repeat (5) @(posedge clk);
+            #(phase) trim_in = 6'd45;
+            #20 trim_load = 1'b0;
+            #20 trim_in = 6'd12;
+            repeat (6) @(posedge clk);
+            check(trim_code == 6'd45, "code held is trim_in at the last edge that saw trim_load");
+        end
+
+        // start pulses shorter than a clock period, clear of every rising edge
+        offset_mv = 27.4;
+        foreach (start_widths_ns[k]) begin
+            @(posedge clk) #0.5 trim_start = 1'b1;
+            #(start_widths_ns[k]) trim_start = 1'b0;
+            cycles = 0;
+            while (!comp_en && cycles < 6) begin
+                @(posedge clk);
+                cycles++;
+            end
+            check(comp_en, $sformatf("a %.1f ns start pulse starts a search", start_widths_ns[k]));
+            wait_done(40, cycles);
+            check(trim_done && trim_code == 6'd27, "search after a short start pulse");
+            repeat (4) @(posedge clk);
+        end
+
+        // comparator read clear of its decision and of a pulse at the reset
+        // edge, with every tested code near the trip point
+        timed = 1'b1;
+        for (int run = 0; run < SEARCHES; run++) begin
+            offset_mv = 1 + $urandom(seed) % 63 + ((run % 2) ? 0.05 : -0.05);
+            seed = $urandom(seed);
+            strobes = 0;
+            pulse_start();
+            wait_done(40, cycles);
+            check(trim_done, "timed search ended within 40 cycles");
+            check(trim_code === 6'(ideal_code()), "timed comparator, search finds the ideal code");
+        end
+        timed = 1'b0;
 
         // reset during a search
         pulse_start();
