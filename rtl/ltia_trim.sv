@@ -21,21 +21,42 @@ module ltia_trim (
     localparam int         VOTES     = 5;
 
     // -------------------------------------------------------------------------
+    // Start capture
+    // -------------------------------------------------------------------------
+
+    // trim_start clocks a toggle flop of its own, so that a pulse shorter than
+    // a clock period is kept until the synchroniser below has seen it.
+    logic start_toggle;
+
+    always_ff @(posedge trim_start or negedge rst_n) begin
+        if (!rst_n) start_toggle <= 1'b0;
+        else        start_toggle <= ~start_toggle;
+    end
+
+    // -------------------------------------------------------------------------
     // Pin synchronisers
     // -------------------------------------------------------------------------
 
+    // trim_in runs through the same two stages as trim_load, so the code held
+    // after trim_load falls is trim_in at the last edge that saw trim_load high.
     logic [1:0] start_sync;
     logic [1:0] load_sync;
+    logic [5:0] in_first;
+    logic [5:0] in_second;
     logic       start_seen;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             start_sync <= '0;
             load_sync  <= '0;
+            in_first   <= '0;
+            in_second  <= '0;
             start_seen <= 1'b0;
         end else begin
-            start_sync <= {start_sync[0], trim_start};
+            start_sync <= {start_sync[0], start_toggle};
             load_sync  <= {load_sync[0], trim_load};
+            in_first   <= trim_in;
+            in_second  <= in_first;
             start_seen <= start_sync[1];
         end
     end
@@ -43,7 +64,7 @@ module ltia_trim (
     logic start_edge;
     logic load_level;
 
-    assign start_edge = start_sync[1] && !start_seen;
+    assign start_edge = start_sync[1] != start_seen;
     assign load_level = load_sync[1];
 
     // -------------------------------------------------------------------------
@@ -51,14 +72,17 @@ module ltia_trim (
     // -------------------------------------------------------------------------
 
     logic       searching;
+    logic       holding;
     logic [2:0] bit_index;
     logic [2:0] strobes;
     logic [2:0] ones;
     logic [5:0] code;
     logic       done;
 
-    // The strobe taken on the last falling edge arrives here with the
-    // code it was taken at, so the decision for bit_index uses comp_out as is.
+    // Each strobe is followed by a cycle without one, and comp_out is read at
+    // the rising edge that ends it, 30 ns after the strobe and 20 ns after the
+    // comparator's reset edge. The comparator holds its decision until the
+    // next strobe, so the read sees the strobe taken at the code under test.
     logic       voted_bit;
     logic       keep_bit;
     logic       bit_decided;
@@ -72,12 +96,14 @@ module ltia_trim (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             searching <= 1'b0;
+            holding   <= 1'b0;
             bit_index <= 3'd5;
             strobes   <= '0;
             ones      <= '0;
             code      <= MID_SCALE;
             done      <= 1'b0;
         end else if (!searching) begin
+            holding <= 1'b0;
             if (start_edge && !load_level) begin
                 searching <= 1'b1;
                 bit_index <= 3'd5;
@@ -86,9 +112,12 @@ module ltia_trim (
                 code      <= MID_SCALE;
                 done      <= 1'b0;
             end else if (load_level) begin
-                code <= trim_in;
+                code <= in_second;
             end
+        end else if (!holding) begin
+            holding <= 1'b1;
         end else if (bit_decided) begin
+            holding <= 1'b0;
             strobes <= '0;
             ones    <= '0;
             code[bit_index] <= keep_bit;
@@ -100,6 +129,7 @@ module ltia_trim (
                 bit_index <= bit_index - 3'd1;
             end
         end else begin
+            holding <= 1'b0;
             strobes <= strobes + 3'd1;
             ones    <= ones_next;
         end
@@ -109,9 +139,9 @@ module ltia_trim (
     // Outputs
     // -------------------------------------------------------------------------
 
-    // comp_clk is clk inverted and gated by searching, which changes just after
-    // a rising edge while clk is high, so the gated clock cannot glitch.
-    assign comp_clk  = searching & ~clk;
+    // comp_clk is clk inverted and gated by searching and holding, which change
+    // just after a rising edge while clk is high, so the gated clock cannot glitch.
+    assign comp_clk  = searching & ~holding & ~clk;
     assign comp_en   = searching;
     assign trim_code = code;
     assign trim_done = done;

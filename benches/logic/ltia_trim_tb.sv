@@ -91,6 +91,15 @@ module ltia_trim_tb;
         end
     end
 
+    // search time from the start pin to trim_done
+    realtime start_time = 0;
+    realtime longest_search_ns = 0;
+
+    always @(posedge trim_start) start_time = $realtime;
+
+    always @(posedge trim_done)
+        if ($realtime - start_time > longest_search_ns) longest_search_ns = $realtime - start_time;
+
     // -------------------------------------------------------------------------
     // Checks
     // -------------------------------------------------------------------------
@@ -116,6 +125,15 @@ module ltia_trim_tb;
         @(negedge clk) trim_start = 1'b1;
         repeat (4) @(negedge clk);
         trim_start = 1'b0;
+    endtask
+
+    // trim_done stays high from the last search until the next one starts
+    task automatic wait_search(input int limit, output int cycles);
+        cycles = 0;
+        while (!comp_en && cycles < limit) begin
+            @(posedge clk);
+            cycles++;
+        end
     endtask
 
     task automatic wait_done(input int limit, output int cycles);
@@ -204,6 +222,7 @@ module ltia_trim_tb;
         // a start held high past the end of a search starts no second one
         offset_mv = 10.5;
         @(negedge clk) trim_start = 1'b1;
+        wait_search(6, cycles);
         wait_done(40, cycles);
         repeat (20) @(posedge clk);
         check(trim_done && !comp_en, "start is taken on its rising edge only");
@@ -255,11 +274,7 @@ module ltia_trim_tb;
         foreach (start_widths_ns[k]) begin
             @(posedge clk) #0.5 trim_start = 1'b1;
             #(start_widths_ns[k]) trim_start = 1'b0;
-            cycles = 0;
-            while (!comp_en && cycles < 6) begin
-                @(posedge clk);
-                cycles++;
-            end
+            wait_search(6, cycles);
             check(comp_en, $sformatf("a %.1f ns start pulse starts a search", start_widths_ns[k]));
             wait_done(40, cycles);
             check(trim_done && trim_code == 6'd27, "search after a short start pulse");
@@ -288,6 +303,7 @@ module ltia_trim_tb;
         check(trim_code == 6'd32 && !trim_done && !comp_en, "reset ends a search");
         @(negedge clk) rst_n = 1'b1;
 
+        $display("longest_search_ns = %.1f", longest_search_ns);
         $display("worst_noisy_code_error = %0d", worst_error);
         $display("worst_noisy_residual_mv = %.3f", worst_residual);
         $display("failures = %0d", failures);

@@ -16,4 +16,4 @@ for figure in failures unknown_outputs; do
     exit 1
   }
 done
-grep -E '^(failures|unknown_outputs|worst_noisy_code_error|worst_noisy_residual_mv) = ' "$folder/ltia_trim_tb.log"
+grep -E '^(failures|unknown_outputs|longest_search_ns|worst_noisy_code_error|worst_noisy_residual_mv) = ' "$folder/ltia_trim_tb.log"
