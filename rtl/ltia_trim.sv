@@ -24,13 +24,16 @@ module ltia_trim (
     // Start capture
     // -------------------------------------------------------------------------
 
-    // trim_start clocks a toggle flop of its own, so that a pulse shorter than
-    // a clock period is kept until the synchroniser below has seen it.
-    logic start_toggle;
+    // trim_start sets start_caught asynchronously, so that a pulse shorter than
+    // a clock period is kept until the synchroniser below has seen it. The
+    // flop is cleared on clk, in reset too, because d_cosim starts with rst_n
+    // low and gives an asynchronous reset no falling edge to act on.
+    logic       start_caught;
+    logic [1:0] start_sync;
 
-    always_ff @(posedge trim_start or negedge rst_n) begin
-        if (!rst_n) start_toggle <= 1'b0;
-        else        start_toggle <= ~start_toggle;
+    always_ff @(posedge clk or posedge trim_start) begin
+        if (trim_start)                    start_caught <= 1'b1;
+        else if (!rst_n || start_sync[1])  start_caught <= 1'b0;
     end
 
     // -------------------------------------------------------------------------
@@ -39,7 +42,6 @@ module ltia_trim (
 
     // trim_in runs through the same two stages as trim_load, so the code held
     // after trim_load falls is trim_in at the last edge that saw trim_load high.
-    logic [1:0] start_sync;
     logic [1:0] load_sync;
     logic [5:0] in_first;
     logic [5:0] in_second;
@@ -53,7 +55,7 @@ module ltia_trim (
             in_second  <= '0;
             start_seen <= 1'b0;
         end else begin
-            start_sync <= {start_sync[0], start_toggle};
+            start_sync <= {start_sync[0], start_caught};
             load_sync  <= {load_sync[0], trim_load};
             in_first   <= trim_in;
             in_second  <= in_first;
@@ -64,7 +66,7 @@ module ltia_trim (
     logic start_edge;
     logic load_level;
 
-    assign start_edge = start_sync[1] != start_seen;
+    assign start_edge = start_sync[1] && !start_seen;
     assign load_level = load_sync[1];
 
     // -------------------------------------------------------------------------
