@@ -35,13 +35,13 @@ xlogic vdd_l 0 clk rst_n trim_start low low low low low low low comp_out
 .control
 set num_threads=1
 save vmacro#branch trim_done vdd
-tran 50p 700n
+tran 50p 1000n
 
 let tdone = -1
 meas tran tdone when v(trim_done)=0.6 rise=1
 if tdone > 0
-  meas tran idd avg vmacro#branch from=550n to=700n
-  meas tran supply avg v(vdd) from=550n to=700n
+  meas tran idd avg vmacro#branch from=850n to=1000n
+  meas tran supply avg v(vdd) from=850n to=1000n
   let quiescent_mw = -idd * supply * 1000
   let done_ns = tdone * 1e9
   echo "search_done_ns = $&done_ns"

@@ -34,6 +34,9 @@ rfilter random  filtered 1k
 cfilter filtered 0 0.637p
 gnoise  inn inp filtered 0 {noise_gain}
 
+* known input offset, zero unless benches/trim_search.py is given --shift
+ishift  inn inp dc {shift_current}
+
 * Sequence: reset code until 100 ns, override to 0 and to 63, release the
 * override at 400 ns (code 63 must stay), then search from 480 ns.
 xclock clk clock50
@@ -52,7 +55,7 @@ xlogic vdd_l 0 clk rst_n trim_start trim_load trim_in trim_in trim_in trim_in tr
 set num_threads=1
 
 save outp outn trim_done vdd_l code5 code4 code3 code2 code1 code0
-tran 50p 1100n 0 100p
+tran 50p 1320n 0 100p
 
 let vdiff = v(outp) - v(outn)
 meas tran untrimmed avg vdiff from=60n to=100n
@@ -73,9 +76,11 @@ if tdone > 0
   let finish = tdone + 200n
   meas tran trimmed avg vdiff from=$&settle to=$&finish
   let offset_mv = abs(trimmed) * 1000
+  let residual_mv = trimmed * 1000
   let offset_untrimmed_mv = untrimmed * 1000
   let dac_step_mv = (at_code0 - at_code63) / 63 * 1000
   let dac_range_mv = (at_code0 - at_code63) / 2 * 1000
+  let residual_steps = offset_mv / dac_step_mv
   let half = 0.5 * supply
   let load_hold_errors = (hold5 lt half) + (hold4 lt half) + (hold3 lt half) + (hold2 lt half) + (hold1 lt half) + (hold0 lt half)
   meas tran final5 find v(code5) at=$&finish
@@ -93,6 +98,8 @@ if tdone > 0
   echo "load_hold_errors = $&load_hold_errors"
   echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
   echo "offset_mv = $&offset_mv"
+  echo "residual_mv = $&residual_mv"
+  echo "residual_steps = $&residual_steps"
 else
   echo "trim: the search never ended"
 end
