@@ -1,0 +1,61 @@
+# ltia_trim Pin Timing and Search Cadence
+
+## 1 Design
+
+ltia_trim is a successive-approximation search over the 6-bit DAC code. It starts at code 32, tests bits 5 to 2 with one comparator strobe each and bits 1 and 0 with the majority of five strobes each, and raises trim_done after bit 0. The code is updated on a rising clk edge, and the comparator is strobed on the falling edge half a period later, so the front end settles for 10 ns before every strobe.
+
+Each strobe is followed by a clock cycle without one, and comp_out is read at the rising edge that ends that cycle. The comparator's latch holds its decision until the next strobe, so the value read always belongs to the strobe taken at the code under test. comp_clk is clk inverted and gated by two registers that change only while clk is high, so it cannot glitch.
+
+The three control pins are asynchronous to clk. trim_load passes a two-flop synchroniser, and trim_in passes a second pair of flops on the same edges. trim_start sets a flop asynchronously, whose output passes a two-flop synchroniser and is cleared on clk once the synchroniser has seen it, so a pulse much shorter than a clock period is kept. A search starts on the rising edge of the synchronised level, as before.
+
+## 2 Pin Timing
+
+The timing that the pins must meet is given in the following table. Cycles are periods of clk (20 ns at 50 MHz).
+
+| Pin | Requirement | Reason |
+|---|---|---|
+| trim_start | high for at least 1 ns | minimum pulse width of the capture flop's asynchronous pin, 0.85 ns at a 0.5 ns edge (sg13g2_dfrbp_1 RESET_B, slow library at 1.08 V and 125 C) |
+| trim_start | rising edges at least 4 cycles apart | the capture flop is cleared two to three cycles after it is set |
+| trim_in | stable from 1 cycle before trim_load falls (setup) | the held code is trim_in at the last edge that saw trim_load high |
+| trim_in | stable until 1 cycle after trim_load falls (hold) | a fall inside the flop's aperture can be seen one edge late |
+| comp_out | settled within 29.6 ns of the strobe, held until the next strobe | read 30 ns after the falling clk edge, less the 0.4 ns of the comp_clk driver |
+
+The comparator_decision row holds the decision to 8 ns, which leaves 21.6 ns before the read. The comparator's reset edge comes 20 ns before the read, so a pulse of comp_out near the trip point, or a latch left metastable by a late decision, has that long to settle before it is sampled. comp_out is therefore read by the search registers directly, without a synchroniser.
+
+While trim_load is high and no search runs, the code follows trim_in two to three cycles late. trim_start is ignored while trim_load is high or a search runs, and a pin held high through the release of rst_n starts one search, as before.
+
+## 3 Search Time
+
+The length of each step of a search is given below. The search before these changes read comp_out one half period after its strobe and took 14 cycles once started (17 from the pin, 330 ns).
+
+| Step | Strobes | Cycles |
+|---|---|---|
+| Start seen after the rising edge of trim_start | none | 2 to 3 |
+| Bits 5 to 2 | 1 each | 2 each, 8 in all |
+| Bits 1 and 0 | 5 each | 10 each, 20 in all |
+| Whole search from the pin | 14 | 30 to 31, 620 ns at most |
+
+The power bench measures the supply from 850 to 1000 ns and the trim bench runs to 1320 ns, so that both windows lie after the longer search. The channel bench starts its search at 1.1 us and its packets at 2.0 us, which leaves about 280 ns after trim_done.
+
+## 4 Faults Mended
+
+Three faults were shown by cases added to benches/logic/ltia_trim_tb.sv before the fix. The run was `signoff sim signoff/ltia.toml trimlogic --corner typ`, which gave failures = 213 on the earlier RTL and failures = 0 after the fix, with unknown_outputs = 0 in both.
+
+1. trim_in was loaded for up to two cycles after trim_load fell, because trim_load passed a two-flop synchroniser and trim_in did not. The case sets trim_in one cycle before trim_load falls and changes it one cycle after, at five phases of the fall against the clock. All five held the later code (12 instead of 45). trim_in now passes two flops on the same edges.
+2. A trim_start pulse that fell between two rising clk edges was never sampled. Pulses of 1, 4, 9 and 18 ns placed clear of every rising edge started no search (four misses, and four more for the code that did not follow). trim_start now sets a capture flop asynchronously.
+
+   The first fix was a toggle flop clocked by trim_start with an asynchronous reset. It passed the Icarus bench, but under d_cosim the search never started (`signoff sim signoff/ltia.toml trim --corner typ`, "measure tdone out of interval"). d_cosim starts the module with rst_n already low, so the flop saw no falling edge of rst_n and stayed unknown. The capture flop is therefore cleared on clk, in reset as well, and the plain d_cosim deck of the logic then started its search 50 ns after trim_start and ended it 610 ns after.
+3. comp_out was read one half period after its strobe, 1.6 ns after the 8 ns allowed for the decision and at the comparator's reset edge, where a pulse near the trip point lands. The case drives comp_out unknown for 8 ns after every strobe, and again from 1 ns before to 2 ns after the reset edge when the comparator input lies within 0.1 mV of its trip point. Every one of 200 searches with offsets 0.05 mV either side of a code ended with an unknown code. comp_out is now read 30 ns after the strobe, with no strobe in between.
+
+The planted fault vote_threshold was regenerated against the new line numbers and still gives two failures.
+
+## 5 Centring of the Residual
+
+The search keeps the largest code whose output is not negative, so the trimmed offset lies between zero and one step above zero. The DAC's zero lies between codes 31 and 32, which is why the trimmed offset at typ, slow and fast without mismatch is about +0.5 mV.
+
+A final extra comparison cannot centre it. Once the search has found code c with a non-negative output at c and a negative one at c + 1, a comparison at any whole code returns a sign that is already known, so it cannot tell whether the residual lies above or below half a step. Centring needs the comparison itself shifted by half a step while the search runs. One more DAC unit sunk from one input only moves the differential output by half a step, because moving a unit from one side to the other moves it by a whole one. Switched by comp_en, such a unit would centre the residual to plus or minus half a step and leave nothing behind after the search. It is a change of ltia_bias and of the macro netlist, and it is not built.
+
+## 6 Checks Not Run
+
+- trim_start drives an asynchronous set, so the OpenROAD flow must treat the path from the capture flop into its synchroniser as asynchronous. The flow was not run with this RTL.
+- Metastability cannot be shown in Icarus. The 20 ns between the comparator's reset edge and the read rests on the comparator's decision row and on its latch resolving within that time.
