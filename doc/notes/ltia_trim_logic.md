@@ -49,13 +49,28 @@ Three faults were shown by cases added to benches/logic/ltia_trim_tb.sv before t
 
 The planted fault vote_threshold was regenerated against the new line numbers and still gives two failures.
 
-## 5 Centring of the Residual
+## 5 Search in the Macro
+
+The search was run in d_cosim on the macro (extracted core, other cells as schematics) with the seeded input noise of the trim bench and no mismatch. The runs were `signoff sim signoff/ltia.toml trim --corner CORNER --samples 0` and the same for the bench trimshift, which adds 4 uA of either sign at the input (about 20 mV at the output). The figures are given below, with the residual in mV and in DAC steps.
+
+| Corner | Plain search | +4 uA | -4 uA |
+|---|---|---|---|
+| typ | code 31, +0.520 mV, 0.515 steps | code 51, +0.315 mV, 0.312 steps | code 11, +0.751 mV, 0.743 steps |
+| slow | code 31, +0.545 mV, 0.481 steps | code 50, +1.152 mV, 1.015 steps | code 11, +1.177 mV, 1.037 steps |
+| fast | code 31, +0.446 mV, 0.528 steps | code 52, +0.363 mV, 0.430 steps | code 10, +0.536 mV, 0.634 steps |
+
+Both shifted searches at slow miss the one-step rows trim_shift_plus and trim_shift_minus by 1.5% and 3.7%. The output at the next code up was within 0.04 mV of zero, so the comparisons there fell either way in the noise, and the truncating search kept the lower code. The code found is still within one of the best code. Centring the comparison (section 6) would put these residuals near half a step.
+
+trim_done rose 610 ns after trim_start at every corner (1090 ns into the run). The untrimmed offsets with the shift were +19.4 and -20.5 mV at typ, +21.5 and -22.7 mV at slow and +17.2 and -18.2 mV at fast, and the DAC step was 1.011 mV at typ, 1.135 mV at slow and 0.845 mV at fast. One trim run takes about 4.5 CPU minutes on this machine and one trimshift run about 9.
+
+## 6 Centring of the Residual
 
 The search keeps the largest code whose output is not negative, so the trimmed offset lies between zero and one step above zero. The DAC's zero lies between codes 31 and 32, which is why the trimmed offset at typ, slow and fast without mismatch is about +0.5 mV.
 
 A final extra comparison cannot centre it. Once the search has found code c with a non-negative output at c and a negative one at c + 1, a comparison at any whole code returns a sign that is already known, so it cannot tell whether the residual lies above or below half a step. Centring needs the comparison itself shifted by half a step while the search runs. One more DAC unit sunk from one input only moves the differential output by half a step, because moving a unit from one side to the other moves it by a whole one. Switched by comp_en, such a unit would centre the residual to plus or minus half a step and leave nothing behind after the search. It is a change of ltia_bias and of the macro netlist, and it is not built.
 
-## 6 Checks Not Run
+## 7 Checks Not Run
 
 - trim_start drives an asynchronous set, so the OpenROAD flow must treat the path from the capture flop into its synchroniser as asynchronous. The flow was not run with this RTL.
 - Metastability cannot be shown in Icarus. The 20 ns between the comparator's reset edge and the read rests on the comparator's decision row and on its latch resolving within that time.
+- The 24 mismatch samples of offset_trimmed and the channel bench were not run with the new search. The power bench at typ gave 5.98 mW with trim_done at 710 ns.
