@@ -219,7 +219,8 @@ The findings are listed in the next table.
        pulses comp_out high from 3.3 to 4.0 ns after the strobe, then
        low again before the read at 9.6 ns.
      - minor
-     - None while comp_out is only sampled at the read. The datasheet
-       must state it.
+     - None in the comparator. The search now reads comp_out 29.6 ns after
+       the strobe, with a cycle free of strobes after each one ("ltia_trim
+       Pin Timing and Search Cadence"), and the datasheet must state it.
      - decision bench and rows comparator_decision and
        comparator_decision_mismatch (decision within 8 ns)

@@ -29,9 +29,9 @@ FIGURES = ["pwd_pct", "bit_errors", "zero_top_mv", "one_bottom_mv", "rebound_mv"
 def model_params(folder, corner):
     """model_params.svh of a model bench run at the corner."""
     out = os.path.join(folder, "bench")
+    # a missed row makes signoff exit 1, and the parameters are written all the same
     subprocess.run(["signoff", "sim", "signoff/ltia.toml", "model", "--corner", corner,
-                    "--samples", "0", "--out", out], cwd=ROOT, check=True,
-                   stdout=subprocess.DEVNULL)
+                    "--samples", "0", "--out", out], cwd=ROOT, stdout=subprocess.DEVNULL)
     found = glob.glob(os.path.join(out, "**", "model_params.svh"), recursive=True)
     if len(found) != 1:
         raise SystemExit(f"model_eye: no model parameters at {corner}")

@@ -68,7 +68,7 @@ The rows of the decision bench are given below.
 | comparator_decision | decision.decision_ns | at most 8 ns | 0.40, 0.56, 0.72 V | typ, slow, fast |
 | comparator_decision_mismatch | decision.decision_ns | at most 8 ns | 0.40, 0.72 V | 6 samples at typ |
 
-The 8 ns limit leaves 20% of the 10 ns half period. The logic reads comp_out 9.6 ns after the strobe.
+The 8 ns limit leaves 20% of the 10 ns half period. The logic reads comp_out 29.6 ns after the strobe ("ltia_trim Pin Timing and Search Cadence").
 
 The step settings of the decision bench were checked at typ and 0.40 V with 5 ps steps and reltol = 1e-5, which gave 3.666 ns against 3.663 ns with the bench settings (plain ngspice).
 

@@ -1,0 +1,53 @@
+# ltia_model Real-Number Model
+
+## 1 Design
+
+model/ltia_model.sv is a real-number SystemVerilog model of the macro for chip simulations. It runs with a fixed time step (1 ps by default, 4 ps in the long eye runs) in Icarus and contains the trim logic rtl/ltia_trim.sv itself. Its input is the differential photocurrent i_pd (A) and its output the differential output voltage v_out (V).
+
+The front end is written as the asymptotic-gain form of a shunt-feedback TIA, Zt = Zt_ideal T / (1 + T).
+
+1. Each Rf carries the whole differential photocurrent, shared with the capacitance across it and its anti-parallel clamp pair, so the voltage v_fb across one Rf obeys C_FB dv_fb/dt = i_in - v_fb / RF - i_clamp(v_fb). The ideal output is 2 v_fb. A clamp is a diode-connected MOS in saturation, i_clamp = CLAMP_BETA (|v| - CLAMP_VTH)^2 with the sign of v.
+2. The finite loop gain filters the ideal output with T(s) = T0 / ((1 + s/P1)(1 + s/P2)), so v_out'' + (P1 + P2) v_out' + P1 P2 (1 + T0) v_out = P1 P2 T0 2 v_fb.
+3. The Class AB second stage follows the mirror equations of "CMOS Limiting Optical Preamplifiers Using Dynamic Biasing for Wide Dynamic Range", section 3.2, equation 8, with ideal mirrors. Stage 1 carries the photocurrent up to I_D2, and the starving M4 carries i_D4 = I_D4 - (i_pd + i_o) / (1 + KR). Its transconductance, and with it T0, falls as the root of that current, so the loop opens when it cuts off. The cut-off photocurrent of the model is the i_pd at which i_D4 reaches zero.
+4. The DAC adds DAC_STEP (32 - code) to the input current, and a seeded white input noise current of density NOISE_DENSITY is added at each step.
+5. The comparator takes the sign of v_out + COMP_OFFSET on each rising edge of comp_clk and gives it COMP_DELAY later.
+
+## 2 Parameters
+
+The command bench benches/model.py simulates the blocks of the macro at the corner through the sign-off's header and netlist (the extracted core where it is drawn), fits the parameters below and writes them to model_params.svh in its run folder. No parameter is typed in from an earlier run.
+
+| Parameter | Block run | Fit |
+|---|---|---|
+| RF, C_FB | benches/model/blocks.sp, AC at the input end of Rf with the outputs free and then held by 1 F | admittance of the network between outp and fbn, 1/RF + j w C_FB, with the capacitance of fbn to ground removed by the two runs (median from 50 to 500 MHz) |
+| CLAMP_BETA, CLAMP_VTH | blocks.sp, DC sweep of the photocurrent to 1.5 mA | clamp current (photocurrent less V/RF) at 0.4 mA and 1.5 mA |
+| T0, P1, P2 | benches/loop.sp, Tian's method at 0 mA | DC return ratio, the first pole at its -3 dB point, the second pole from the phase at the crossover |
+| I_D2, I_D4, R, K | blocks.sp, operating point | mean of the two halves, devices found by their nets |
+| DAC_STEP | blocks.sp, operating point | current of the least significant DAC sink |
+| NOISE_DENSITY | benches/noise.sp | integrated input noise over the square root of the band |
+
+The comparator's offset and decision time are parameters with defaults (0 and 5 ns), not yet fitted from a block run.
+
+## 3 Rows
+
+The bench prints bw_error_pct, the difference of the model's bandwidth from that of benches/ac.sp on the transistors in the same run, and ab_bound_error_pct, the difference of the model's cut-off photocurrent from the ideal-mirror bound of equation 12 at R = 1/9, K = 7 and the design's N = 21/8 (nine 7 um M4 units at the density of the 3 um vcmref replica against eight tail units), with the measured quiescent current 2 (I_D2 + I_D4 + I_D6) in both. tools/classab_bound.py holds the bound, with tests against two values worked by hand. The model's bandwidth comes from its own equations, found by bisection on the gain of a small sine in benches/model/model_tb.sv.
+
+`signoff sim signoff/ltia.toml model --corner typ,slow,fast` on the extracted core gave the figures below.
+
+| Figure | typ | slow | fast | Limit |
+|---|---|---|---|---|
+| transistor bandwidth (MHz) | 326.3 | 269.3 | 403.3 | |
+| model bandwidth (MHz) | 314.7 | 264.0 | 366.9 | |
+| bandwidth error (%) | 3.6 | 2.0 | 9.0 | at most 10 |
+| model transimpedance at 10 uA (kOhm) | 5.01 | 5.53 | 4.44 | |
+| R, K | 0.108, 6.96 | 0.100, 6.82 | 0.115, 7.05 | |
+| Class AB bound error (%) | 0.6 | 5.6 | 2.1 | at most 5 |
+
+The model's bandwidth is low by up to 9% at fast, because the model leaves out the direct path through Cf from the input to the output, which matters more as T0 falls (8.8 at fast). At slow the measured RK is 0.682 against the 0.778 of the ideal ratios, so the model's cut-off falls 5.6% under the bound and the row misses there.
+
+The planted fault m9_half_fingers draws M9 with two fingers a unit instead of four, in the schematic and the layout alike. K falls to 3.48 and the bound error rises to 30.2% at typ (same command on the faulted copy).
+
+## 4 Long Eyes
+
+`make model-eye` runs 79 PRBS7 periods (10,033 bits) at 10 uA, 100 uA, 1 mA and 1.5 mA through the model at each corner and slices them with tools/eye.py. The results, failures included, are in doc/model_eye.md. The model's fall from a clamped run is slower than the transistors', because its clamps discharge the capacitance across Rf only down to their threshold and then Rf alone takes over, while in the circuit the loop pulls the inputs back. The model's strong-packet figures are therefore pessimistic, and they were not fitted to the transistors' eye.
+
+tests/test_model_eye.py runs one period at 10 uA through the model and checks that the eye measurement passes it, and fails it when 10 uA of input offset shifts the eye or when the falling edges of the photocurrent come 0.3 of a unit interval late.
