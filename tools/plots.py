@@ -63,7 +63,7 @@ def eye(run, record, out):
         if not start <= time <= end:
             continue
         phase = (time - start) % span
-        if trace_t and phase < trace_t[-1]:
+        if trace_t and phase * 1e9 < trace_t[-1]:
             axes.plot(trace_t, trace_v, color="tab:blue", linewidth=0.5, alpha=0.5)
             trace_t, trace_v = [], []
         trace_t.append(phase * 1e9)

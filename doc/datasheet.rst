@@ -1,0 +1,599 @@
+.. ============================================================================
+.. datasheet.rst : LTIA hard macro datasheet
+.. ============================================================================
+
+=====================================================
+LTIA Burst-Mode Limiting TIA for IHP SG13G2, Datasheet
+=====================================================
+
+1 Description
+=============
+
+LTIA is a hard macro for the receiver of an optical link that carries burst
+traffic. It is a fully differential limiting transimpedance amplifier of
+5 kOhm for 250 Mbit/s on IHP SG13G2, built from sg13_lv devices at 1.2 V.
+A two-stage Cherry-Hooper TIA with rppd feedback and load resistors (Rf and
+Rl) converts the photodiode current into a differential voltage.
+Anti-parallel diode-connected NMOS pairs across every Rf and Rl limit the
+swing of strong bursts. A Class AB transconductor, in which M6 mirrors M4 by
+R = 1/9 and M9 sources cross-coupled current by K = 7, moves second-stage
+bias from the side that has too much to the side that is starving. In a
+1 mA burst the starving M4 keeps at least 63 uA at typ and 114 uA at fast,
+but only 4 uA at slow (section 8). No gain-control loop is used, so a
+packet needs no preamble.
+
+A common-mode feedback amplifier holds the common mode of the second-stage
+gates against a replica reference. A V_GS/R bias cell feeds every block and
+holds a 6-bit current DAC of 0.2 uA a step (1 mV at the output). At power-up
+a successive-approximation search, clocked from outside, reads the sign of
+the output offset with a StrongARM comparator and sets the DAC code, which
+can be read and overridden at pins.
+
+The blocks and their connections are shown below.
+
+::
+
+    inp ──┬────────────── ltia_core ──────────────┬── outp
+          │  M1 pair on split tails, M2 loads,    │
+    inn ──┤  M4/M5 stage, Rf/Rl + clamps,         ├── outn
+          │  Class AB M6/M7/M9                    │
+          │   ↑ vbn      xp, xn ↓     ↑ vb5       │
+          │           ltia_cmfb ───────┘          │
+          │   ↑ vcmref                            │
+          └── ltia_bias (V_GS/R, vcmref, DAC) ◄───┼── trim_code[5:0]
+                                                  │
+                  ltia_comp (StrongARM) ◄─────────┘ (connected only while trimming)
+                      │ comp_out           ↑ comp_clk, comp_en
+                  ltia_trim (logic) ◄── clk, rst_n, trim_start, trim_load, trim_in[5:0]
+
+The core ltia_core (TIA, clamps and transconductor) is drawn in Magic and
+measures 98.2 um by 203.6 um (20,002 um2). The picture below is drawn from
+its GDS (doc/plots/ltia_core_layout.png).
+
+.. image:: plots/ltia_core_layout.png
+   :width: 200px
+
+2 Key Parameters
+================
+
+The key parameters are given in the following table, over the three corners
+of the specification (typ: tt, 1.20 V, 27 C; slow: ss, 1.08 V, -20 C, wcs
+passives; fast: ff, 1.32 V, 85 C, bcs passives). Every figure comes from
+the clean-clone CI run of commit ebdbfd7 (``bash .ci/run``) on the extracted core unless noted. The minimum and maximum are the
+extremes over the three corners, and the typical value is the typ corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Transimpedance at 10 uA, differential
+     - 4.42
+     - 5.00
+     - 5.52
+     - kOhm
+   * - Bandwidth, -3 dB
+     - 270
+     - 329
+     - 406
+     - MHz
+   * - Pulse-width distortion, 1 mA PRBS7 at +25 mV
+     - 15.6
+     - 19.6
+     - 39.7 *
+     - % UI
+   * - Input noise, 100 kHz to 250 MHz (.noise)
+     - 46.7
+     - 52.7
+     - 59.9
+     - nA rms
+   * - Output offset after trim, 24 samples at typ
+     -
+     -
+     - 1.75
+     - mV
+   * - Phase margin of the TIA loop, 0 mA
+     - 56.4
+     - 57.0
+     - 58.1
+     - deg
+   * - Quiescent power
+     -
+     - 5.98
+     -
+     - mW
+   * - Start-up after 90% of the supply
+     - 0.73
+     - 0.77
+     - 0.94
+     - us
+   * - Trim search from trim_start to trim_done
+     -
+     - 610
+     -
+     - ns
+   * - Core area (ltia_core, drawn)
+     -
+     - 20,002
+     -
+     - um2
+
+3 Ports
+=======
+
+The ports of the macro are listed below. Every port is in the vdd domain
+(1.08 to 1.32 V), and digital pins are 1.2 V CMOS levels, switching at half
+the supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 12 40
+
+   * - Port
+     - Dir
+     - Level
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - supply and ground of every block
+   * - inp, inn
+     - in
+     - analog, near 0.5 V
+     - photodiode anode and cathode; photocurrent enters inp and leaves inn
+   * - outp, outn
+     - out
+     - analog, 0.49 to 0.61 V common mode
+     - differential output into the next stage (100 fF each), which slices
+       it at +25 mV
+   * - clk
+     - in
+     - CMOS
+     - trim clock, 50 MHz
+   * - rst_n
+     - in
+     - CMOS
+     - asynchronous reset of the trim logic, active low
+   * - trim_start
+     - in
+     - CMOS
+     - starts a search; ignored while trim_load is high or a search runs
+   * - trim_load
+     - in
+     - CMOS
+     - while high and no search runs, trim_in is loaded into the code
+   * - trim_in[5:0]
+     - in
+     - CMOS
+     - override code
+   * - trim_code[5:0]
+     - out
+     - CMOS
+     - code of the DAC, 32 after reset
+   * - trim_done
+     - out
+     - CMOS
+     - high once a search has ended, low during a search and after reset
+
+The logic ltia_trim is synthesised with sg13g2_stdcell and joins the analog
+part at the macro's edge. Its pin timing is given below in periods of clk
+(20 ns at 50 MHz).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 30
+
+   * - Pin
+     - Requirement
+     - Reason
+   * - clk
+     - 50 MHz, 100 ps edges
+     - the front end settles for 10 ns before each strobe
+   * - trim_start
+     - high for 1 ns or more; rising edges 4 cycles apart or more
+     - the pulse sets a capture flop asynchronously
+   * - trim_in
+     - stable from 1 cycle before to 1 cycle after the fall of trim_load
+     - trim_in passes two flops beside the synchroniser of trim_load
+   * - trim_code, trim_done
+     - change within 2 ns of a rising clk edge
+     - output delay of the flow's constraints
+   * - search
+     - 28 cycles once started, 31 cycles (620 ns) from the pin at most
+     - a free cycle after each of the 14 strobes
+
+4 Operating Conditions
+======================
+
+The macro is specified under the conditions of the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 10
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - supply vdd
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - photodiode capacitance, each input to ground
+     -
+     - 0.5
+     -
+     - pF
+   * - series resistance of each pad
+     -
+     - 20
+     -
+     - Ohm
+   * - load on each output
+     -
+     - 100
+     -
+     - fF
+   * - peak photocurrent of a packet
+     - 0
+     -
+     - 1
+     - mA
+   * - DC photocurrent for the output tracks' electromigration limit
+     -
+     -
+     - 0.5
+     - mA
+   * - clk
+     -
+     - 50
+     -
+     - MHz
+
+5 Electrical Characteristics
+============================
+
+The figures below come from the clean-clone CI run of commit ebdbfd7 (``bash .ci/run``, ``signoff run signoff/ltia.toml``) (extracted core, with ltia_cmfb,
+ltia_bias and ltia_comp as schematics) and, in the schematic column, from
+``signoff sim signoff/ltia.toml BENCH --corner typ,slow,fast --samples 0 --schematic`` at the same commit (the core's schematic without wire loads). Mismatch rows draw fixed
+seeds at typ only. A value marked with an asterisk misses its limit, and
+signoff/pending gives the reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 22 22 10
+
+   * - Figure
+     - Limit
+     - Extracted: typ, slow, fast
+     - Schematic: typ, slow, fast
+     - Bench
+   * - channel: power-up, trim, 10 uA, 1 mA and 10 uA packets (bit errors)
+     - 0
+     - 0, 0, 0
+     - not run
+     - channel
+   * - transimpedance at 10 uA (kOhm)
+     - 4.0 to 6.0
+     - 5.00, 5.52, 4.42
+     - 5.00, 5.52, 4.41
+     - tz
+   * - same over 8 mismatch samples at typ (kOhm)
+     - 4.0 to 6.0
+     - 4.97 to 5.05
+     - not run
+     - tz
+   * - bandwidth (MHz)
+     - 180 min
+     - 329, 271, 406
+     - 380, 325, 443
+     - ac
+   * - pulse-width distortion, 1 mA (% UI)
+     - 20 max
+     - 19.6, 39.7 *, 15.6
+     - 17.4, 35.0 *, 13.8
+     - eye
+   * - same over 8 mismatch samples at typ (% UI)
+     - 20 max
+     - 19.89 worst
+     - not run
+     - eye
+   * - input noise (nA rms)
+     - 250 max
+     - 52.7, 46.7, 59.9
+     - 50.6, 44.6, 57.5
+     - noise
+   * - output offset after trim, 24 samples at typ (mV)
+     - 4 max
+     - 1.75 worst
+     - not run
+     - trim
+   * - output offset before trim, sigma of 24 samples (mV)
+     - printed
+     - 1.15
+     - not run
+     - trim
+   * - trimmed offset at slow and fast, no mismatch (mV)
+     - 4 max
+     - 0.55, 0.45
+     - not run
+     - trim
+   * - TIA loop margin, 0 mA (deg)
+     - 55 min
+     - 57.0, 58.1, 56.4
+     - 60.7, 61.6, 60.2
+     - loop
+   * - TIA loop margin, 0.5 mA DC (deg)
+     - 55 min
+     - 92.5, unbounded, 74.6
+     - 95.7, unbounded, 78.5
+     - loop
+   * - CM loop margin, 0 mA (deg)
+     - 55 min
+     - 82.2, 84.6, 79.7
+     - 82.9, 85.3, 80.4
+     - loop
+   * - CM loop margin, 0.5 mA DC (deg)
+     - 55 min
+     - 92.9, unbounded, 86.6
+     - 93.1, unbounded, 87.0
+     - loop
+   * - quiescent power (mW)
+     - 7.5 max at typ
+     - 5.98 at typ
+     - 5.98, 5.39, 6.38
+     - power
+   * - comparator offset, sigma of 24 samples at typ (mV)
+     - 1 max
+     - 0.40
+     - the same cell
+     - comp
+   * - comparator decision at 0.40 to 0.72 V (ns)
+     - 8 max
+     - 4.85, 6.85, 4.58
+     - the same cell
+     - decision
+   * - start-up (us)
+     - 5 max
+     - 0.77, 0.73, 0.94
+     - 0.77, 0.73, 0.95
+     - startup
+   * - output common mode less vcmref after start-up (mV)
+     - 40 max
+     - 1.1, 7.3, 4.3
+     - 1.1, 7.3, 4.3
+     - startup
+   * - output common mode less vcmref, 8 mismatch samples (mV)
+     - 40 max
+     - 10.7 worst
+     - not run
+     - tz
+   * - RK, 0 mA
+     - 0.82 max
+     - 0.751, 0.682, 0.814
+     - the same
+     - classab
+   * - RK, 0.5 mA DC
+     - 0.82 max
+     - 0.783, 0.640, 0.925 *
+     - the same
+     - classab
+   * - RK over 8 mismatch samples at typ, 0 and 0.5 mA
+     - 0.82 max
+     - 0.778, 0.820 worst
+     - not run
+     - classab
+   * - residual after +20 and -20 mV of known offset (DAC steps)
+     - 1 max
+     - 0.31 and 0.74, 0.01 and 1.04 *, 0.43 and 0.63
+     - not run
+     - trimshift
+   * - pulse-width distortion, 1.5 mA (% UI, stretch)
+     - 20 max
+     - 20.1, 42.4, 100
+     - not run
+     - overload
+   * - dynamic range (dB, stretch)
+     - 74 min
+     - 51.6, 52.6, 50.5
+     - not run
+     - range
+   * - least I_D4 of the starving side in a 1 mA burst (uA)
+     -
+     - 63.2, 4.3, 114.4 (schematic)
+     - 63.2, 4.3, 114.4
+     - headroom
+   * - model bandwidth against the transistors (%)
+     - 10 max
+     - 3.7, 2.0, 9.4
+     -
+     - model
+   * - model Class AB cut-off against the bound (%)
+     - 5 max
+     - 0.6, 5.6 *, 2.1
+     -
+     - model
+   * - trim logic: failures, unknown outputs after reset
+     - 0
+     - 0, 0
+     -
+     - trimlogic
+   * - trim logic flow: violations, setup and hold slack (ns)
+     - 0, 0 min, 0 min
+     - 0, 0.266, 0.111
+     -
+     - flow
+
+The distortion of each rung of the range ladder is given below in % of a
+unit interval (range bench, the same CI run). A value of 100 means extra crossings of
+the threshold or wrong bits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 9 9 9 9 9 9 9 9 9 9
+
+   * - Corner
+     - 10 uA
+     - 20 uA
+     - 50 uA
+     - 100 uA
+     - 200 uA
+     - 0.5 mA
+     - 1 mA
+     - 1.5 mA
+     - 2 mA
+     - 3 mA
+   * - typ
+     - 0.5
+     - 13.3
+     - 26.0
+     - 33.5
+     - 29.4
+     - 21.6
+     - 19.6
+     - 20.1
+     - 21.9
+     - 100
+   * - slow
+     - 2.2
+     - 16.8
+     - 33.6
+     - 48.5
+     - 45.1
+     - 38.1
+     - 39.7
+     - 42.4
+     - 45.8
+     - 100
+   * - fast
+     - 3.6
+     - 10.4
+     - 20.8
+     - 23.3
+     - 21.3
+     - 17.1
+     - 15.6
+     - 100
+     - 100
+     - 40.5
+
+The transimpedance against frequency and the eye of the 1 mA packet at typ
+are drawn below by tools/plots.py from ``make plots`` at the same commit, on the extracted core.
+
+.. image:: plots/ltia_transimpedance.png
+   :width: 420px
+
+.. image:: plots/ltia_eye_1ma.png
+   :width: 420px
+
+6 Trim Procedure
+================
+
+The output offset is trimmed once after power-up, with no light on the
+photodiode, in the following steps.
+
+1. Apply vdd and let the bias settle for 5 us (start-up row, 0.94 us worst).
+2. Hold rst_n low for at least one clk period with clk running, then release
+   it. trim_code is 32 and trim_done is low.
+3. Pulse trim_start high for at least 1 ns with trim_load low. The search
+   begins within three clk edges.
+4. The search raises comp_en, strobes the comparator on falling clk edges,
+   and sets bits 5 to 0 in turn, bits 1 and 0 by the majority of five
+   strobes. It takes 28 cycles once started and at most 31 cycles (620 ns)
+   from the pin.
+5. trim_done rises, comp_en falls and the comparator draws no current.
+   trim_code holds the result until the next search or reset.
+
+To override the code, drive trim_in and hold trim_load high while no search
+runs. The code follows trim_in two to three cycles later and is held after
+trim_load falls, if trim_in stays stable from one cycle before to one cycle
+after that fall. trim_start is ignored while trim_load is high or a search
+runs.
+
+The search truncates, so the trimmed offset lies between zero and one DAC
+step above zero (0.45 mV at fast and 0.55 mV at slow, trim bench with no
+mismatch). comp_out is valid only at the search's read, 29.6 ns after each
+strobe. Close to the trip point it can pulse within the first few
+nanoseconds after a strobe.
+
+7 Use in a Chip Simulation
+==========================
+
+The macro is simulated as transistors in ngspice or as a real-number model
+in a SystemVerilog simulator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 50
+
+   * - File
+     - Contents
+   * - spice/ltia.sp
+     - the four cells wired as the macro (subcircuit ltia)
+   * - build/pex/ltia_core.spice
+     - extracted core (``make extract``), capacitance only, fingers merged
+   * - build/spice/ltia_cmfb.spice, ltia_bias.spice, ltia_comp.spice
+     - schematics of the undrawn cells (``make netlists``)
+   * - rtl/ltia_trim.sv
+     - trim search, synthesisable SystemVerilog
+   * - build/rtl/ltia_trim.vvp
+     - the same compiled for d_cosim (``make rtl``)
+   * - model/ltia_model.sv
+     - real-number model of the macro, containing ltia_trim
+
+For a transistor simulation, include the four cell netlists (the extracted
+core from ``make extract`` or its schematic from ``make netlists``) and
+spice/ltia.sp, and load the kit's corner libraries of ngspice (cornerMOSlv.lib
+with mos_tt, mos_ss or mos_ff, cornerRES.lib and cornerCAP.lib with res_ and
+cap_ typ, wcs or bcs) with the kit's OSDI models psp103 and r3_cmc. The trim
+logic runs in d_cosim with Icarus (simulation="ivlng" on
+build/rtl/ltia_trim.vvp from ``make rtl``), with explicit bridge delays and
+the kit's standard cells between the bridges and the macro, as
+benches/parts/trim_logic.sp does.
+
+For the model, compile model/ltia_model.sv with rtl/ltia_trim.sv and give it
+the parameters that ``signoff sim signoff/ltia.toml model --corner CORNER``
+writes to model_params.svh in its run folder (benches/model/eye_tb.sv shows
+the instance). Its input i_pd is the differential photocurrent in A and its
+output v_out the differential output in V.
+
+8 Limits of This Release
+========================
+
+The following rows of the specification and of the plan are not met by this
+release. signoff/pending lists each with its figure and cause.
+
+* Pulse-width distortion at 1 mA peak misses 20% at the slow corner
+  (39.7% on the extracted core). At 1.08 V and -20 C the Rf clamps drop
+  0.5 V and the output common mode is 0.61 V, so the second stage saturates
+  at the top of its swing from about 200 uA and falls out of saturation
+  slowly.
+* The range ladder misses 20% between 50 uA and 0.5 mA at typ and from
+  50 uA at slow, so the dynamic range (a stretch row) is about 52 dB
+  against 74 dB.
+* The measured RK at 0.5 mA DC is above 0.82 at fast (0.925), and RK
+  with no photocurrent reaches 0.842 at fast in mismatch. RK stays under 1
+  everywhere that was run, and the common-mode loop holds I_D4.
+* The trim search lands within one DAC step of the best code for known
+  offsets of +-20 mV, but its residual exceeds one step by 2 to 4% at slow,
+  and the residual is not centred.
+* The comparator's offset follows unequal source impedances at its inputs
+  (0.15 to 0.24 mV per 1% of resistance), so the loads of outp and outn
+  must be matched in the chip to about 1 fF.
+* The model's Class AB cut-off falls 5.6% under the ideal-mirror bound at
+  slow, the logic bench does not yet run around the model, and the model's
+  comparator has a fixed offset and decision time.
+* A continuous DC photocurrent above 0.5 mA holds more than 2.4 mA in the
+  output tracks of the heavy side, over the kit's limit for electromigration
+  at 105 C (plain ngspice operating point at slow, schematic).

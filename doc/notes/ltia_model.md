@@ -31,20 +31,21 @@ The comparator's offset and decision time are parameters with defaults (0 and 5 
 
 The bench prints bw_error_pct, the difference of the model's bandwidth from that of benches/ac.sp on the transistors in the same run, and ab_bound_error_pct, the difference of the model's cut-off photocurrent from the ideal-mirror bound of equation 12 at R = 1/9, K = 7 and the design's N = 21/8 (nine 7 um M4 units at the density of the 3 um vcmref replica against eight tail units), with the measured quiescent current 2 (I_D2 + I_D4 + I_D6) in both. tools/classab_bound.py holds the bound, with tests against two values worked by hand. The model's bandwidth comes from its own equations, found by bisection on the gain of a small sine in benches/model/model_tb.sv.
 
-`signoff sim signoff/ltia.toml model --corner typ,slow,fast` on the extracted core gave the figures below.
+The clean-clone CI run of commit ebdbfd7 (model bench on the extracted core) gave the figures below.
 
 | Figure | typ | slow | fast | Limit |
 |---|---|---|---|---|
-| transistor bandwidth (MHz) | 326.3 | 269.3 | 403.3 | |
-| model bandwidth (MHz) | 314.7 | 264.0 | 366.9 | |
-| bandwidth error (%) | 3.6 | 2.0 | 9.0 | at most 10 |
+| transistor bandwidth (MHz) | 328.7 | 270.5 | 406.1 | |
+| model bandwidth (MHz) | 316.6 | 265.2 | 368.0 | |
+| bandwidth error (%) | 3.7 | 2.0 | 9.4 | at most 10 |
 | model transimpedance at 10 uA (kOhm) | 5.01 | 5.53 | 4.44 | |
 | R, K | 0.108, 6.96 | 0.100, 6.82 | 0.115, 7.05 | |
+| model cut-off and bound (mA) | 2.077, 2.090 | 1.971, 2.088 | 2.073, 2.029 | |
 | Class AB bound error (%) | 0.6 | 5.6 | 2.1 | at most 5 |
 
-The model's bandwidth is low by up to 9% at fast, because the model leaves out the direct path through Cf from the input to the output, which matters more as T0 falls (8.8 at fast). At slow the measured RK is 0.682 against the 0.778 of the ideal ratios, so the model's cut-off falls 5.6% under the bound and the row misses there.
+The model's bandwidth is low by up to 9.4% at fast, because the model leaves out the direct path through Cf from the input to the output, which matters more as T0 falls (8.8 at fast). At slow the measured RK is 0.682 against the 0.778 of the ideal ratios, so the model's cut-off falls 5.6% under the bound and the row misses there.
 
-The planted fault m9_half_fingers draws M9 with two fingers a unit instead of four, in the schematic and the layout alike. K falls to 3.48 and the bound error rises to 30.2% at typ (same command on the faulted copy).
+The planted fault m9_half_fingers draws M9 with two fingers a unit instead of four, in the schematic and the layout alike. K falls to 3.48 and the bound error rises to 30.2% at typ (`signoff sim signoff/ltia.toml model --corner typ` on the faulted copy). The sign-off cannot credit the fault yet, because the row already misses at slow without it, so the fault stands in signoff/pending.
 
 ## 4 Long Eyes
 
