@@ -16,8 +16,59 @@ sys.path.insert(0, os.path.join(HERE, "..", "tools"))
 import flow_report
 
 
+# KLayout report databases, written here in the deck's own form: the rules of
+# each item, whether the items section is there, and whether the file ends
+DECKS = {
+    "flow_deck.lyrdb": (["M1.j/k", "M2.b", "AFil.g/g1", "M2.b", "TM2.c/d"], True, True),
+    "flow_deck_density.lyrdb": (["M1.j/k", "AFil.g/g1", "TM2.c/d"], True, True),
+    "flow_deck_no_items.lyrdb": ([], False, True),
+    "flow_deck_truncated.lyrdb": (["M2.b"], True, False),
+}
+
+ITEM = """  <item>
+   <tags/>
+   <category>'{rule}'</category>
+   <cell>ltia_trim</cell>
+   <visited>false</visited>
+   <multiplicity>1</multiplicity>
+   <comment/>
+   <image/>
+   <values>
+    <value>polygon: (0,0;0,140;140,140;140,0)</value>
+   </values>
+  </item>
+"""
+
+
+def report_database(path, rules, with_items, complete):
+    text = ('<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n'
+            " <description>design rules: sg13g2_minimal | layout cell: ltia_trim</description>\n"
+            " <top-cell>ltia_trim</top-cell>\n"
+            " <categories>\n"
+            + "".join(f"  <category>\n   <name>{rule}</name>\n  </category>\n" for rule in sorted(set(rules)))
+            + " </categories>\n"
+            " <cells>\n  <cell>\n   <name>ltia_trim</name>\n  </cell>\n </cells>\n")
+    if with_items:
+        text += " <items>\n" + "".join(ITEM.format(rule=rule) for rule in rules) + " </items>\n"
+    text += "</report-database>\n"
+    if not complete:
+        text = text[:text.index("<multiplicity>") + 20]
+    path.write_text(text)
+
+
+@pytest.fixture(autouse=True)
+def decks(tmp_path, monkeypatch):
+    for name, (rules, with_items, complete) in DECKS.items():
+        report_database(tmp_path / name, rules, with_items, complete)
+    monkeypatch.setattr(sys.modules[__name__], "DECK_FOLDER", str(tmp_path))
+
+
+DECK_FOLDER = CASES
+
+
 def case(name):
-    return os.path.join(CASES, name)
+    folder = DECK_FOLDER if name.endswith(".lyrdb") else CASES
+    return os.path.join(folder, name)
 
 
 def run(route="flow_route_clean.json", deck="flow_deck_density.lyrdb", slack="flow_slack.rpt"):
