@@ -83,27 +83,28 @@ def mirror_gates(devices):
     return gates
 
 
-def fill_roles(devices):
-    """Devices of each role, every role filled."""
+def fill_roles(devices, table=ROLES):
+    """Devices of each role of the table, every role filled. A gate of None
+    takes any gate net."""
     gates = mirror_gates(devices)
     roles = {}
-    for role, (model, gate, channel) in ROLES.items():
+    for role, (model, gate, channel) in table.items():
         gate = gates.get(gate, gate)
         channel = {gates.get(net, net) for net in channel}
         members = [name for name, kind, drain, net, source in devices
-                   if kind == model and net == gate and {drain, source} == channel]
+                   if kind == model and gate in (None, net) and {drain, source} == channel]
         if not members:
             raise BenchError(f"no device fills {role} ({model}, gate {gate}, channel {sorted(channel)})")
         roles[role] = members
     return roles
 
 
-def role_lines(role, vector, roles):
+def role_lines(role, vector, roles, table=ROLES, core=CORE):
     """Control lines that sum the drain currents of a role into a vector."""
-    model = ROLES[role][0]
+    model = table[role][0]
     lines = [f"let {vector} = 0"]
     for name in roles[role]:
-        lines.append(f"let {vector} = {vector} + abs(@n.{CORE}.{name}.n{model}[ids])")
+        lines.append(f"let {vector} = {vector} + abs(@n.{core}.{name}.n{model}[ids])")
     return lines
 
 
@@ -111,17 +112,18 @@ def role_lines(role, vector, roles):
 # Deck and run
 # -----------------------------------------------------------------------------
 
-def compose(roles):
-    with open(os.path.join(ROOT, "benches", "classab.sp")) as handle:
+def compose(roles, deck="classab.sp", table=ROLES, core=CORE):
+    """The deck under benches/ with each {ROLE:vector} expanded."""
+    with open(os.path.join(ROOT, "benches", deck)) as handle:
         lines = handle.read().splitlines()
-    deck = head(lines[0])
+    text = head(lines[0])
     for line in resolve(lines[1:]):
         match = TOKEN.match(line.strip())
         if match:
-            deck += role_lines(match.group(1), match.group(2), roles)
+            text += role_lines(match.group(1), match.group(2), roles, table, core)
         else:
-            deck.append(line)
-    return "\n".join(deck) + "\n"
+            text.append(line)
+    return "\n".join(text) + "\n"
 
 
 def main():

@@ -18,25 +18,20 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
 
-from classab import BenchError, core_devices, mirror_gates
+import classab
+from classab import BenchError, core_devices
 from classab_bound import DESIGN_N, SPEC_K, SPEC_R, cutoff_bound
-from signoff_deck import ROOT, DeckError, environment, head, resolve, run
+from signoff_deck import ROOT, DeckError, environment, run
 import loop
 
+# blocks.sp instantiates ltia_blocks, one level above the core
 CORE = "xdut.xcore"
 
-# role: model, gate (None for any), the two channel nets
+# the mirror devices of the Class AB bench, and M2 whatever its gate net
 ROLES = {
-    "M2p": ("sg13_lv_pmos", None,  {"xp", "vdd"}),
-    "M2n": ("sg13_lv_pmos", None,  {"xn", "vdd"}),
-    "M4p": ("sg13_lv_nmos", "xp",  {"outp", "vss"}),
-    "M4n": ("sg13_lv_nmos", "xn",  {"outn", "vss"}),
-    "M6p": ("sg13_lv_nmos", "xp",  {"g7p", "vss"}),
-    "M6n": ("sg13_lv_nmos", "xn",  {"g7n", "vss"}),
-    "M7p": ("sg13_lv_pmos", "g7p", {"g7p", "vdd"}),
-    "M7n": ("sg13_lv_pmos", "g7n", {"g7n", "vdd"}),
-    "M9p": ("sg13_lv_pmos", "g7p", {"outn", "vdd"}),
-    "M9n": ("sg13_lv_pmos", "g7n", {"outp", "vdd"}),
+    **classab.ROLES,
+    "M2p": ("sg13_lv_pmos", None, {"xp", "vdd"}),
+    "M2n": ("sg13_lv_pmos", None, {"xn", "vdd"}),
 }
 
 
@@ -48,35 +43,8 @@ class ModelError(Exception):
 # Block runs
 # -----------------------------------------------------------------------------
 
-def fill_roles(devices):
-    gates = mirror_gates(devices)
-    roles = {}
-    for role, (model, gate, channel) in ROLES.items():
-        gate = gates.get(gate, gate)
-        channel = {gates.get(net, net) for net in channel}
-        members = [name for name, kind, drain, net, source in devices
-                   if kind == model and (gate is None or net == gate) and {drain, source} == channel]
-        if not members:
-            raise BenchError(f"no device fills {role} ({model}, channel {sorted(channel)})")
-        roles[role] = members
-    return roles
-
-
 def deck(name, roles=None):
-    with open(os.path.join(ROOT, "benches", name)) as handle:
-        lines = handle.read().splitlines()
-    text = head(lines[0])
-    for line in resolve(lines[1:]):
-        stripped = line.strip()
-        if roles and stripped.startswith("{") and stripped.endswith("}"):
-            role, vector = stripped[1:-1].split(":")
-            model = ROLES[role][0]
-            text.append(f"let {vector} = 0")
-            for device in roles[role]:
-                text.append(f"let {vector} = {vector} + abs(@n.{CORE}.{device}.n{model}[ids])")
-        else:
-            text.append(line)
-    return "\n".join(text) + "\n"
+    return classab.compose(roles or {}, name, ROLES, CORE)
 
 
 def need(figures, names, where):
@@ -169,7 +137,8 @@ def run_model(folder, params):
     sources = [os.path.join(ROOT, "rtl", "ltia_trim.sv"),
                os.path.join(ROOT, "model", "ltia_model.sv"),
                os.path.join(ROOT, "benches", "model", "model_tb.sv")]
-    compiled = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary] + sources,
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", folder, "-I", os.path.join(ROOT, "benches", "model"),
+                               "-o", binary] + sources,
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise ModelError(f"iverilog: {compiled.stderr.strip()[:300]}")
@@ -187,7 +156,7 @@ def run_model(folder, params):
 def main():
     folder = environment("SIGNOFF_DIR")
     try:
-        roles = fill_roles(core_devices(open(environment("SIGNOFF_NETLIST")).read()))
+        roles = classab.fill_roles(core_devices(open(environment("SIGNOFF_NETLIST")).read()), ROLES)
         bias = need(run("blocks", deck("model/blocks.sp", roles)),
                     ["id2", "id4", "id6", "r", "k", "dac_step"], "blocks.sp")
         transistors = need(run("ac", deck("ac.sp")), ["bw_mhz", "zt_ac_kohm"], "ac.sp")

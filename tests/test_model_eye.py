@@ -38,7 +38,8 @@ def model_eye(folder, widen=0.0, offset=0.0):
     with open(folder / "model_params.svh", "w") as handle:
         handle.write(params + f"`define MODEL_OFFSET {offset:.6e}\n")
     binary = str(folder / "eye_tb.vvp")
-    subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", binary] + SOURCES, check=True)
+    subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-I", os.path.join(ROOT, "benches", "model"),
+                    "-o", binary] + SOURCES, check=True)
     subprocess.run(["vvp", "-n", binary], cwd=folder, check=True, stdout=subprocess.DEVNULL)
     times, values = eye.load_wave(str(folder / "wave.txt"))
     return eye.measure(times, values, packets, 0.025, 8e-9)

@@ -42,18 +42,17 @@ def model_params(folder, corner):
 def run_case(folder, params, current):
     case = os.path.abspath(os.path.join(folder, current))
     os.makedirs(case, exist_ok=True)
-    _, points, end = prbs.build(prbs.parse_packets(",".join([current] * PERIODS)), 20e-9, 4e-9, 32e-9)
+    packets, points, end = prbs.build(prbs.parse_packets(",".join([current] * PERIODS)), 20e-9, 4e-9, 32e-9)
     with open(os.path.join(case, "points.txt"), "w") as handle:
         for time, value in points + [(end + 40e-9, 0.0)]:
             handle.write(f"{time:.6e} {value:.6e}\n")
     record = os.path.join(case, "record.json")
-    prbs.main(["--packets", ",".join([current] * PERIODS), "--start", "20e-9",
-               "--pwl", os.path.join(case, "unused.sp"), "--record", record])
+    prbs.write_record(record, packets, end)
     with open(os.path.join(case, "model_params.svh"), "w") as handle:
         handle.write(params)
         handle.write("`define MODEL_DT 4e-12\n`define MODEL_SEED 7\n")
     binary = os.path.join(case, "eye_tb.vvp")
-    subprocess.run(["iverilog", "-g2012", "-I", case, "-o", binary,
+    subprocess.run(["iverilog", "-g2012", "-I", case, "-I", os.path.join(ROOT, "benches", "model"), "-o", binary,
                     os.path.join(ROOT, "rtl", "ltia_trim.sv"),
                     os.path.join(ROOT, "model", "ltia_model.sv"),
                     os.path.join(ROOT, "benches", "model", "eye_tb.sv")], check=True)

@@ -88,6 +88,11 @@ def write_pwl(path, name, node_plus, points):
         out.write("+ )\n")
 
 
+def write_record(path, packets, end):
+    with open(path, "w") as out:
+        json.dump({"generator": "tools/prbs.py", "end": end, "packets": packets}, out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--packets", required=True, help="peak currents, e.g. 10u,1m,10u")
@@ -109,8 +114,7 @@ def main(argv=None):
     except ValueError as error:
         parser.error(str(error))
     write_pwl(args.pwl, args.source, args.node, points)
-    with open(args.record, "w") as out:
-        json.dump({"generator": "tools/prbs.py", "end": end, "packets": packets}, out)
+    write_record(args.record, packets, end)
     return 0
 
 

@@ -4,46 +4,14 @@
 
 `timescale 1ns / 1ps
 `include "model_params.svh"
+`define MODEL_QUIET
 
 module model_tb;
 
     localparam real TWO_PI = 6.283185307179586;
     localparam real SIGNAL = 10e-6;
 
-    real        i_pd = 0.0;
-    real        v_out;
-    logic       clk = 1'b0;
-    logic       rst_n = 1'b1;
-    logic [5:0] trim_code;
-    logic       trim_done;
-    logic       comp_out;
-
-    ltia_model #(
-        .RF            (`MODEL_RF),
-        .C_FB          (`MODEL_C_FB),
-        .CLAMP_BETA    (`MODEL_CLAMP_BETA),
-        .CLAMP_VTH     (`MODEL_CLAMP_VTH),
-        .T0            (`MODEL_T0),
-        .P1            (`MODEL_P1),
-        .P2            (`MODEL_P2),
-        .I_D2          (`MODEL_I_D2),
-        .I_D4          (`MODEL_I_D4),
-        .R_RATIO       (`MODEL_R),
-        .K_RATIO       (`MODEL_K),
-        .DAC_STEP      (`MODEL_DAC_STEP),
-        .NOISE_DENSITY (0.0)
-    ) dut (
-        .i_pd       (i_pd),
-        .v_out      (v_out),
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .trim_start (1'b0),
-        .trim_load  (1'b0),
-        .trim_in    (6'd32),
-        .trim_code  (trim_code),
-        .trim_done  (trim_done),
-        .comp_out   (comp_out)
-    );
+    `include "model_dut.svh"
 
     // -------------------------------------------------------------------------
     // Gain of a small sine at one frequency
