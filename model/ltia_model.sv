@@ -46,8 +46,6 @@ module ltia_model #(
     output logic       comp_out
 );
 
-    localparam real TWO_PI = 6.283185307179586;
-
     // -------------------------------------------------------------------------
     // Class AB second stage, mirror equations
     // -------------------------------------------------------------------------
@@ -118,11 +116,12 @@ module ltia_model #(
     real i_noise   = 0.0;
     real i_in      = 0.0;
     real gain_loss = 1.0;
-    real p1p2;
     int  seed      = SEED;
 
     // white input noise over the Nyquist band of the time step
     real noise_rms;
+
+    localparam real P1P2 = P1 * P2;
 
     initial begin
         v_out     = 0.0;
@@ -141,9 +140,8 @@ module ltia_model #(
         // return ratio falls as the root of the starving M4 current.
         gain_loss = starving_current(i_in > 0.0 ? i_in : -i_in) / I_D4;
         gain_loss = (gain_loss > 0.0) ? $sqrt(gain_loss) : 0.0;
-        p1p2      = P1 * P2;
-        v_slope = v_slope + DT * (p1p2 * T0 * gain_loss * 2.0 * v_fb
-                                  - p1p2 * (1.0 + T0 * gain_loss) * v_out
+        v_slope = v_slope + DT * (P1P2 * T0 * gain_loss * 2.0 * v_fb
+                                  - P1P2 * (1.0 + T0 * gain_loss) * v_out
                                   - (P1 + P2) * v_slope);
         v_out   = v_out + DT * v_slope;
     end
