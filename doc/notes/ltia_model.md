@@ -52,3 +52,12 @@ The planted fault m9_half_fingers draws M9 with two fingers a unit instead of fo
 `make model-eye` runs 79 PRBS7 periods (10,033 bits) at 10 uA, 100 uA, 1 mA and 1.5 mA through the model at each corner and slices them with tools/eye.py. The results, failures included, are in doc/model_eye.md. The model's fall from a clamped run is slower than the transistors', because its clamps discharge the capacitance across Rf only down to their threshold and then Rf alone takes over, while in the circuit the loop pulls the inputs back. The model's strong-packet figures are therefore pessimistic, and they were not fitted to the transistors' eye. At 1 mA the model gives 47.9, 67.2 and 32.9% at typ, slow and fast against 19.6, 39.7 and 15.6% on the extracted core, and at 100 uA 36.7, 54.2 and 29.9% against 33.5, 48.5 and 23.3% (range bench). The 10 uA packets give 0.9 to 4.3% and no wrong bit anywhere.
 
 tests/test_model_eye.py runs one period at 10 uA through the model and checks that the eye measurement passes it, and fails it when 10 uA of input offset shifts the eye or when the falling edges of the photocurrent come 0.3 of a unit interval late.
+
+## 5 Failures Met
+
+The failures of the model's first cuts are listed below, each with the run that showed it (`signoff sim signoff/ltia.toml model --corner CORNER` on the extracted core unless noted).
+
+1. **Feedback network read with fbn's capacitance to ground.** The first fit took Z = (v(outp) - v(fbn)) / i at the input end of Rf in one AC run. The current into fbn also charges the clamps' junctions and the wiring to ground, so C_FB came out at 360 fF instead of 227 fF, and the model's bandwidth was 190 MHz against 326 MHz at typ (42% off). A second AC run with the outputs held by 1 F separates the two admittances (section 2).
+2. **Exponential clamp law.** A diode law fitted between 0.4 and 1.5 mA leaked at small signals. At fast the clamps took 15% of a 10 uA input, and the model's transimpedance was 3.86 kOhm against 4.42 kOhm. The square law of a MOS in saturation, with its threshold, carries nothing at 10 uA and gave 4.44 kOhm.
+3. **Trim code unknown in the testbench.** With rst_n low from time zero and no clock, the asynchronous reset of ltia_trim saw no edge and the code stayed unknown, so the model's DAC injected 6.4 uA and the transimpedance read 8.27 kOhm (plain Icarus run of benches/model/model_tb.sv). The testbench now takes rst_n low at 1 ns.
+4. **Long eyes stopped by a missed row.** tools/model_eye.py ran the model bench with a check on its exit status, and signoff exits 1 when a row misses (model_classab_bound at slow), so `make model-eye` stopped after typ. The parameters are written all the same, and the script now requires only the parameter file.
