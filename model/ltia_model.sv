@@ -31,6 +31,7 @@ module ltia_model #(
     parameter real OFFSET      = 0.0,
     parameter real COMP_OFFSET = 0.0,
     parameter real COMP_DELAY  = 5.0,
+    parameter real COMP_TAU    = 0.3,
     parameter int  SEED        = 1
 ) (
     input  real        i_pd,
@@ -43,6 +44,8 @@ module ltia_model #(
     input  logic [5:0] trim_in,
     output logic [5:0] trim_code,
     output logic       trim_done,
+    output logic       comp_clk,
+    output logic       comp_en,
     output logic       comp_out
 );
 
@@ -90,9 +93,6 @@ module ltia_model #(
     // Trim search
     // -------------------------------------------------------------------------
 
-    logic comp_clk;
-    logic comp_en;
-
     ltia_trim trim (
         .clk        (clk),
         .rst_n      (rst_n),
@@ -129,7 +129,8 @@ module ltia_model #(
     end
 
     always #(DT * 1e9) begin
-        i_dac   = DAC_STEP * (32.0 - trim_code);
+        // the centring unit adds half a step while the search runs
+        i_dac   = DAC_STEP * (32.0 - trim_code + (comp_en ? 0.5 : 0.0));
         i_noise = noise_rms * $dist_normal(seed, 0, 1000) / 1000.0;
         i_in    = i_pd + i_dac + OFFSET + i_noise;
 
@@ -150,9 +151,19 @@ module ltia_model #(
     // Comparator
     // -------------------------------------------------------------------------
 
+    // The latch regenerates from the sampled input, so a decision takes
+    // COMP_TAU longer for each factor of e nearer the trip point.
+    function automatic real decision_delay(input real v_in);
+        real magnitude, delay;
+        magnitude = (v_in > 0.0) ? v_in : -v_in;
+        if (magnitude < 1e-9) magnitude = 1e-9;
+        delay = COMP_DELAY + COMP_TAU * $ln(1e-3 / magnitude);
+        return (delay > 0.0) ? delay : 0.0;
+    endfunction
+
     always @(posedge comp_clk or negedge rst_n) begin
         if (!rst_n) comp_out <= 1'b0;
-        else comp_out <= #(COMP_DELAY) (v_out + COMP_OFFSET > 0.0);
+        else comp_out <= #(decision_delay(v_out + COMP_OFFSET)) (v_out + COMP_OFFSET > 0.0);
     end
 
 endmodule
