@@ -76,56 +76,64 @@ if abs(trip) > 3.9m
 end
 
 * decisions that reverse the last one
-* Low at 15 ns, high at 35 ns, low at 55 ns, with 0.1 mV about the trip.
-* Vectors made after a transient belong to its plot, so the trip point is
-* carried to the next one in a variable.
-let below = trip - 0.1m
-let above = trip + 0.1m
-alterparam first = $&below
-alterparam second = $&above
-reset
-tran 20p 65n 0 20p
-let half = v(vdd)[0] / 2
-
-let level1 = -1
-let level2 = -1
-let level3 = -1
-meas tran level1 find v(out) at=34.9n
-meas tran level2 find v(out) at=54.9n
-meas tran level3 find v(out) at=64.9n
-if level1 < -0.5 or level2 < -0.5 or level3 < -0.5
-  echo "Error: a level after a strobe of ltia_comp was not found"
-  quit 1
-end
-if level1 > half or level2 < half or level3 > half
-  echo "Error: ltia_comp decided a 0.1 mV input wrongly"
-  quit 1
-end
-
-let strobe2 = -1
-let strobe3 = -1
-let rise = -1
-let fall = -1
-meas tran strobe2 when v(clk)=$&half rise=2
-meas tran strobe3 when v(clk)=$&half rise=3
-meas tran rise when v(out)=$&half rise=1 from=35n
-meas tran fall when v(out)=$&half fall=1 from=55n
-if strobe2 < 0 or strobe3 < 0 or rise < 0 or fall < 0
-  echo "Error: a strobe or a decision of ltia_comp was not found"
-  quit 1
-end
-
-let decision_rise_ns = (rise - strobe2) * 1e9
-let decision_fall_ns = (fall - strobe3) * 1e9
-let decision_ns = decision_rise_ns
-if decision_fall_ns > decision_ns
-  let decision_ns = decision_fall_ns
-end
+* Low at 15 ns, high at 35 ns, low at 55 ns, at 0.1 mV about the trip for the
+* rows and at 1 mV for the model's regeneration law. Vectors made after a
+* transient belong to its plot, so the trip point is carried in a variable.
 let trip_mv = $trip_volts * 1000
 echo "trip_mv = $&trip_mv"
-echo "decision_rise_ns = $&decision_rise_ns"
-echo "decision_fall_ns = $&decision_fall_ns"
-echo "decision_ns = $&decision_ns"
+
+foreach microvolts 100 1000
+  let below = $trip_volts - $microvolts * 1u
+  let above = $trip_volts + $microvolts * 1u
+  alterparam first = $&below
+  alterparam second = $&above
+  reset
+  tran 20p 65n 0 20p
+  let half = v(vdd)[0] / 2
+
+  let level1 = -1
+  let level2 = -1
+  let level3 = -1
+  meas tran level1 find v(out) at=34.9n
+  meas tran level2 find v(out) at=54.9n
+  meas tran level3 find v(out) at=64.9n
+  if level1 < -0.5 or level2 < -0.5 or level3 < -0.5
+    echo "Error: a level after a strobe of ltia_comp was not found"
+    quit 1
+  end
+  if level1 > half or level2 < half or level3 > half
+    echo "Error: ltia_comp decided a $microvolts uV input wrongly"
+    quit 1
+  end
+
+  let strobe2 = -1
+  let strobe3 = -1
+  let rise = -1
+  let fall = -1
+  meas tran strobe2 when v(clk)=$&half rise=2
+  meas tran strobe3 when v(clk)=$&half rise=3
+  meas tran rise when v(out)=$&half rise=1 from=35n
+  meas tran fall when v(out)=$&half fall=1 from=55n
+  if strobe2 < 0 or strobe3 < 0 or rise < 0 or fall < 0
+    echo "Error: a strobe or a decision of ltia_comp was not found"
+    quit 1
+  end
+
+  let rise_ns = (rise - strobe2) * 1e9
+  let fall_ns = (fall - strobe3) * 1e9
+  if $microvolts = 100
+    let decision_ns = rise_ns
+    if fall_ns > decision_ns
+      let decision_ns = fall_ns
+    end
+    echo "decision_rise_ns = $&rise_ns"
+    echo "decision_fall_ns = $&fall_ns"
+    echo "decision_ns = $&decision_ns"
+  else
+    echo "decision_1mv_rise_ns = $&rise_ns"
+    echo "decision_1mv_fall_ns = $&fall_ns"
+  end
+end
 .endc
 
 .end

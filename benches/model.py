@@ -12,6 +12,7 @@ Class AB bound from the dynamic-biasing analysis (tools/classab_bound.py).
 import cmath
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -125,6 +126,28 @@ def loop_poles(frequencies, ratios):
     return dc, 2 * math.pi * first, 2 * math.pi * second
 
 
+def comparator_law(figures):
+    """Offset, delay at 1 mV and regeneration time constant (ns) of the
+    comparator, delay = COMP_DELAY + COMP_TAU ln(1 mV / v), from decision.sp.
+    Rising and falling decisions are averaged."""
+    figures = need(figures, ["trip_mv", "decision_rise_ns", "decision_fall_ns",
+                             "decision_1mv_rise_ns", "decision_1mv_fall_ns"], "decision.sp")
+    near = (figures["decision_rise_ns"] + figures["decision_fall_ns"]) / 2
+    far = (figures["decision_1mv_rise_ns"] + figures["decision_1mv_fall_ns"]) / 2
+    if far <= 0 or near <= far:
+        raise ModelError(f"the comparator decides 0.1 mV in {near:.3g} ns and 1 mV in {far:.3g} ns")
+    return -figures["trip_mv"] * 1e-3, far, (near - far) / math.log(10)
+
+
+def comparator_deck(common_mode):
+    """decision.sp at the output common mode of the macro."""
+    text, count = re.subn(r"^\.param cm=.*$", f".param cm={common_mode:.6g}", deck("decision.sp"),
+                          flags=re.MULTILINE)
+    if count != 1:
+        raise ModelError("decision.sp has no single common-mode parameter")
+    return text
+
+
 # -----------------------------------------------------------------------------
 # Model run
 # -----------------------------------------------------------------------------
@@ -158,7 +181,8 @@ def main():
     try:
         roles = classab.fill_roles(core_devices(open(environment("SIGNOFF_NETLIST")).read()), ROLES)
         bias = need(run("blocks", deck("model/blocks.sp", roles)),
-                    ["id2", "id4", "id6", "r", "k", "dac_step"], "blocks.sp")
+                    ["id2", "id4", "id6", "r", "k", "dac_step", "out_cm"], "blocks.sp")
+        comp_offset, comp_delay, comp_tau = comparator_law(run("decision", comparator_deck(bias["out_cm"])))
         transistors = need(run("ac", deck("ac.sp")), ["bw_mhz", "zt_ac_kohm"], "ac.sp")
         noise = need(run("noise", deck("noise.sp")), ["irn_na"], "noise.sp")
         run("loop", deck("loop.sp"))
@@ -173,6 +197,7 @@ def main():
             "I_D2": bias["id2"], "I_D4": bias["id4"], "R": bias["r"], "K": bias["k"],
             "DAC_STEP": bias["dac_step"],
             "NOISE_DENSITY": noise["irn_na"] * 1e-9 / math.sqrt(250e6 - 100e3),
+            "COMP_OFFSET": comp_offset, "COMP_DELAY": comp_delay, "COMP_TAU": comp_tau,
         }
         model = run_model(folder, params)
     except (BenchError, DeckError, ModelError, loop.LoopError, OSError) as error:

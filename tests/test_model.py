@@ -130,3 +130,34 @@ def test_garbled_wrdata_file_fails(tmp_path):
         model.columns(str(path), 2)
     with pytest.raises(model.ModelError):
         model.columns(str(tmp_path / "missing.txt"), 2)
+
+
+def decisions(trip_mv, delay_ns, tau_ns, skew_ns=0.0):
+    near = delay_ns + tau_ns * math.log(10)
+    return {"trip_mv": str(trip_mv),
+            "decision_rise_ns": str(near - skew_ns), "decision_fall_ns": str(near + skew_ns),
+            "decision_1mv_rise_ns": str(delay_ns - skew_ns), "decision_1mv_fall_ns": str(delay_ns + skew_ns)}
+
+
+def test_comparator_law_gives_back_offset_delay_and_tau():
+    # a trip at +0.3 mV is an offset of -0.3 mV in v_out + COMP_OFFSET
+    offset, delay, tau = model.comparator_law(decisions(0.3, 3.0, 0.16, skew_ns=0.04))
+    assert offset == pytest.approx(-0.3e-3)
+    assert delay == pytest.approx(3.0)
+    assert tau == pytest.approx(0.16)
+
+
+def test_comparator_law_refuses_swapped_levels():
+    # the 1 mV decision slower than the 0.1 mV one
+    figures = decisions(0.0, 3.0, 0.16)
+    figures["decision_rise_ns"], figures["decision_1mv_rise_ns"] = figures["decision_1mv_rise_ns"], figures["decision_rise_ns"]
+    figures["decision_fall_ns"], figures["decision_1mv_fall_ns"] = figures["decision_1mv_fall_ns"], figures["decision_fall_ns"]
+    with pytest.raises(model.ModelError):
+        model.comparator_law(figures)
+
+
+def test_comparator_law_needs_every_figure():
+    figures = decisions(0.0, 3.0, 0.16)
+    del figures["decision_1mv_fall_ns"]
+    with pytest.raises(model.ModelError):
+        model.comparator_law(figures)

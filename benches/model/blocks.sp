@@ -51,12 +51,14 @@ let id6 = (id6p + id6n) / 2
 let r = (id6p / id4p + id6n / id4n) / 2
 let k = (id9p / id7p + id9n / id7n) / 2
 let dac_step = abs(@n.xdut.xbias.xmns0.nsg13_lv_nmos[ids])
+let out_cm = (v(outp) + v(outn)) / 2
 echo "id2 = $&id2"
 echo "id4 = $&id4"
 echo "id6 = $&id6"
 echo "r = $&r"
 echo "k = $&k"
 echo "dac_step = $&dac_step"
+echo "out_cm = $&out_cm"
 
 * network between outp and fbn, outputs free then held
 ac dec 20 1meg 1g

@@ -44,6 +44,9 @@
         .DAC_STEP      (`MODEL_DAC_STEP),
         .NOISE_DENSITY (`MODEL_NOISE),
         .OFFSET        (`MODEL_OFFSET),
+        .COMP_OFFSET   (`MODEL_COMP_OFFSET),
+        .COMP_DELAY    (`MODEL_COMP_DELAY),
+        .COMP_TAU      (`MODEL_COMP_TAU),
         .SEED          (`MODEL_SEED)
     ) dut (
         .i_pd       (i_pd),
