@@ -74,3 +74,37 @@ A final extra comparison cannot centre it. Once the search has found code c with
 - trim_start drives an asynchronous set, so the OpenROAD flow must treat the path from the capture flop into its synchroniser as asynchronous. The flow was not run with this RTL.
 - Metastability cannot be shown in Icarus. The 20 ns between the comparator's reset edge and the read rests on the comparator's decision row and on its latch resolving within that time.
 - The 24 mismatch samples of offset_trimmed and the channel bench were not run with the new search. The power bench at typ gave 5.98 mW with trim_done at 710 ns.
+
+## 8 Testbench on the Model
+
+benches/logic/ltia_trim_tb.sv drives ltia_model, which contains this RTL, through its pins at the model's nominal parameters. The input offset is set by i_pd, and the expected code is worked out from the model's own DAC equation with the centring unit on, so it is the largest code whose input current is positive, or zero. The model runs with a 20 ps step, and run.sh elaborates the bench twice because the noise density is a parameter: once quiet for every case but the noisy searches, and once with 8 pA/rtHz of input noise (127 nA over 250 MHz) for those. run.sh adds the failures and unknown outputs of both runs, and it fails when Icarus fails, when the bench times out or when a figure is missing.
+
+The cases are listed in the following table.
+
+| Case | Searches | Pass condition |
+|---|---|---|
+| Reset from an undriven rst_n, no clock | none | the nine logic outputs known, code 32, trim_done, comp_en and comp_clk low |
+| Noiseless search, one random offset in each code band from -4 to 68 | 72 | ideal code, 14 strobes, comparator idle after, both saturated ends met |
+| Noisy search, random offsets from -4 to 68 | 100 | output noise at least 0.8 mV rms, output after the search (mean of 100 ns) within 4 mV |
+| Majority vote, 2 and 3 of 5 in both orders | 2 | codes 41 and 42 where the model alone gives 43 |
+| trim_start held high, override and hold, start under trim_load, trim_load and a second start during a search, trim_in at five phases, start pulses of 1 to 18 ns | 6 | as in section 2 |
+| Comparator near the trip point, offsets 0.05 step either side of every code from 1 to 63 | 63 | ideal code |
+| Reset during a search | 1 | code 32, trim_done, comp_en and comp_clk low |
+
+The scripted votes and the timed comparator force the comparator net at the logic's pin and release it after each search, so the model's own decision returns at once. The timed comparator holds that net unknown until 8 ns after the strobe, or until the model's decision if that is later, and near the trip point (within 0.1 mV) again from 9 to 12 ns.
+
+The figures of `signoff sim signoff/ltia.toml trimlogic --corner typ` are given below, for this RTL and for a copy with the planted fault vote_threshold. The run took between 78 and 103 s on one core.
+
+| Figure | Clean | vote_threshold |
+|---|---|---|
+| failures | 0 | 2 (both vote cases, code 43) |
+| unknown_outputs | 0 | 0 |
+| longest_search_ns | 619.5 | 619.5 |
+| noise_output_rms_mv | 0.901 | 0.901 |
+| worst_noisy_code_error | 2 | 2 |
+| worst_noisy_residual_mv | 2.049 | 2.049 |
+| worst_noiseless_residual_mv | 0.494 | 0.494 |
+| longest_decision_ns | 5.90 | 5.90 |
+| near_trip_strobes | 255 | 255 |
+
+With a 10 ps step the quiet figures are unchanged, and the noisy run gives 0.869 mV rms, a code error of 1 and a residual of 1.676 mV. Two other noise seeds at 20 ps give 0.878 and 0.871 mV rms, a code error of 2 and residuals of 2.056 and 2.278 mV, so the change with the step lies within the spread of the seeds. The RTL of e3a3410, before the faults of section 4 were mended, gives 76 failures on this bench: 63 timed searches, 5 trim_in phases and 8 for the short start pulses.
