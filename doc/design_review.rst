@@ -224,3 +224,61 @@ The findings are listed in the next table.
        Pin Timing and Search Cadence"), and the datasheet must state it.
      - decision bench and rows comparator_decision and
        comparator_decision_mismatch (decision within 8 ns)
+
+4 Centring Unit of the Trim DAC
+===============================
+
+The search truncates, so the trimmed offset lay between zero and one DAC step
+above zero. The change adds one more DAC unit to ltia_bias, steered to inn
+while comp_en is high and parked on vdd otherwise, so the output is raised by
+half a step during the search and the residual is centred. Before it was
+built, it was reviewed by a reviewer with no part in it, given only the
+specification, the plan and the change. The reviewer ran the bias cell with
+the unit at the three corners in plain ngspice decks, a linear stand-in for
+the TIA and a model of the search with noise. The findings are listed in the
+next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - With 0.8 mV rms of noise at the comparator, a residual of half a step
+       either way cannot be held by one search: at +0.1 mV of true offset,
+       45% of searches end one code low. Over offsets of +-20 mV, 38% end
+       outside half a step.
+     - minor
+     - The half-step bound is checked on noiseless searches, which must end
+       at the rounded code exactly. The noisy searches on transistors are
+       held to the specification's 4 mV and to one step.
+     - logic bench around the model (noiseless searches); rows
+       offset_trimmed, offset_trimmed_corners, trim_shift_plus and
+       trim_shift_minus
+   * - 20
+     - If the park switch and the inn switch overlap, vdd reaches inn through
+       both: with the park switch gated by the inverse of comp_en and the
+       inn switch by comp_en, an 88 uA peak and 11.6 fC reach inn at fast
+       when comp_en rises, and the output dips by 55 mV. When comp_en falls,
+       the inn switch's own charge (6.7 fC at fast) moves the output by
+       +34 mV (linear stand-in of the TIA).
+     - minor
+     - The inn switch is driven through a second inverter, as the DAC's own
+       switches are, so the park switch opens first when comp_en rises. The
+       first strobe comes one half period (10 ns) after comp_en rises. The
+       disturbance after the search settles before the trimmed offset is
+       read, and the datasheet gives the time from trim_done to the first
+       packet.
+     - trim bench (offset read 100 ns after trim_done); channel bench
+   * - 21
+     - The change gave the DAC switches as 0.5 um / 2 um, which reads as
+       W = 0.5 um and L = 2 um, while the netlist has W = 2 um and
+       L = 0.5 um.
+     - minor
+     - The unit's switches are drawn as the DAC's own (W = 2 um,
+       L = 0.5 um).
+     - netlist of ltia_bias

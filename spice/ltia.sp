@@ -13,7 +13,7 @@
 + comp_clk comp_en comp_out code5 code4 code3 code2 code1 code0
 xcore vdd vss inp inn outp outn xp xn vbn vb5 fbp fbn ltia_core
 xcmfb vdd vss xp xn vcmref vbn vb5_drive ltia_cmfb
-xbias vdd vss vbn vcmref inp inn code5 code4 code3 code2 code1 code0 ltia_bias
+xbias vdd vss vbn vcmref inp inn code5 code4 code3 code2 code1 code0 comp_en ltia_bias
 xcomp vdd vss outp outn comp_clk comp_en comp_out ltia_comp
 .ends ltia_blocks
 

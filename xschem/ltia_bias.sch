@@ -427,3 +427,50 @@ C {lab_pin.sym} 3640 2480 0 1 {name=l260 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 3900 2450 0 0 {name=CW16 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3900 2420 0 1 {name=l261 lab=sink5}
 C {lab_pin.sym} 3900 2480 0 1 {name=l262 lab=vss}
+C {ipin.sym} -700 -220 0 0 {name=p13 lab=comp_en}
+T {centring unit} 5600 1310 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1450 0 0 {name=MPIC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5620 1480 0 1 {name=l263 lab=comp_enb}
+C {lab_pin.sym} 5580 1450 0 0 {name=l264 lab=comp_en}
+C {lab_pin.sym} 5620 1420 0 1 {name=l265 lab=vdd}
+C {lab_pin.sym} 5620 1450 0 1 {name=l266 lab=vdd}
+T {as MPI0} 5690 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1650 0 0 {name=MNIC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 1620 0 1 {name=l267 lab=comp_enb}
+C {lab_pin.sym} 5580 1650 0 0 {name=l268 lab=comp_en}
+C {lab_pin.sym} 5620 1680 0 1 {name=l269 lab=vss}
+C {lab_pin.sym} 5620 1650 0 1 {name=l270 lab=vss}
+T {as MNI0} 5690 1630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5950 1450 0 0 {name=MPTC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5970 1480 0 1 {name=l271 lab=comp_ent}
+C {lab_pin.sym} 5930 1450 0 0 {name=l272 lab=comp_enb}
+C {lab_pin.sym} 5970 1420 0 1 {name=l273 lab=vdd}
+C {lab_pin.sym} 5970 1450 0 1 {name=l274 lab=vdd}
+T {as MPT0} 6040 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5950 1650 0 0 {name=MNTC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5970 1620 0 1 {name=l275 lab=comp_ent}
+C {lab_pin.sym} 5930 1650 0 0 {name=l276 lab=comp_enb}
+C {lab_pin.sym} 5970 1680 0 1 {name=l277 lab=vss}
+C {lab_pin.sym} 5970 1650 0 1 {name=l278 lab=vss}
+T {as MNT0} 6040 1630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1850 0 0 {name=MNPC l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 1820 0 1 {name=l279 lab=dacn}
+C {lab_pin.sym} 5580 1850 0 0 {name=l280 lab=comp_ent}
+C {lab_pin.sym} 5620 1880 0 1 {name=l281 lab=sinkc}
+C {lab_pin.sym} 5620 1850 0 1 {name=l282 lab=vss}
+T {on inn alone in a search, half a step up} 5690 1830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5950 1850 0 0 {name=MNDC l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5970 1820 0 1 {name=l283 lab=vdd}
+C {lab_pin.sym} 5930 1850 0 0 {name=l284 lab=comp_enb}
+C {lab_pin.sym} 5970 1880 0 1 {name=l285 lab=sinkc}
+C {lab_pin.sym} 5970 1850 0 1 {name=l286 lab=vss}
+T {parked on vdd, sink kept biased} 6040 1830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 2050 0 0 {name=MNSC l=30u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 2020 0 1 {name=l287 lab=sinkc}
+C {lab_pin.sym} 5580 2050 0 0 {name=l288 lab=dac_gate}
+C {lab_pin.sym} 5620 2080 0 1 {name=l289 lab=vss}
+C {lab_pin.sym} 5620 2050 0 1 {name=l290 lab=vss}
+T {as MNS0} 5690 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4160 2450 0 0 {name=CW17 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 4160 2420 0 1 {name=l291 lab=sinkc}
+C {lab_pin.sym} 4160 2480 0 1 {name=l292 lab=vss}

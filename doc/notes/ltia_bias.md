@@ -22,6 +22,8 @@ The first cut held a 1/10 replica of one stage-1 half (MN7, MN8, MP6, R2, C3 and
 
 The DAC is six binary-weighted NMOS sinks (MNS0 to MNS5) built from a 0.5u/30u unit, each bit drawn as 2^k fingers of the unit, so that every bit has the unit's finger width. The unit has a threshold sigma of 1.0 mV, or 0.7% of its current, which puts the sigma of the MSB against the other 31 units near 0.06 LSB. Each sink is steered to dacp or dacn by a pair of NMOS switches (2u/0.5u), driven by two inverters a bit that give the true and the complementary gate. With bit k set, 2^k units are sunk from dacp, and with it clear they are sunk from dacn. The gate line is set by MN12, twelve units connected as a diode and fed 2.4 uA by MP9. Its 1/gm and the 9 pF of sink and diode gates form the gate filter, so no separate RC is used (see section 5).
 
+A 64th unit, MNSC, centres the search. Its switch MNPC steers it to dacn while comp_en is high, and MNDC parks it on vdd otherwise, so that the sink stays biased. During the search it sinks one unit from inn alone, which raises the differential output by half a step, so the search ends at the code whose output lies within half a step of zero. MNPC takes its gate through two inverters and MNDC through one, as the DAC's own switches do, so MNDC opens before MNPC closes when comp_en rises and no current flows from vdd into inn.
+
 ## 2 Ports
 
 The port order of the subcircuit is the order of the table.
@@ -35,6 +37,7 @@ The port order of the subcircuit is the order of the table.
 | dacp | output | DAC sink, joined to inp |
 | dacn | output | DAC sink, joined to inn |
 | code5 to code0 | input | trim code, 1.2 V CMOS, code5 is the MSB |
+| comp_en | input | high during the search, switches the centring unit to dacn |
 
 ## 3 Devices
 
@@ -61,7 +64,9 @@ Each device and the reason for its size are listed below. The same reasons are w
 | MNP0 to MNP5, MNN0 to MNN5 | sg13_lv_nmos | 2u/0.5u | L of 0.5 um for a low threshold at 1.08 V, drop under 20 mV at 6.4 uA |
 | MPI0 to MPI5, MPT0 to MPT5 | sg13_lv_pmos | 1u/0.13u | switch drivers |
 | MNI0 to MNI5, MNT0 to MNT5 | sg13_lv_nmos | 0.5u/0.13u | switch drivers |
-| CW1 to CW21 | cap_cpara | 2 to 10 fF | estimated wire loads on every internal net and the outputs |
+| MNSC, MNPC, MNDC | sg13_lv_nmos | as MNS0, MNP0 and MNN0 | centring unit, its switch to dacn and its park switch to vdd |
+| MPIC, MPTC, MNIC, MNTC | sg13_lv_pmos, sg13_lv_nmos | as MPI0, MPT0, MNI0, MNT0 | comp_en drivers |
+| CW1 to CW17 | cap_cpara | 2 to 10 fF | estimated wire loads on every internal net and the outputs |
 
 ## 4 Performance
 

@@ -9,8 +9,8 @@ The front end is written as the asymptotic-gain form of a shunt-feedback TIA, Zt
 1. Each Rf carries the whole differential photocurrent, shared with the capacitance across it and its anti-parallel clamp pair, so the voltage v_fb across one Rf obeys C_FB dv_fb/dt = i_in - v_fb / RF - i_clamp(v_fb). The ideal output is 2 v_fb. A clamp is a diode-connected MOS in saturation, i_clamp = CLAMP_BETA (|v| - CLAMP_VTH)^2 with the sign of v.
 2. The finite loop gain filters the ideal output with T(s) = T0 / ((1 + s/P1)(1 + s/P2)), so v_out'' + (P1 + P2) v_out' + P1 P2 (1 + T0) v_out = P1 P2 T0 2 v_fb.
 3. The Class AB second stage follows the mirror equations of "CMOS Limiting Optical Preamplifiers Using Dynamic Biasing for Wide Dynamic Range", section 3.2, equation 8, with ideal mirrors. Stage 1 carries the photocurrent up to I_D2, and the starving M4 carries i_D4 = I_D4 - (i_pd + i_o) / (1 + KR). Its transconductance, and with it T0, falls as the root of that current, so the loop opens when it cuts off. The cut-off photocurrent of the model is the i_pd at which i_D4 reaches zero.
-4. The DAC adds DAC_STEP (32 - code) to the input current, and a seeded white input noise current of density NOISE_DENSITY is added at each step.
-5. The comparator takes the sign of v_out + COMP_OFFSET on each rising edge of comp_clk and gives it COMP_DELAY later.
+4. The DAC adds DAC_STEP (32 - code) to the input current, and half a step more while comp_en is high (the centring unit), and a seeded white input noise current of density NOISE_DENSITY is added at each step.
+5. The comparator takes the sign of v_out + COMP_OFFSET on each rising edge of comp_clk. Its latch regenerates from the sampled input, so the decision comes COMP_DELAY + COMP_TAU ln(1 mV / |v|) after the strobe, COMP_DELAY being the delay at 1 mV.
 
 ## 2 Parameters
 
@@ -24,8 +24,9 @@ The command bench benches/model.py simulates the blocks of the macro at the corn
 | I_D2, I_D4, R, K | blocks.sp, operating point | mean of the two halves, devices found by their nets |
 | DAC_STEP | blocks.sp, operating point | current of the least significant DAC sink |
 | NOISE_DENSITY | benches/noise.sp | integrated input noise over the square root of the band |
+| COMP_OFFSET, COMP_DELAY, COMP_TAU | benches/decision.sp at the output common mode of blocks.sp | the negative of the trip point, the mean of the rising and falling decision times at 1 mV, and their growth from 1 mV to 0.1 mV over ln 10 |
 
-The comparator's offset and decision time are parameters with defaults (0 and 5 ns), not yet fitted from a block run.
+At typ on the extracted core (`signoff sim signoff/ltia.toml model --corner typ` at commit 7afd9a7) the comparator fit gave an offset of -0.49 uV, 3.08 ns at 1 mV and a regeneration time constant of 0.161 ns.
 
 ## 3 Rows
 
