@@ -8,6 +8,7 @@ ltia_comp decision time at 0.1 mV about its own trip point
 .param cm=0.56
 .param first=0
 .param second=0
+.param skew=0
 
 vsupply vdd 0 {vdd}
 xcomp   vdd 0 inp inn clk en out ltia_comp
@@ -24,8 +25,9 @@ vsourcen srcn 0 pwl(0 {cm-first/2} 25n {cm-first/2} 25.1n {cm-second/2}
 + 45n {cm-second/2} 45.1n {cm-first/2})
 rsourcep srcp inp 2.75k
 rsourcen srcn inn 2.75k
+* skew is extra load on inn, for the rule on matched output loads
 cloadp   inp 0 100f
-cloadn   inn 0 100f
+cloadn   inn 0 {100f + skew}
 
 * -----------------------------------------------------------------------------
 * Controls
@@ -80,7 +82,9 @@ end
 * rows and at 1 mV for the model's regeneration law. Vectors made after a
 * transient belong to its plot, so the trip point is carried in a variable.
 let trip_mv = $trip_volts * 1000
+let trip_magnitude_mv = abs(trip_mv)
 echo "trip_mv = $&trip_mv"
+echo "trip_magnitude_mv = $&trip_magnitude_mv"
 
 foreach microvolts 100 1000
   let below = $trip_volts - $microvolts * 1u
