@@ -521,11 +521,31 @@ trim_load falls, if trim_in stays stable from one cycle before to one cycle
 after that fall. trim_start is ignored while trim_load is high or a search
 runs.
 
-The search truncates, so the trimmed offset lies between zero and one DAC
-step above zero (0.45 mV at fast and 0.55 mV at slow, trim bench with no
-mismatch). comp_out is valid only at the search's read, 29.6 ns after each
-strobe. Close to the trip point it can pulse within the first few
-nanoseconds after a strobe.
+While comp_en is high, one more DAC unit sinks 0.2 uA from inn alone and
+raises the output by half a step, so the search ends at the code whose output
+lies nearest zero, within half a step either way before noise. The unit
+leaves when comp_en falls. At fast this moves the output by up to 6.8 mV for
+about 2 ns, and the output is within 0.2 mV of its final value 2 ns after
+trim_done (the trim deck of ``signoff sim signoff/ltia.toml trim --corner
+fast --samples 0`` at commit 7c94ca6, run again with comp_en and the output
+written out, extracted core). The first packet may follow trim_done after
+10 ns. With noise a single comparison near the best code can fall either
+way, so one search ends within one step of the best code. With no mismatch
+the offset at code 32 is half a step below zero, so the trimmed offset is
+about half a step (+0.52 mV at typ, +0.45 mV at fast, trim bench at the same
+commit).
+
+comp_out is valid only at the search's read, 29.6 ns after each strobe.
+Close to the trip point it can pulse within the first few nanoseconds after a
+strobe.
+
+The comparator reads the outputs through the loads that the chip puts on
+outp and outn, and unequal loads move its trip point. The loads of outp and
+outn must be matched within 5 fF. 5 fF more on one input moves the trip
+point by 0.47, 0.39 and 0.49 mV at typ, slow and fast (row
+comparator_load_skew, ``signoff sim signoff/ltia.toml decision`` at commit
+76c833c, ltia_comp schematic with 2.75 kOhm sources), which the trimmed
+offset carries.
 
 7 Use in a Chip Simulation
 ==========================
@@ -566,7 +586,12 @@ For the model, compile model/ltia_model.sv with rtl/ltia_trim.sv and give it
 the parameters that ``signoff sim signoff/ltia.toml model --corner CORNER``
 writes to model_params.svh in its run folder (benches/model/eye_tb.sv shows
 the instance). Its input i_pd is the differential photocurrent in A and its
-output v_out the differential output in V.
+output v_out the differential output in V. The parameters include the
+comparator's offset, its delay at 1 mV and its regeneration time constant,
+fitted from the decision deck at the macro's output common mode. The trim
+logic's self-checking testbench (benches/logic/ltia_trim_tb.sv) drives the
+model through its pins and shows a search with its comparator pins
+(comp_clk, comp_en, comp_out).
 
 8 Limits of This Release
 ========================
@@ -585,15 +610,9 @@ release. signoff/pending lists each with its figure and cause.
 * The measured RK at 0.5 mA DC is above 0.82 at fast (0.925), and RK
   with no photocurrent reaches 0.842 at fast in mismatch. RK stays under 1
   everywhere that was run, and the common-mode loop holds I_D4.
-* The trim search lands within one DAC step of the best code for known
-  offsets of +-20 mV, but its residual exceeds one step by 2 to 4% at slow,
-  and the residual is not centred.
-* The comparator's offset follows unequal source impedances at its inputs
-  (0.15 to 0.24 mV per 1% of resistance), so the loads of outp and outn
-  must be matched in the chip to about 1 fF.
 * The model's Class AB cut-off falls 5.6% under the ideal-mirror bound at
-  slow, the logic bench does not yet run around the model, and the model's
-  comparator has a fixed offset and decision time.
+  slow, because RK measured on the transistors there is 0.682 against the
+  0.778 of R = 1/9 and K = 7.
 * A continuous DC photocurrent above 0.5 mA holds more than 2.4 mA in the
   output tracks of the heavy side, over the kit's limit for electromigration
   at 105 C (plain ngspice operating point at slow, schematic).

@@ -67,7 +67,17 @@ trim_done rose 610 ns after trim_start at every corner (1090 ns into the run). T
 
 The search keeps the largest code whose output is not negative, so the trimmed offset lies between zero and one step above zero. The DAC's zero lies between codes 31 and 32, which is why the trimmed offset at typ, slow and fast without mismatch is about +0.5 mV.
 
-A final extra comparison cannot centre it. Once the search has found code c with a non-negative output at c and a negative one at c + 1, a comparison at any whole code returns a sign that is already known, so it cannot tell whether the residual lies above or below half a step. Centring needs the comparison itself shifted by half a step while the search runs. One more DAC unit sunk from one input only moves the differential output by half a step, because moving a unit from one side to the other moves it by a whole one. Switched by comp_en, such a unit would centre the residual to plus or minus half a step and leave nothing behind after the search. It is a change of ltia_bias and of the macro netlist, and it is not built.
+A final extra comparison cannot centre it. Once the search has found code c with a non-negative output at c and a negative one at c + 1, a comparison at any whole code returns a sign that is already known, so it cannot tell whether the residual lies above or below half a step. Centring needs the comparison itself shifted by half a step while the search runs. One more DAC unit sunk from one input only moves the differential output by half a step, because moving a unit from one side to the other moves it by a whole one.
+
+This unit is built in ltia_bias (MNSC, switched by comp_en, design review findings 19 to 21). A plain ngspice operating point of the macro at typ on the extracted core, code 32, gave -0.493 mV with comp_en low and +0.013 mV with it high, and -0.999 mV at code 33 with it high, so the unit moves the output by half a step. The search now ends at the code whose output, with the unit on, is the smallest that is not negative, and the residual after the search lies within half a step of zero before noise. The runs of the trim and trimshift benches at commit 7c94ca6 (`signoff sim signoff/ltia.toml trim --samples 0` and `trimshift`, one corner each, extracted core) gave the results below.
+
+| Corner | Plain search | +4 uA | -4 uA |
+|---|---|---|---|
+| typ | code 31, +0.520 mV, 0.515 steps | code 51, +0.314 mV, 0.311 steps | code 11, +0.752 mV, 0.744 steps |
+| slow | not run | code 51, +0.013 mV, 0.012 steps | code 12, +0.041 mV, 0.036 steps |
+| fast | code 31, +0.446 mV, 0.528 steps | code 52, +0.363 mV, 0.429 steps | code 10, +0.537 mV, 0.635 steps |
+
+With no shift the offset at code 32 is half a step below zero, because the DAC's zero lies between codes 31 and 32, so the trimmed offset is about half a step either way and the noise picks the side. At -4 uA at typ and fast the search kept the code below the best one. The output at the best code with the unit on was only 0.2 and 0.1 mV above zero, and the single comparison of bit 2 fell the other way in the noise (0.26 and 0.30 mV rms at the output). Half a step either way is therefore not held by one search with noise, as finding 19 showed, and the rows hold the residual to one step. The noiseless searches of the logic bench, run around the model, end at the rounded code exactly.
 
 ## 7 Checks Not Run
 
