@@ -129,8 +129,10 @@ module ltia_model #(
     end
 
     always #(DT * 1e9) begin
-        // the centring unit adds half a step while the search runs
-        i_dac   = DAC_STEP * (32.0 - trim_code + (comp_en ? 0.5 : 0.0));
+        // Code c sinks c units from inp and 63 - c from inn, so code 32 sits
+        // half a step under zero. The centring unit adds half a step while
+        // the search runs.
+        i_dac   = DAC_STEP * (31.5 - trim_code + (comp_en ? 0.5 : 0.0));
         i_noise = noise_rms * $dist_normal(seed, 0, 1000) / 1000.0;
         i_in    = i_pd + i_dac + OFFSET + i_noise;
 

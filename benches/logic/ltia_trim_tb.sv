@@ -82,12 +82,12 @@ module ltia_trim_tb #(
     // -------------------------------------------------------------------------
 
     // The offset is set by the code at which the output crosses zero during
-    // the search, with the centring unit on: i_pd = DAC_STEP (trip - 32.5).
+    // the search, with the centring unit on: i_pd = DAC_STEP (trip - 32).
     real trip_point = 0.0;
 
     task automatic set_trip(input real position);
         trip_point = position;
-        i_pd = DAC_STEP * (position - 32.5);
+        i_pd = DAC_STEP * (position - 32.0);
     endtask
 
     // Largest code whose output is positive by the model's DAC equation, or
@@ -95,7 +95,7 @@ module ltia_trim_tb #(
     // where the input current changes sign.
     function automatic int ideal_code();
         for (int code = 63; code > 0; code--)
-            if (i_pd + DAC_STEP * (32.0 - code + 0.5) > 0.0) return code;
+            if (i_pd + DAC_STEP * (31.5 - code + 0.5) > 0.0) return code;
         return 0;
     endfunction
 
@@ -276,7 +276,7 @@ module ltia_trim_tb #(
         count_unknown("after reset");
 
         if (NOISY) begin
-            // output noise at code 32 with no search, where the DAC gives nothing
+            // output noise about its mean at code 32, with no search
             repeat (2) @(posedge clk);
             for (int k = 0; k < NOISE_SAMPLES; k++) begin
                 #1 sum += v_out;

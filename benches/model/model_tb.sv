@@ -17,6 +17,10 @@ module model_tb;
     // Gain of a small sine at one frequency
     // -------------------------------------------------------------------------
 
+    // output with no photocurrent, which holds the DAC's half step at code 32
+    real rest;
+    real dc_gain, gain, low, high, middle;
+
     task automatic sine_gain(input real frequency, output real gain);
         real period_ns, start, peak, t;
         int  periods;
@@ -33,19 +37,18 @@ module model_tb;
         end
         i_pd = 0.0;
         #20;
-        gain = peak / SIGNAL;
+        gain = (peak - rest) / SIGNAL;
     endtask
-
-    real dc_gain, gain, low, high, middle;
 
     initial begin
         #1 rst_n = 1'b0;
         #19;
 
         // DC transimpedance
+        #20 rest = v_out;
         i_pd = SIGNAL;
         #40;
-        dc_gain = v_out / SIGNAL;
+        dc_gain = (v_out - rest) / SIGNAL;
         i_pd = 0.0;
         #40;
 

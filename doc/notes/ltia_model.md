@@ -9,7 +9,7 @@ The front end is written as the asymptotic-gain form of a shunt-feedback TIA, Zt
 1. Each Rf carries the whole differential photocurrent, shared with the capacitance across it and its anti-parallel clamp pair, so the voltage v_fb across one Rf obeys C_FB dv_fb/dt = i_in - v_fb / RF - i_clamp(v_fb). The ideal output is 2 v_fb. A clamp is a diode-connected MOS in saturation, i_clamp = CLAMP_BETA (|v| - CLAMP_VTH)^2 with the sign of v.
 2. The finite loop gain filters the ideal output with T(s) = T0 / ((1 + s/P1)(1 + s/P2)), so v_out'' + (P1 + P2) v_out' + P1 P2 (1 + T0) v_out = P1 P2 T0 2 v_fb.
 3. The Class AB second stage follows the mirror equations of "CMOS Limiting Optical Preamplifiers Using Dynamic Biasing for Wide Dynamic Range", section 3.2, equation 8, with ideal mirrors. Stage 1 carries the photocurrent up to I_D2, and the starving M4 carries i_D4 = I_D4 - (i_pd + i_o) / (1 + KR). Its transconductance, and with it T0, falls as the root of that current, so the loop opens when it cuts off. The cut-off photocurrent of the model is the i_pd at which i_D4 reaches zero.
-4. The DAC adds DAC_STEP (32 - code) to the input current, and half a step more while comp_en is high (the centring unit), and a seeded white input noise current of density NOISE_DENSITY is added at each step.
+4. The DAC adds DAC_STEP (31.5 - code) to the input current, because code c sinks c units from inp and 63 - c from inn, and half a step more while comp_en is high (the centring unit), and a seeded white input noise current of density NOISE_DENSITY is added at each step.
 5. The comparator takes the sign of v_out + COMP_OFFSET on each rising edge of comp_clk. Its latch regenerates from the sampled input, so the decision comes COMP_DELAY + COMP_TAU ln(1 mV / |v|) after the strobe, COMP_DELAY being the delay at 1 mV.
 
 ## 2 Parameters
@@ -62,3 +62,4 @@ The failures of the model's first cuts are listed below, each with the run that 
 2. **Exponential clamp law.** A diode law fitted between 0.4 and 1.5 mA leaked at small signals. At fast the clamps took 15% of a 10 uA input, and the model's transimpedance was 3.86 kOhm against 4.42 kOhm. The square law of a MOS in saturation, with its threshold, carries nothing at 10 uA and gave 4.44 kOhm.
 3. **Trim code unknown in the testbench.** With rst_n low from time zero and no clock, the asynchronous reset of ltia_trim saw no edge and the code stayed unknown, so the model's DAC injected 6.4 uA and the transimpedance read 8.27 kOhm (plain Icarus run of benches/model/model_tb.sv). The testbench now takes rst_n low at 1 ns.
 4. **Long eyes stopped by a missed row.** tools/model_eye.py ran the model bench with a check on its exit status, and signoff exits 1 when a row misses (model_classab_bound at slow), so `make model-eye` stopped after typ. The parameters are written all the same, and the script now requires only the parameter file.
+5. **DAC zero at code 32.** The model's DAC gave DAC_STEP (32 - code), so its output at code 32 was zero. In the circuit code c sinks c units from inp and 63 - c from inn, and a plain ngspice operating point of the macro at typ on the extracted core gave -0.493 mV at code 32 and +0.013 mV with the centring unit on. The model's DAC is now DAC_STEP (31.5 - code), half a step more while comp_en is high, and benches/model/model_tb.sv reads the transimpedance and the sine gain against the output with no photocurrent.
