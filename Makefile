@@ -21,7 +21,7 @@ TOOLS_PY  := $(VENV)/bin/python
 STIMULI   := prbs_1ma prbs_1m5a prbs_ladder channel
 STIMULUS_FILES := $(STIMULI:%=$(BUILD)/stimuli/%.sp)
 
-.PHONY: all kit netlists rtl stimuli layout extract antenna flow test channel signoff crossed model-eye plots clean
+.PHONY: all kit netlists rtl stimuli layout extract antenna flow test channel signoff crossed model-eye plots plain clean
 
 all: netlists rtl stimuli layout extract
 
@@ -181,6 +181,30 @@ CROSSED_BENCHES := tz ac noise loop classab startup comp decision eye
 crossed: all
 	signoff sim benches/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
 	  --samples 0 --out $(BUILD)/crossed | tee $(BUILD)/crossed.txt
+
+# -----------------------------------------------------------------------------
+# Plain design without the Class AB transconductor, run once outside CI
+# -----------------------------------------------------------------------------
+
+PLAIN_DIR   ?= $(BUILD)/plain
+PLAIN_ROOT  := $(abspath $(PLAIN_DIR))
+PLAIN_PATCH := $(CURDIR)/benches/plain/no_transconductor.patch
+PLAIN_SIM   := signoff sim benches/plain/plain.toml id4sweep eye overload loop \
+               --corner typ,slow --samples 0 --schematic -j 2
+
+# The variant is a patched copy of the working tree, so the project keeps its
+# transconductor. signoff exits 1 when a row misses (the 1 mA eye at slow),
+# so compare.py checks every figure of both runs instead.
+plain: netlists stimuli $(VENV)/installed
+	rm -rf $(PLAIN_ROOT)/variant
+	mkdir -p $(PLAIN_ROOT)/variant
+	git ls-files -z --cached --others --exclude-standard | tar --null -T - -cf - | tar -xf - -C $(PLAIN_ROOT)/variant
+	cd $(PLAIN_ROOT)/variant && patch -p1 --batch --quiet < $(PLAIN_PATCH)
+	$(MAKE) -C $(PLAIN_ROOT)/variant netlists stimuli
+	$(PLAIN_SIM) --out $(PLAIN_ROOT)/product | tee $(PLAIN_ROOT)/product.txt || true
+	cd $(PLAIN_ROOT)/variant && $(PLAIN_SIM) --out $(PLAIN_ROOT)/plain | tee $(PLAIN_ROOT)/plain.txt || true
+	$(TOOLS_PY) benches/plain/compare.py --product $(PLAIN_ROOT)/product --plain $(PLAIN_ROOT)/plain \
+	  --command "$(PLAIN_SIM) --out FOLDER" --doc doc/plain_comparison.md --plot doc/plots/ltia_plain_id4.png
 
 clean:
 	rm -rf $(BUILD)

@@ -3,7 +3,8 @@
 # =============================================================================
 """Upper bound on the peak photocurrent before the starving M4 cuts off, with
 ideal mirrors, from "CMOS Limiting Optical Preamplifiers Using Dynamic Biasing
-for Wide Dynamic Range", section 3.2, equation 12.
+for Wide Dynamic Range", section 3.2, equation 12. The same bound for the
+plain limiting design without the transconductor is equation 4 (section 2).
 """
 
 SPEC_R = 1 / 9
@@ -23,3 +24,13 @@ def cutoff_bound(r, k, n, total):
     if n < 2 / gain:
         return gain * n / (4 * (1 + n + n * r)) * total
     return (gain * n - 1) / (2 * (1 + n + n * r)) * total
+
+
+def plain_cutoff_bound(n, total):
+    """i_pd max of the plain design for bias ratio n = I_D4 / I_D2 and
+    quiescent current total = 2 (I_D2 + I_D4)."""
+    if min(n, total) <= 0:
+        raise ValueError("n and the total current must be positive")
+    if n < 2:
+        return n / (4 * (n + 1)) * total
+    return (n - 1) / (2 * (n + 1)) * total
