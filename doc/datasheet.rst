@@ -497,6 +497,72 @@ are drawn below by tools/plots.py from ``make plots`` at the same commit, on the
 .. image:: plots/ltia_eye_1ma.png
    :width: 420px
 
+5.1 Class AB Transconductor against the Plain Design
+----------------------------------------------------
+
+The plain design is the same macro with M6, M7 and M9 removed from both
+halves and M5 widened from 60 um to 240 um, so that I_D4 keeps its
+quiescent value (1.508 mA at typ against 1.507 mA). It is a comparison
+variant built by ``make plain`` from benches/plain/no_transconductor.patch,
+not the product. Both designs were run as schematics at typ and slow
+(``signoff sim benches/plain/plain.toml id4sweep eye overload loop --corner
+typ,slow --samples 0 --schematic`` at commit 7866dcc), and their figures are
+given in the following table beside the ideal-mirror bounds of "CMOS
+Limiting Optical Preamplifiers Using Dynamic Biasing for Wide Dynamic
+Range", equation 4 for the plain design and equation 12 for the Class AB
+design, evaluated with the currents, R and K of the same run.
+doc/plain_comparison.md gives the bias points of both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (schematic)
+     - Class AB typ
+     - Plain typ
+     - Class AB slow
+     - Plain slow
+   * - Ideal-mirror cut-off photocurrent (mA)
+     - 2.08 (eq. 12)
+     - 0.95 (eq. 4)
+     - 1.97 (eq. 12)
+     - 0.97 (eq. 4)
+   * - Least starving I_D4 in a DC sweep to 1.5 mA (uA)
+     - 381
+     - 99
+     - 22
+     - 28
+   * - DC photocurrent at which the starving M4 falls below threshold (mA)
+     - above 1.5
+     - above 1.5
+     - 1.13
+     - 1.12
+   * - Pulse-width distortion at 1 mA (% UI)
+     - 17.4
+     - 28.3
+     - 35.0
+     - 60.3
+   * - Pulse-width distortion at 1.5 mA (% UI)
+     - 17.8
+     - 48.9
+     - 37.4
+     - 70.6
+
+At typ the transconductor keeps the starving M4 at 381 uA where the plain
+design falls to 99 uA, and it cuts the distortion of a 1.5 mA packet from
+48.9% to 17.8% of a unit interval. At slow both designs fall below threshold
+near 1.1 mA DC, because the starving output rises to about 0.98 V and M9 and
+M5 leave saturation there (section 8), so the Class AB design's cut-off lies
+well under its bound. Its gain at slow shows in the transient, where the
+1 mA distortion falls from 60.3% to 35.0%. The plain design stays above
+threshold past its bound of equation 4 at both corners, because the
+transistor's current does not stop at the threshold of an ideal square law.
+The starving I_D4 of both designs at typ is drawn below with the two bounds
+(benches/plain/compare.py, same run).
+
+.. image:: plots/ltia_plain_id4.png
+   :width: 420px
+
 6 Trim Procedure
 ================
 
