@@ -554,9 +554,11 @@ design falls to 99 uA, and it cuts the distortion of a 1.5 mA packet from
 near 1.1 mA DC, because the starving output rises to about 0.98 V and M9 and
 M5 leave saturation there (section 8), so the Class AB design's cut-off lies
 well under its bound. Its gain at slow shows in the transient, where the
-1 mA distortion falls from 60.3% to 35.0%. The plain design stays above
-threshold past its bound of equation 4 at both corners, because the
-transistor's current does not stop at the threshold of an ideal square law.
+1 mA distortion falls from 60.3% to 35.0%. In the DC sweep the plain design's
+starving M4 stays above threshold past its bound of equation 4 at both
+corners. The sweep lets the common-mode loop settle at every step, while
+within a packet the loop (crossover near 8 MHz) cannot follow, so the
+packets' distortion is the better comparison of the two designs.
 The starving I_D4 of both designs at typ is drawn below with the two bounds
 (benches/plain/compare.py, same run).
 
