@@ -101,7 +101,7 @@ The cases are listed in the following table.
 | Comparator near the trip point, offsets 0.05 step either side of every code from 1 to 63 | 63 | ideal code |
 | Reset during a search | 1 | code 32, trim_done, comp_en and comp_clk low |
 
-The scripted votes and the timed comparator force the comparator net at the logic's pin and release it after each search, so the model's own decision returns at once. The timed comparator holds that net unknown until 8 ns after the strobe, or until the model's decision if that is later, and near the trip point (within 0.1 mV) again from 9 to 12 ns.
+The scripted votes and the timed comparator force the comparator net at the logic's pin and release it after each search, so the model's own decision returns at once. In the first cut the force was held across both vote searches, and the second search ended at code 62 instead of 42 (Icarus run of the bench), because the last forced vote stood through the unvoted strobes of the next search. The force is now released after each search and the bench checks that the model's decision is back. The timed comparator holds that net unknown until 8 ns after the strobe, or until the model's decision if that is later, and near the trip point (within 0.1 mV) again from 9 to 12 ns.
 
 The figures of `signoff sim signoff/ltia.toml trimlogic --corner typ` are given below, for this RTL and for a copy with the planted fault vote_threshold. The run took between 78 and 103 s on one core.
 
