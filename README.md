@@ -101,6 +101,7 @@ The following targets run outside CI and record their results:
 | `make crossed` | the shortest benches at the crossed corners (doc/crossed_corners.rst) |
 | `make model-eye` | 10,033 bits of PRBS7 at 10 uA, 100 uA, 1 mA and 1.5 mA through the model at each corner (doc/model_eye.md, written by tools/model_eye.py) |
 | `make plots` | the datasheet's transimpedance and eye plots (doc/plots/, drawn by tools/plots.py) |
+| `make plain` | the Class AB design against the plain design without its transconductor, on the schematic at typ and slow (doc/plain_comparison.md and doc/plots/ltia_plain_id4.png, written by benches/plain/compare.py) |
 | `make flow` | the stock OpenROAD flow of ltia_trim into build/flow |
 
 ## 5 Tools
@@ -119,8 +120,12 @@ The repository is laid out as follows.
 | rtl/ltia_trim.sv | trim search with majority vote, override and readback |
 | model/ltia_model.sv | real-number model of the macro, containing the trim logic |
 | flow/ | the OpenROAD flow script of ltia_trim, its configuration and constraints |
-| benches/ | one ngspice deck for each row, shared bench parts, the logic bench |
+| benches/ | one ngspice deck for each row, shared bench parts, the logic bench on the model, the plain-design comparison |
 | tools/ | PRBS7 stimulus generator, eye and loop measurements, the Class AB bound, the flow's report reader, the model's long eyes, the plots |
 | tests/ | tests of the measurement and netlist code, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review table, crossed corners, long model eyes, design notes, plots |
+| doc/ | datasheet, design review table, crossed corners, long model eyes, the comparison with the plain design, design notes, plots |
+
+## 7 Licence
+
+LTIA is licensed under the Apache License, Version 2.0 (LICENSE).
