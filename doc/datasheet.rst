@@ -91,10 +91,10 @@ extremes over the three corners, and the typical value is the typ corner.
      - 52.7
      - 59.9
      - nA rms
-   * - Output offset after trim, 24 samples at typ
+   * - Output offset after trim, 24 samples at typ (a, section 5)
      -
      -
-     - 1.75
+     - 1.13
      - mV
    * - Phase margin of the TIA loop, 0 mA
      - 56.4
@@ -314,14 +314,14 @@ signoff/pending gives the reason.
      - 52.7, 46.7, 59.9
      - 50.6, 44.6, 57.5
      - noise
-   * - output offset after trim, 24 samples at typ (mV)
+   * - output offset after trim, 24 samples at typ (mV) (a)
      - 4 max
-     - 1.75 worst
+     - 1.13 worst
      - not run
      - trim
-   * - output offset before trim, sigma of 24 samples (mV)
+   * - output offset before trim, sigma of 24 samples (mV) (a)
      - printed
-     - 1.15
+     - 1.17
      - not run
      - trim
    * - trimmed offset at slow and fast, no mismatch (mV)
@@ -434,6 +434,25 @@ signoff/pending gives the reason.
      - 0, 0.266, 0.111
      -
      - flow
+   * - search with +4 uA and -4 uA at the input, residual (DAC steps) (b)
+     - 1 max
+     - 0.31 and 0.74, 0.01 and 0.04, 0.43 and 0.63
+     - not run
+     - trimshift
+   * - comparator trip point with 5 fF more load on one input (mV) (b)
+     - 1 max
+     - 0.47, 0.39, 0.49
+     - the same cell
+     - decision
+
+The rows marked (a) and (b) follow the centring unit of the trim DAC and
+come from runs after the CI run above. (a) is ``signoff sim
+signoff/ltia.toml trim --corner typ -j 3`` at commit 76c833c (extracted core,
+24 mismatch samples), and (b) are ``signoff sim signoff/ltia.toml trimshift``
+at commit 7c94ca6 and ``signoff sim signoff/ltia.toml decision`` at commit
+76c833c, one corner at a time. The centring unit adds about 2 fF to inn,
+under 0.2% of the input capacitance, and the other rows are those of the CI
+run of ebdbfd7.
 
 The distortion of each rung of the range ladder is given below in % of a
 unit interval (range bench, the same CI run). A value of 100 means extra crossings of
