@@ -50,8 +50,10 @@ The figures below come from `signoff run signoff/ltia.toml` as .ci/run calls it 
 | Pulse-width distortion, 1 mA PRBS7 (% UI) | at most 20 | 19.6, 39.7, 15.6 | 17.4, 35.0, 13.8 | eye | missed at slow |
 | Same over 8 mismatch samples at typ (% UI) | at most 20 | 19.89 worst | not run | eye | met |
 | Input noise, 100 kHz to 250 MHz (nA rms) | at most 250 | 52.7, 46.7, 59.9 | 50.6, 44.6, 57.5 | noise | met |
-| Output offset after trim, 24 samples (mV) | at most 4 | 1.75 worst | not run | trim | met |
-| Output offset before trim, sigma of 24 samples (mV) | printed | 1.15 | not run | trim | printed |
+| Output offset after trim, 24 samples (mV) (a) | at most 4 | 1.13 worst | not run | trim | met |
+| Output offset before trim, sigma of 24 samples (mV) (a) | printed | 1.17 | not run | trim | printed |
+| Search with +4 uA and -4 uA at the input, residual (DAC steps, project rows) (b) | at most 1 | 0.31 and 0.74, 0.01 and 0.04, 0.43 and 0.63 | not run | trimshift | met |
+| Comparator trip point with 5 fF more load on one input (mV, project row) (b) | at most 1 | 0.47, 0.39, 0.49 | the same cell | decision | met |
 | Phase margin, TIA loop, 0 mA (deg) | at least 55 | 57.0, 58.1, 56.4 | 60.7, 61.6, 60.2 | loop | met |
 | Phase margin, TIA loop, 0.5 mA (deg) | at least 55 | 92.5, unbounded, 74.6 | 95.7, unbounded, 78.5 | loop | met |
 | Phase margin, CM loop, 0 mA (deg) | at least 55 | 82.2, 84.6, 79.7 | 82.9, 85.3, 80.4 | loop | met |
@@ -69,7 +71,7 @@ The figures below come from `signoff run signoff/ltia.toml` as .ci/run calls it 
 | Pulse-width distortion, 1.5 mA (% UI, stretch) | at most 20 | 20.1, 42.4, 100 | not run | overload | missed |
 | Dynamic range (dB, stretch) | at least 74 | 51.6, 52.6, 50.5 | not run | range | missed |
 
-The comparator rows involve no core device, so their schematic figures are the same runs. At the fast corner the 1.5 mA packet has extra crossings (100), where rebounds cross the threshold. The trim search found code 31 and ended 610 ns after trim_start at each corner (channel bench on the extracted core, same run).
+The rows marked (a) and (b) follow the centring unit of the trim DAC, one more DAC unit on inn while the search runs, and come from later runs on the extracted core: (a) from `signoff sim signoff/ltia.toml trim --corner typ -j 3` at commit 76c833c, (b) from `signoff sim signoff/ltia.toml trimshift` at commit 7c94ca6 and `signoff sim signoff/ltia.toml decision` at commit 76c833c, one corner at a time. The comparator rows involve no core device, so their schematic figures are the same runs. At the fast corner the 1.5 mA packet has extra crossings (100), where rebounds cross the threshold. The trim search found code 31 and ended 610 ns after trim_start at each corner (channel bench on the extracted core, same run).
 
 The least M4 current on the starving side during a 1 mA burst shows the Class AB technique at work. It is 63.2 uA at typ, 4.3 uA at slow and 114.4 uA at fast, against 1.50 mA at rest (headroom bench on the schematic, which .ci/run runs after the sign-off, same clean-clone run).
 
