@@ -25,6 +25,8 @@ cloadn outn 0 100f
 .control
 set num_threads=1
 noise v(outp, outn) vdrive dec 50 100k 250meg
+setplot noise1
+wrdata noise.txt inoise_spectrum
 setplot noise2
 let irn_na = inoise_total * 1e9
 let out_noise_mv = onoise_total * 1e3
