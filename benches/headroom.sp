@@ -91,5 +91,20 @@ let id4_rest_ua = min(id4p_rest, id4n_rest) * 1e6
 
 echo "id4_min_ua = $&id4_min_ua"
 echo "id4_rest_ua = $&id4_rest_ua"
+
+* DC sweep of the stage currents to 3 mA, written out for the datasheet
+save @n.xdut.xblocks.xcore.xm2p.nsg13_lv_pmos[ids] @n.xdut.xblocks.xcore.xm2n.nsg13_lv_pmos[ids]
++ @n.xdut.xblocks.xcore.xm4p.nsg13_lv_nmos[ids] @n.xdut.xblocks.xcore.xm4n.nsg13_lv_nmos[ids]
++ @n.xdut.xblocks.xcore.xm6p.nsg13_lv_nmos[ids] @n.xdut.xblocks.xcore.xm6n.nsg13_lv_nmos[ids]
+dc vdrive 0 3m 20u
+let id2p = abs(@n.xdut.xblocks.xcore.xm2p.nsg13_lv_pmos[ids])
+let id2n = abs(@n.xdut.xblocks.xcore.xm2n.nsg13_lv_pmos[ids])
+let id4p = abs(@n.xdut.xblocks.xcore.xm4p.nsg13_lv_nmos[ids])
+let id4n = abs(@n.xdut.xblocks.xcore.xm4n.nsg13_lv_nmos[ids])
+let id6p = abs(@n.xdut.xblocks.xcore.xm6p.nsg13_lv_nmos[ids])
+let id6n = abs(@n.xdut.xblocks.xcore.xm6n.nsg13_lv_nmos[ids])
+set wr_singlescale
+set wr_vecnames
+wrdata currents.txt id2p id2n id4p id4n id6p id6n
 .endc
 .end
