@@ -159,10 +159,21 @@ signoff: all
 # Datasheet curves, drawn outside CI by tools/plots.py
 # -----------------------------------------------------------------------------
 
+PLOT_JOBS ?= 2
+PLOT_RUNS := $(BUILD)/plots
+
+# The sign-off rows may miss in these runs, and plots.py checks every
+# waveform it reads. The trim run draws 24 mismatch samples of about
+# 5 minutes each.
 plots: all $(VENV)/installed
-	# the sign-off rows may miss here; only the waveforms are read
-	signoff sim signoff/ltia.toml ac eye --corner typ,slow,fast --samples 0 --out $(BUILD)/plots || true
-	$(TOOLS_PY) tools/plots.py --run $(BUILD)/plots/spec --record $(BUILD)/stimuli/prbs_1ma.json --out doc/plots
+	signoff sim signoff/ltia.toml ac eye noise range --corner typ,slow,fast --samples 0 \
+	  -j $(PLOT_JOBS) --out $(PLOT_RUNS)/extracted || true
+	signoff sim signoff/ltia.toml headroom --corner typ,slow,fast --samples 0 --schematic \
+	  -j $(PLOT_JOBS) --out $(PLOT_RUNS)/schematic || true
+	signoff sim signoff/ltia.toml trim --corner typ -j $(PLOT_JOBS) --out $(PLOT_RUNS)/trim || true
+	$(TOOLS_PY) tools/plots.py --run $(PLOT_RUNS)/extracted/spec --schematic-run $(PLOT_RUNS)/schematic/spec \
+	  --trim-run $(PLOT_RUNS)/trim/spec --record $(BUILD)/stimuli/prbs_1ma.json \
+	  --ladder $(BUILD)/stimuli/prbs_ladder.json --out doc/plots
 
 # -----------------------------------------------------------------------------
 # Long PRBS7 eyes of the model, run once outside CI
