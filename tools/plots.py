@@ -396,8 +396,10 @@ def draw_offsets(offsets, out):
     axes.set_xlabel("mismatch sample at typ")
     axes.set_ylabel("output offset (mV)")
     axes.set_xlim(0, len(offsets) + 1)
+    reach = max(1.5 * TRIMMED_LIMIT_MV, 1.2 * max(abs(value) for pair in offsets for value in pair))
+    axes.set_ylim(-reach, reach)
     axes.grid(True, alpha=0.3)
-    axes.legend(loc="upper right", fontsize="small")
+    axes.legend(loc="lower center", ncol=3, fontsize="small")
     save(figure, out)
 
 
