@@ -507,13 +507,51 @@ the threshold or wrong bits.
      - 100
      - 40.5
 
-The transimpedance against frequency and the eye of the 1 mA packet at typ
-are drawn below by tools/plots.py from ``make plots`` at the same commit, on the extracted core.
+The curves below are drawn by tools/plots.py (``make plots``). The
+transimpedance, the eyes, the distortion and the noise density come from
+``signoff sim signoff/ltia.toml ac eye noise range --corner typ,slow,fast
+--samples 0 -j 2`` at commit 3ec37a3, on the extracted core. The
+transimpedance against frequency is shown first at the three corners.
 
 .. image:: plots/ltia_transimpedance.png
    :width: 420px
 
+The eyes of the 1 mA packet (eye bench) and of the 10 uA packet (first rung
+of the range ladder, code 32) at typ are folded over two unit intervals with
+the +25 mV threshold.
+
 .. image:: plots/ltia_eye_1ma.png
+   :width: 420px
+
+.. image:: plots/ltia_eye_10ua.png
+   :width: 420px
+
+The distortion of the range ladder against peak photocurrent is drawn next,
+with the 20% limit. A value of 100 marks extra crossings of the threshold.
+
+.. image:: plots/ltia_distortion.png
+   :width: 420px
+
+The input-referred noise density from 100 kHz to 250 MHz, with the
+integrated noise in the legend, is drawn below.
+
+.. image:: plots/ltia_noise_density.png
+   :width: 420px
+
+The least M4 current of the two halves against DC photocurrent shows the
+Class AB transconductor at work. It is drawn at the three corners beside the
+ideal-mirror bound of equation 12 at R = 1/9, K = 7 and N = 21/8 (2.09, 2.09
+and 2.03 mA), with the least current of the 1 mA burst marked. It comes from
+the headroom bench on the schematic (``signoff sim signoff/ltia.toml headroom
+--corner typ,slow,fast --samples 0 --schematic`` at commit 1d448a7), because
+that bench finds its devices by their schematic names. The quiescent M4
+current is the same on both (1507.2 uA extracted and 1507.3 uA schematic at
+typ). A DC sweep is kinder than a burst: at typ the starving M4 keeps
+650 uA at 1 mA DC but 63 uA in the 1 mA burst. At the bound it still
+carries 201 uA at typ and 320 uA at fast, and 3.5 uA at slow, where the
+curve falls between 0.1 and 0.2 mA as the second stage saturates (section 8).
+
+.. image:: plots/ltia_classab_id4.png
    :width: 420px
 
 5.1 Class AB Transconductor against the Plain Design
@@ -621,6 +659,14 @@ way, so one search ends within one step of the best code. With no mismatch
 the offset at code 32 is half a step below zero, so the trimmed offset is
 about half a step (+0.52 mV at typ, +0.45 mV at fast, trim bench at the same
 commit).
+
+The output offset of the 24 mismatch samples at typ before and after the
+search is drawn below (``signoff sim signoff/ltia.toml trim --corner typ
+-j 3`` at commit 76c833c, extracted core). The worst after trim is 1.13 mV,
+and the spread before it is 1.17 mV sigma (-1.85 to +2.25 mV).
+
+.. image:: plots/ltia_trim_offset.png
+   :width: 420px
 
 comp_out is valid only at the search's read, 29.6 ns after each strobe.
 Close to the trip point it can pulse within the first few nanoseconds after a
