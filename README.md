@@ -102,7 +102,7 @@ The following targets run outside CI and record their results:
 |---|---|
 | `make crossed` | the shortest benches at the crossed corners (doc/crossed_corners.rst) |
 | `make model-eye` | 10,033 bits of PRBS7 at 10 uA, 100 uA, 1 mA and 1.5 mA through the model at each corner (doc/model_eye.md, written by tools/model_eye.py) |
-| `make plots` | the datasheet's transimpedance and eye plots (doc/plots/, drawn by tools/plots.py) |
+| `make plots` | the datasheet's curves: transimpedance, the 1 mA and 10 uA eyes, distortion against peak photocurrent, noise density, the starving M4 current beside the Class AB bound and the offsets before and after trim (doc/plots/, drawn by tools/plots.py) |
 | `make plain` | the Class AB design against the plain design without its transconductor, on the schematic at typ and slow (doc/plain_comparison.md and doc/plots/ltia_plain_id4.png, written by benches/plain/compare.py) |
 | `make flow` | the stock OpenROAD flow of ltia_trim into build/flow |
 
