@@ -23,6 +23,7 @@ import classab
 from classab import BenchError, core_devices
 from classab_bound import DESIGN_N, SPEC_K, SPEC_R, cutoff_bound
 from signoff_deck import ROOT, DeckError, environment, run
+from wrdata import read_columns
 import loop
 
 # blocks.sp instantiates ltia_blocks, one level above the core
@@ -57,21 +58,7 @@ def need(figures, names, where):
 
 def columns(path, count):
     """Rows of a wrdata file with one scale and count values."""
-    rows = []
-    try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                fields = line.split()
-                if not fields:
-                    continue
-                if len(fields) != 1 + count:
-                    raise ModelError(f"{path}:{number}: expected {1 + count} columns")
-                rows.append([float(field) for field in fields])
-    except (OSError, ValueError) as error:
-        raise ModelError(f"cannot read {path}: {error}")
-    if len(rows) < 5:
-        raise ModelError(f"{path}: only {len(rows)} points")
-    return rows
+    return read_columns(path, 1 + count, ModelError, minimum=5)
 
 
 # -----------------------------------------------------------------------------

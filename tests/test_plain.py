@@ -121,7 +121,7 @@ def test_sweep_reads_back(tmp_path):
 
 
 @pytest.mark.parametrize("damage, message", [
-    (lambda text: "", "only 0 points"),
+    (lambda text: "", "only 0 rows"),
     (lambda text: text.replace("e-03", "x-03", 1), "not a number"),
     (lambda text: text.replace("\n", " 1.0\n", 1), "columns"),
     (lambda text: "\n".join(text.splitlines()[:200]) + "\n", "not from 0"),

@@ -24,6 +24,8 @@ import json
 import math
 import sys
 
+from wrdata import read_columns
+
 FULL_UI_PCT = 100.0
 
 
@@ -36,31 +38,8 @@ class EyeError(Exception):
 # -----------------------------------------------------------------------------
 
 def load_wave(path):
-    times, values = [], []
-    try:
-        handle = open(path)
-    except OSError as error:
-        raise EyeError(f"cannot read waveform {path}: {error}")
-    with handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2:
-                raise EyeError(f"{path}:{number}: expected time and value, got {line.strip()!r}")
-            try:
-                time, value = float(fields[0]), float(fields[1])
-            except ValueError:
-                raise EyeError(f"{path}:{number}: not a number: {line.strip()!r}")
-            if not (math.isfinite(time) and math.isfinite(value)):
-                raise EyeError(f"{path}:{number}: not finite")
-            if times and time < times[-1]:
-                raise EyeError(f"{path}:{number}: time goes backwards")
-            times.append(time)
-            values.append(value)
-    if len(times) < 10:
-        raise EyeError(f"{path}: only {len(times)} points")
-    return times, values
+    rows = read_columns(path, 2, EyeError, minimum=10, order="not falling")
+    return [row[0] for row in rows], [row[1] for row in rows]
 
 
 def load_record(path):

@@ -24,6 +24,8 @@ import cmath
 import math
 import sys
 
+from wrdata import read_columns
+
 UNBOUNDED_DEG = 180.0
 FAILED_DEG = -180.0
 NO_LOOP = 1e-3
@@ -35,29 +37,7 @@ class LoopError(Exception):
 
 def load(path):
     """Columns: frequency, then real and imaginary parts of v1, i1, v2, i2."""
-    rows = []
-    try:
-        handle = open(path)
-    except OSError as error:
-        raise LoopError(f"cannot read {path}: {error}")
-    with handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 9:
-                raise LoopError(f"{path}:{number}: expected 9 columns, got {len(fields)}")
-            try:
-                numbers = [float(field) for field in fields]
-            except ValueError:
-                raise LoopError(f"{path}:{number}: not a number")
-            if not all(math.isfinite(value) for value in numbers):
-                raise LoopError(f"{path}:{number}: not finite")
-            if rows and numbers[0] <= rows[-1][0]:
-                raise LoopError(f"{path}:{number}: frequency does not increase")
-            rows.append(numbers)
-    if len(rows) < 10:
-        raise LoopError(f"{path}: only {len(rows)} frequencies")
+    rows = read_columns(path, 9, LoopError, minimum=10, order="rising")
     frequencies = [row[0] for row in rows]
     runs = [[complex(row[1 + 2 * k], row[2 + 2 * k]) for row in rows] for k in range(4)]
     return frequencies, runs

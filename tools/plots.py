@@ -10,7 +10,6 @@ so a run that stopped early fails here instead of giving a short curve.
 
 import argparse
 import csv
-import json
 import math
 import os
 import re
@@ -22,6 +21,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from classab_bound import DESIGN_N, SPEC_K, SPEC_R, cutoff_bound
+from eye import EyeError, load_record
+from wrdata import read_columns
 
 CORNERS = ["typ", "slow", "fast"]
 COLOURS = {"typ": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
@@ -55,27 +56,7 @@ class PlotError(Exception):
 
 def columns(path, count, skip=0, minimum=10):
     """Numeric rows of a wrdata file, count values a row."""
-    rows = []
-    try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                fields = line.split()
-                if number <= skip or not fields:
-                    continue
-                if len(fields) != count:
-                    raise PlotError(f"{path}:{number}: expected {count} columns, got {len(fields)}")
-                try:
-                    row = [float(field) for field in fields]
-                except ValueError:
-                    raise PlotError(f"{path}:{number}: not a number: {line.strip()!r}")
-                if not all(math.isfinite(value) for value in row):
-                    raise PlotError(f"{path}:{number}: not finite")
-                rows.append(row)
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}")
-    if len(rows) < minimum:
-        raise PlotError(f"{path} holds {len(rows)} points, fewer than {minimum}")
-    return rows
+    return read_columns(path, count, PlotError, skip=skip, minimum=minimum)
 
 
 def named_columns(path, names, minimum=10):
@@ -131,16 +112,13 @@ def need(found, name, path):
 
 def load_packets(path):
     try:
-        with open(path) as handle:
-            packets = json.load(handle)["packets"]
-        for packet in packets:
-            if packet["unit_interval"] <= 0 or packet["peak"] <= 0 or not packet["bits"]:
-                raise ValueError("a packet has no bits, unit interval or peak")
-            float(packet["start"])
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise PlotError(f"cannot read packet record {path}: {error}")
-    if not packets:
-        raise PlotError(f"{path}: no packets")
+        packets = load_record(path)
+    except EyeError as error:
+        raise PlotError(str(error))
+    for packet in packets:
+        peak = packet.get("peak")
+        if not isinstance(peak, (int, float)) or peak <= 0:
+            raise PlotError(f"cannot read packet record {path}: a packet has no peak current")
     return packets
 
 

@@ -19,6 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 from classab_bound import cutoff_bound, plain_cutoff_bound
+from wrdata import read_columns
 
 CORNERS = ["typ", "slow"]
 SWEEP_END = 1.5e-3
@@ -46,29 +47,7 @@ class CompareError(Exception):
 
 def load_sweep(path):
     """Rows of photocurrent, I_D4 of p and n, V_GS - V_th of p and n."""
-    rows = []
-    try:
-        handle = open(path)
-    except OSError as error:
-        raise CompareError(f"cannot read sweep {path}: {error}")
-    with handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != SWEEP_COLUMNS:
-                raise CompareError(f"{path}:{number}: expected {SWEEP_COLUMNS} columns, got {len(fields)}")
-            try:
-                row = [float(field) for field in fields]
-            except ValueError:
-                raise CompareError(f"{path}:{number}: not a number: {line.strip()!r}")
-            if not all(math.isfinite(value) for value in row):
-                raise CompareError(f"{path}:{number}: not finite")
-            if rows and row[0] <= rows[-1][0]:
-                raise CompareError(f"{path}:{number}: photocurrent does not rise")
-            rows.append(row)
-    if len(rows) < 3:
-        raise CompareError(f"{path}: only {len(rows)} points")
+    rows = read_columns(path, SWEEP_COLUMNS, CompareError, minimum=3, order="rising")
     if abs(rows[0][0]) > 1e-9 or rows[-1][0] < SWEEP_END * (1 - 1e-6):
         raise CompareError(f"{path}: sweep runs from {rows[0][0]:.4g} to {rows[-1][0]:.4g} A, "
                            f"not from 0 to {SWEEP_END:g} A")
