@@ -2,7 +2,6 @@
 # test_model.py : model parameter fits and the Class AB bound
 # =============================================================================
 
-import cmath
 import math
 import os
 import sys

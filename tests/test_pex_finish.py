@@ -39,7 +39,7 @@ def test_fingers_of_one_width_merge_with_their_totals():
     assert values["m"] == "3"
     assert values["pre_layout"] == "0"
     # outp side: 1.02 + 0.57 + 0.57 pF over three fingers, vss side 0.57 + 0.57 + 1.02
-    drain, source = merged[0].split()[1], merged[0].split()[3]
+    drain = merged[0].split()[1]
     outp_area = values["ad"] if drain == "outp" else values["as"]
     assert float(outp_area) == pytest.approx(2.16e-12 / 3)
     assert float(values["pd"]) + float(values["ps"]) == pytest.approx((13.44e-6 + 13.44e-6) / 3)
