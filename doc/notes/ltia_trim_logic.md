@@ -74,7 +74,7 @@ This unit is built in ltia_bias (MNSC, switched by comp_en, design review findin
 | Corner | Plain search | +4 uA | -4 uA |
 |---|---|---|---|
 | typ | code 31, +0.520 mV, 0.515 steps | code 51, +0.314 mV, 0.311 steps | code 11, +0.752 mV, 0.744 steps |
-| slow | not run | code 51, +0.013 mV, 0.012 steps | code 12, +0.041 mV, 0.036 steps |
+| slow | code 31, +0.545 mV, 0.481 steps | code 51, +0.013 mV, 0.012 steps | code 12, +0.041 mV, 0.036 steps |
 | fast | code 31, +0.446 mV, 0.528 steps | code 52, +0.363 mV, 0.429 steps | code 10, +0.537 mV, 0.635 steps |
 
 With no shift the offset at code 32 is half a step below zero, because the DAC's zero lies between codes 31 and 32, so the trimmed offset is about half a step either way and the noise picks the side. At -4 uA at typ and fast the search kept the code below the best one. The output at the best code with the unit on was only 0.2 and 0.1 mV above zero, and the single comparison of bit 2 fell the other way in the noise (0.26 and 0.30 mV rms at the output). Half a step either way is therefore not held by one search with noise, as finding 19 showed, and the rows hold the residual to one step. The noiseless searches of the logic bench, run around the model, end at the rounded code exactly.
@@ -83,7 +83,7 @@ With no shift the offset at code 32 is half a step below zero, because the DAC's
 
 - trim_start drives an asynchronous set, so the OpenROAD flow must treat the path from the capture flop into its synchroniser as asynchronous. The flow was not run with this RTL.
 - Metastability cannot be shown in Icarus. The 20 ns between the comparator's reset edge and the read rests on the comparator's decision row and on its latch resolving within that time.
-- The 24 mismatch samples of offset_trimmed and the channel bench were not run with the new search. The power bench at typ gave 5.98 mW with trim_done at 710 ns.
+- The channel bench was not run with the centring unit outside CI. The 24 mismatch samples of offset_trimmed with it gave 1.13 mV worst and 1.17 mV sigma before trim (`signoff sim signoff/ltia.toml trim --corner typ -j 3` at commit 76c833c).
 
 ## 8 Testbench on the Model
 
