@@ -52,3 +52,16 @@ R = 1/9 is now built as unit counts: M4 is nine units of two 3.5 um fingers and 
 The design with R = 1/10 gave 19.61, 40.26 and 16.0 on the same benches. The larger RK raises the rebound at fast, and the longer channel of M7 and M9 takes it back, so the built design gives the same eye at typ and a slightly better one at slow and fast.
 
 RK holds 0.82 at typ and slow, also over the eight mismatch samples at typ (rk_0 at most 0.778, rk_500u at most 0.8197). At fast it does not. rk_500u is 0.925 nominal, and the mismatch rows run at fast outside CI (`signoff sim signoff/ltia.toml classab --corner fast`, eight samples) gave rk_0 from 0.801 to 0.842 and rk_500u from 0.907 to 0.960. Every figure stays under 1, so the bias cannot run away, and the CMFB holds I_D4 whatever RK is. The cause is section 5's: M4 of the heavy half near the edge of saturation, and the drain of M6 at the M7 diode voltage, 0.15 V above the output at fast.
+
+## 7 RK at Slow and the Model's Class AB Bound
+
+The model's cut-off photocurrent uses the R and K measured on the transistors, so the row model_classab_bound misses at slow (5.6%) because RK there is 0.682 against the 0.778 of R = 1/9 and K = 7. Three changes of the schematic core were run to raise RK at slow, each with `signoff sim signoff/ltia.toml classab model --corner slow,fast --samples 0 --schematic` in a throw-away copy of commit bbbf478 (the product itself is unchanged). The results are given below.
+
+| Core | rk_0 slow | rk_0 fast | rk_500u fast | bound error slow (%) | bound error fast (%) | model bandwidth error fast (%) |
+|---|---|---|---|---|---|---|
+| as built | 0.682 | 0.814 | 0.925 | 5.61 | 2.14 | 5.85 |
+| M6 7.6 um (R up by 8.6%) | 0.743 | 0.884 | 0.997 | 1.13 | 7.28 | 6.83 |
+| M7 24 um and M9 168 um (both 1.2 times) | 0.691 | 0.823 | 0.938 | 4.89 | 2.79 | 4.78 |
+| M4 and M6 at L = 0.75 um, W 1.5 times | 0.675 | 0.802 | 0.921 | 7.12 | 9.83 | 12.43 |
+
+In every case RK at fast is 1.19 times RK at slow, because the drain of M6 sits at vdd less V_SG of the diode M7 and so moves with the supply and the PMOS threshold, while the drain of M4 sits at V_GS of M4. The longer channel of M4 and M6 did not change that ratio. The project row classab_rk_0 holds RK at fast to 0.82, so RK at slow can reach at most 0.689. The bound error falls to 5% only at RK of about 0.690 at slow (interpolated between the built core and the wider M7 and M9). The two rows therefore leave no window with this transconductor, and the wider M7 and M9, the nearest to both, miss classab_rk_0 at fast by 0.003. A fix needs the drain of M6 held at the drain voltage of M4 (a cascode or a replica of the output), which is a change of the architecture and was not made.
