@@ -50,7 +50,7 @@ The planted fault m9_half_fingers draws M9 with two fingers a unit instead of fo
 
 ## 4 Long Eyes
 
-`make model-eye` runs 79 PRBS7 periods (10,033 bits) at 10 uA, 100 uA, 1 mA and 1.5 mA through the model at each corner and slices them with tools/eye.py. The results, failures included, are in doc/model_eye.md. The model's fall from a clamped run is slower than the transistors', because its clamps discharge the capacitance across Rf only down to their threshold and then Rf alone takes over, while in the circuit the loop pulls the inputs back. The model's strong-packet figures are therefore pessimistic, and they were not fitted to the transistors' eye. At 1 mA the model gives 46.8, 66.8 and 32.8% at typ, slow and fast against 19.6, 39.7 and 15.6% on the extracted core, and at 100 uA 36.4, 53.6 and 29.7% against 33.5, 48.5 and 23.3% (range bench). The 10 uA packets give 1.3 to 4.8% and no wrong bit anywhere. These are the figures of `make model-eye` at commit f7d7277, after the model's DAC was set half a step under zero at code 32 (section 5), which moves the output by -0.5 mV against the +25 mV threshold.
+`make model-eye` runs 79 PRBS7 periods (10,033 bits) at 10 uA, 100 uA, 1 mA and 1.5 mA through the model at each corner and slices them with tools/eye.py. The results, failures included, are in doc/model_eye.md. The model's fall from a clamped run is slower than the transistors', because its clamps discharge the capacitance across Rf only down to their threshold and then Rf alone takes over, while in the circuit the loop pulls the inputs back. The model's strong-packet figures are therefore pessimistic, and they were not fitted to the transistors' eye. On the extracted core at typ the output of the 1 mA packet falls from 730 mV to 120 mV within 1 ns of the end of its first run of seven ones and undershoots to -200 mV before it settles (eye bench of `signoff sim signoff/ltia.toml ac eye noise range --corner typ,slow,fast --samples 0` at commit 3ec37a3). The second stage limits the output there while the input node moves, and the loop swings the output back as soon as the input returns. The model has neither an input node nor an output limit, so it cannot show this fall, and a model with both is the step that would make its strong-packet eyes usable. At 1 mA the model gives 46.8, 66.8 and 32.8% at typ, slow and fast against 19.6, 39.7 and 15.6% on the extracted core, and at 100 uA 36.4, 53.6 and 29.7% against 33.5, 48.5 and 23.3% (range bench). The 10 uA packets give 1.3 to 4.8% and no wrong bit anywhere. These are the figures of `make model-eye` at commit f7d7277, after the model's DAC was set half a step under zero at code 32 (section 5), which moves the output by -0.5 mV against the +25 mV threshold.
 
 tests/test_model_eye.py runs one period at 10 uA through the model and checks that the eye measurement passes it, and fails it when 10 uA of input offset shifts the eye or when the falling edges of the photocurrent come 0.3 of a unit interval late.
 
