@@ -22,6 +22,7 @@ import matplotlib.pyplot as plt
 
 from classab_bound import DESIGN_N, SPEC_K, SPEC_R, cutoff_bound
 from eye import EyeError, load_record
+from printed import number, read_printed
 from wrdata import read_columns
 
 CORNERS = ["typ", "slow", "fast"]
@@ -42,7 +43,6 @@ CURRENTS         = ["id2p", "id2n", "id4p", "id4n", "id6p", "id6n"]
 NOISE_BAND      = (100e3, 250e6 / 10 ** (1 / 50))
 NOISE_TOLERANCE = 0.03
 
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 SAMPLE = re.compile(r"^typ sample (\d+)$")
 
 
@@ -81,33 +81,6 @@ def check_span(path, scale, low, high):
     if scale[0] > low or scale[-1] < high:
         raise PlotError(f"{path} covers {scale[0]:.4g} to {scale[-1]:.4g}, "
                         f"not {low:.4g} to {high:.4g}; the run stopped early or is another run's")
-
-
-def printed(path):
-    """Every 'name = value' line of a run's log, values left as text."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}")
-    found = {}
-    for line in lines:
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = match.group(2)
-    return found
-
-
-def need(found, name, path):
-    if name not in found:
-        raise PlotError(f"{path} prints no {name}")
-    try:
-        value = float(found[name])
-    except ValueError:
-        raise PlotError(f"{path}: {name} is not a number: {found[name]!r}")
-    if not math.isfinite(value):
-        raise PlotError(f"{path}: {name} is not finite")
-    return value
 
 
 def load_packets(path):
@@ -149,10 +122,10 @@ def packet_wave(path, packet):
 
 def ladder_distortion(path, count):
     """Distortion of each rung as the range bench's post script printed it."""
-    found = printed(path)
+    found = read_printed(path, PlotError)
     if f"packet{count + 1}_pwd_pct" in found:
         raise PlotError(f"{path} holds more packets than the ladder's {count}")
-    return [need(found, f"packet{number}_pwd_pct", path) for number in range(1, count + 1)]
+    return [number(found, f"packet{rung}_pwd_pct", path, PlotError) for rung in range(1, count + 1)]
 
 
 def integrated(frequencies, density):
@@ -177,7 +150,7 @@ def noise_density(folder):
         raise PlotError(f"{path}: the density must be positive")
 
     log = os.path.join(folder, "run.log")
-    deck = need(printed(log), "irn_na", log) * 1e-9
+    deck = number(read_printed(log, PlotError), "irn_na", log, PlotError) * 1e-9
     own = integrated(frequencies, density)
     if abs(own / deck - 1) > NOISE_TOLERANCE:
         raise PlotError(f"{path} integrates to {own * 1e9:.2f} nA rms, "
@@ -223,7 +196,7 @@ def starving_sweep(folder):
     least = least_side(currents["id4p"], currents["id4n"])
     bound = cutoff_bound(SPEC_R, SPEC_K, DESIGN_N, quiescent_total(sweep, currents))
     log = os.path.join(folder, "run.log")
-    burst = need(printed(log), "id4_min_ua", log) * 1e-6
+    burst = number(read_printed(log, PlotError), "id4_min_ua", log, PlotError) * 1e-6
     return sweep, least, bound, burst
 
 
@@ -252,9 +225,9 @@ def trim_offsets(spec, samples=TRIM_SAMPLES):
     offsets = []
     for sample in range(1, samples + 1):
         log = os.path.join(spec, "trim", f"typ_sample_{sample}", "command.log")
-        found = printed(log)
-        before = need(found, "offset_untrimmed_mv", log)
-        after = need(found, "residual_mv", log)
+        found = read_printed(log, PlotError)
+        before = number(found, "offset_untrimmed_mv", log, PlotError)
+        after = number(found, "residual_mv", log, PlotError)
         if not math.isclose(abs(after), magnitudes[sample], rel_tol=1e-4, abs_tol=1e-6):
             raise PlotError(f"{log}: residual_mv {after} disagrees with {magnitudes[sample]} in {table}")
         offsets.append((before, after))

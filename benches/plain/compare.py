@@ -9,7 +9,6 @@ Nothing is written unless every bench printed every figure at every corner.
 """
 
 import argparse
-import math
 import os
 import subprocess
 import sys
@@ -19,6 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 from classab_bound import cutoff_bound, plain_cutoff_bound
+from printed import number, read_printed
 from wrdata import read_columns
 
 CORNERS = ["typ", "slow"]
@@ -82,28 +82,8 @@ def cutoff(points):
 
 def read_figures(path, names):
     """Every named 'name = value' figure of a bench log, as numbers."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise CompareError(f"cannot read {path}: {error}")
-    printed = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) == 3 and fields[1] == "=":
-            printed[fields[0]] = fields[2]
-    figures = {}
-    for name in names:
-        if name not in printed:
-            raise CompareError(f"{path}: no {name}")
-        try:
-            value = float(printed[name])
-        except ValueError:
-            raise CompareError(f"{path}: {name} is not a number: {printed[name]!r}")
-        if not math.isfinite(value):
-            raise CompareError(f"{path}: {name} is not finite")
-        figures[name] = value
-    return figures
+    found = read_printed(path, CompareError)
+    return {name: number(found, name, path, CompareError) for name in names}
 
 
 def corner_figures(folder, corner):
