@@ -255,7 +255,7 @@ Every figure above is from the schematic of the macro (spice/ltia.sp with the re
 
     {provenance['command']}
 
-The run folders are {provenance['product']} (Class AB) and {provenance['plain']} (plain).
+FOLDER was one folder for the product and another for the plain design.
 """
 
 
@@ -308,11 +308,6 @@ def commit():
     return f"commit {head.stdout.strip()}" + (" (with uncommitted changes)" if dirty else "")
 
 
-def shown(path):
-    path = os.path.abspath(path)
-    return os.path.relpath(path, ROOT) if path.startswith(ROOT + os.sep) else path
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--product", required=True, help="signoff run folder of the product")
@@ -324,8 +319,7 @@ def main(argv=None):
     try:
         product = design(args.product, transconductor=True)
         plain = design(args.plain, transconductor=False)
-        provenance = {"commit": commit(), "command": args.command,
-                      "product": shown(args.product), "plain": shown(args.plain)}
+        provenance = {"commit": commit(), "command": args.command}
         text = document(product, plain, provenance)
     except CompareError as error:
         print(f"compare: {error}", file=sys.stderr)

@@ -55,4 +55,4 @@ Every figure above is from the schematic of the macro (spice/ltia.sp with the re
 
     signoff sim benches/plain/plain.toml id4sweep eye overload loop --corner typ,slow --samples 0 --schematic -j 2 --out FOLDER
 
-The run folders are /work/runs/plain_runs/final/product (Class AB) and /work/runs/plain_runs/final/plain (plain).
+FOLDER was one folder for the product and another for the plain design.
