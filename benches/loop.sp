@@ -5,7 +5,11 @@ LTIA loop stability by Tian's method
 
 * The TIA loop is broken between each feedback resistor and its input, driven
 * in differential mode. The common-mode loop is broken between the CMFB output
-* and the M5 gates. tools/loop.py turns the four runs into return ratios.
+* and the M5 gates. tools/loop.py turns each pair of runs into a return ratio.
+*
+* During the trim search the TIA runs at 0 mA with the comparator connected,
+* so the TIA loop at 0 mA is measured with the comparator disabled, in reset
+* (comp_en high, comp_clk low) and evaluating (both high).
 
 .include $ROOT/spice/ltia.sp
 .include $ROOT/benches/parts/photodiode.sp
@@ -17,9 +21,13 @@ vdrive drive 0 dc 0
 xphoto inp inn drive photodiode
 xdut   vdd 0 inp inn outp outn fbp fbn vb5_drive vb5
 +      comp_clk comp_en comp_out code5 code4 code3 code2 code1 code0 ltia_blocks
-xpins  vdd 0 code5 code4 code3 code2 code1 code0 comp_clk comp_en static_pins
 cloadp outp 0 100f
 cloadn outn 0 100f
+
+* code 32 from tie cells, comparator pins from the sources below
+xpins  vdd 0 code5 code4 code3 code2 code1 code0 clk_tie en_tie static_pins
+ven    comp_en  0 dc 0
+vclk   comp_clk 0 dc 0
 
 * break points
 vtia_p fbp       inp dc 0 ac 0 0
@@ -29,20 +37,32 @@ itia_n 0         inn dc 0 ac 0 180
 vcm    vb5_drive vb5 dc 0 ac 0
 icm    0         vb5 dc 0 ac 0
 
+* A decided latch for the evaluating comparator, where the symmetric solution
+* is also an operating point
+.nodeset v(xdut.xcomp.lp)=0 v(xdut.xcomp.ln)={vdd}
+
 .control
 set num_threads=1
 set wr_singlescale
+op
+let supply = v(vdd)
+set supply = "$&supply"
 
-* Plots are named in order (ac1 to ac8), so each second run can reach the
-* vectors of the first.
+* Each first run's plot is kept in first, so the second run can reach its
+* vectors.
 
-* no photocurrent
+* -----------------------------------------------------------------------------
+* No photocurrent
+* -----------------------------------------------------------------------------
+
+* TIA loop, comparator disabled
 alter vdrive dc = 0
 alter @vtia_p[acmag] = 1
 alter @vtia_n[acmag] = 1
 ac dec 40 1k 20g
 let v1 = (v(inp) - v(inn)) / 2
 let i1 = (i(vtia_p) - i(vtia_n)) / 2
+set first = $curplot
 alter @vtia_p[acmag] = 0
 alter @vtia_n[acmag] = 0
 alter @itia_p[acmag] = 1
@@ -50,29 +70,87 @@ alter @itia_n[acmag] = 1
 ac dec 40 1k 20g
 let v2 = (v(inp) - v(inn)) / 2
 let i2 = (i(vtia_p) - i(vtia_n)) / 2
-wrdata tia_0 real(ac1.v1) imag(ac1.v1) real(ac1.i1) imag(ac1.i1) real(v2) imag(v2) real(i2) imag(i2)
+wrdata tia_0_disabled real({$first}.v1) imag({$first}.v1) real({$first}.i1) imag({$first}.i1) real(v2) imag(v2) real(i2) imag(i2)
 alter @itia_p[acmag] = 0
 alter @itia_n[acmag] = 0
 
+* TIA loop, comparator in reset
+alter ven dc = $supply
+alter @vtia_p[acmag] = 1
+alter @vtia_n[acmag] = 1
+ac dec 40 1k 20g
+let v1 = (v(inp) - v(inn)) / 2
+let i1 = (i(vtia_p) - i(vtia_n)) / 2
+set first = $curplot
+alter @vtia_p[acmag] = 0
+alter @vtia_n[acmag] = 0
+alter @itia_p[acmag] = 1
+alter @itia_n[acmag] = 1
+ac dec 40 1k 20g
+let v2 = (v(inp) - v(inn)) / 2
+let i2 = (i(vtia_p) - i(vtia_n)) / 2
+wrdata tia_0_reset real({$first}.v1) imag({$first}.v1) real({$first}.i1) imag({$first}.i1) real(v2) imag(v2) real(i2) imag(i2)
+alter @itia_p[acmag] = 0
+alter @itia_n[acmag] = 0
+
+* TIA loop, comparator evaluating
+* The latch holds a decision while clk is high. Gmin and source stepping lose
+* the nodeset and end on the symmetric solution, so they are off for this
+* state, and the run stops on an undecided latch, whose input capacitance
+* belongs to no real state.
+alter vclk dc = $supply
+option gminsteps=0 srcsteps=0
+op
+let latch_split = abs(v(xdut.xcomp.lp) - v(xdut.xcomp.ln))
+if latch_split < $supply / 2
+  echo "loop: the comparator latch is undecided at the operating point"
+  quit 1
+end
+alter @vtia_p[acmag] = 1
+alter @vtia_n[acmag] = 1
+ac dec 40 1k 20g
+let v1 = (v(inp) - v(inn)) / 2
+let i1 = (i(vtia_p) - i(vtia_n)) / 2
+set first = $curplot
+alter @vtia_p[acmag] = 0
+alter @vtia_n[acmag] = 0
+alter @itia_p[acmag] = 1
+alter @itia_n[acmag] = 1
+ac dec 40 1k 20g
+let v2 = (v(inp) - v(inn)) / 2
+let i2 = (i(vtia_p) - i(vtia_n)) / 2
+wrdata tia_0_evaluate real({$first}.v1) imag({$first}.v1) real({$first}.i1) imag({$first}.i1) real(v2) imag(v2) real(i2) imag(i2)
+alter @itia_p[acmag] = 0
+alter @itia_n[acmag] = 0
+alter vclk dc = 0
+alter ven dc = 0
+option gminsteps=1 srcsteps=1
+
+* common-mode loop
 alter @vcm[acmag] = 1
 ac dec 40 1k 20g
 let v1 = v(vb5)
 let i1 = i(vcm)
+set first = $curplot
 alter @vcm[acmag] = 0
 alter @icm[acmag] = 1
 ac dec 40 1k 20g
 let v2 = v(vb5)
 let i2 = i(vcm)
-wrdata cm_0 real(ac3.v1) imag(ac3.v1) real(ac3.i1) imag(ac3.i1) real(v2) imag(v2) real(i2) imag(i2)
+wrdata cm_0 real({$first}.v1) imag({$first}.v1) real({$first}.i1) imag({$first}.i1) real(v2) imag(v2) real(i2) imag(i2)
 alter @icm[acmag] = 0
 
+* -----------------------------------------------------------------------------
 * 0.5 mA, clamps conducting
+* -----------------------------------------------------------------------------
+
 alter vdrive dc = 500u
 alter @vtia_p[acmag] = 1
 alter @vtia_n[acmag] = 1
 ac dec 40 1k 20g
 let v1 = (v(inp) - v(inn)) / 2
 let i1 = (i(vtia_p) - i(vtia_n)) / 2
+set first = $curplot
 alter @vtia_p[acmag] = 0
 alter @vtia_n[acmag] = 0
 alter @itia_p[acmag] = 1
@@ -80,7 +158,7 @@ alter @itia_n[acmag] = 1
 ac dec 40 1k 20g
 let v2 = (v(inp) - v(inn)) / 2
 let i2 = (i(vtia_p) - i(vtia_n)) / 2
-wrdata tia_500u real(ac5.v1) imag(ac5.v1) real(ac5.i1) imag(ac5.i1) real(v2) imag(v2) real(i2) imag(i2)
+wrdata tia_500u real({$first}.v1) imag({$first}.v1) real({$first}.i1) imag({$first}.i1) real(v2) imag(v2) real(i2) imag(i2)
 alter @itia_p[acmag] = 0
 alter @itia_n[acmag] = 0
 
@@ -88,11 +166,12 @@ alter @vcm[acmag] = 1
 ac dec 40 1k 20g
 let v1 = v(vb5)
 let i1 = i(vcm)
+set first = $curplot
 alter @vcm[acmag] = 0
 alter @icm[acmag] = 1
 ac dec 40 1k 20g
 let v2 = v(vb5)
 let i2 = i(vcm)
-wrdata cm_500u real(ac7.v1) imag(ac7.v1) real(ac7.i1) imag(ac7.i1) real(v2) imag(v2) real(i2) imag(i2)
+wrdata cm_500u real({$first}.v1) imag({$first}.v1) real({$first}.i1) imag({$first}.i1) real(v2) imag(v2) real(i2) imag(i2)
 .endc
 .end

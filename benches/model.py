@@ -173,7 +173,7 @@ def main():
         transistors = need(run("ac", deck("ac.sp")), ["bw_mhz", "zt_ac_kohm"], "ac.sp")
         noise = need(run("noise", deck("noise.sp")), ["irn_na"], "noise.sp")
         run("loop", deck("loop.sp"))
-        frequencies, runs = loop.load(os.path.join(folder, "tia_0"))
+        frequencies, runs = loop.load(os.path.join(folder, "tia_0_disabled"))
         ratios = [loop.tian(*point) for point in zip(*runs)]
         t0, p1, p2 = loop_poles(frequencies, ratios)
         resistance, capacitance = feedback_network(columns(os.path.join(folder, "feedback.txt"), 2))

@@ -182,3 +182,119 @@ def test_unordered_frequencies_fail(tmp_path):
     rows = rows_for(two_pole(20, 1e6, 1e9))
     rows[10], rows[11] = rows[11], rows[10]
     assert command(f"tia_0={write(tmp_path, rows)}").returncode != 0
+
+
+# -----------------------------------------------------------------------------
+# Known values in the printed figures
+# -----------------------------------------------------------------------------
+
+def printed(stdout):
+    figures = {}
+    for line in stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+        else:
+            name, colon, word = line.partition(": ")
+            figures[name] = word
+    return figures
+
+
+def test_command_prints_the_known_loop(tmp_path):
+    dc, first, second = 20.0, 1e6, 1e9
+    path = write(tmp_path, rows_for(two_pole(dc, first, second)))
+    figures = printed(command(f"tia_0={path}").stdout)
+    margin, crossover = expected_margin(dc, first, second)
+    assert figures["tia_0_dc_return_ratio"] == pytest.approx(dc, rel=0.01)
+    assert figures["tia_0_crossover_mhz"] == pytest.approx(crossover / 1e6, rel=0.03)
+    assert figures["pm_tia_0_deg"] == pytest.approx(margin, abs=1.0)
+
+
+def test_command_prints_the_sign_of_a_positive_loop(tmp_path):
+    path = write(tmp_path, rows_for(two_pole(20, 1e6, 1e9, sign=+1.0)))
+    figures = printed(command(f"cm_0={path}").stdout)
+    assert figures["cm_0_dc_return_ratio"] == pytest.approx(-20.0, rel=0.01)
+    assert figures["cm_0_verdict"] == "wrong sign"
+    assert figures["pm_cm_0_deg"] == loop.FAILED_DEG
+
+
+def test_command_names_a_missing_crossover(tmp_path):
+    path = write(tmp_path, rows_for(two_pole(0.44, 1e6, 1e9)))
+    figures = printed(command(f"tia_500u={path}").stdout)
+    assert figures["tia_500u_crossover"] == "none"
+    assert figures["tia_500u_dc_return_ratio"] == pytest.approx(0.44, rel=0.02)
+    assert figures["pm_tia_500u_deg"] == loop.UNBOUNDED_DEG
+    assert "tia_500u_crossover_mhz" not in figures
+
+
+# -----------------------------------------------------------------------------
+# Worst of several states, in both orders
+# -----------------------------------------------------------------------------
+
+STATES = {"wide": two_pole(100, 1e6, 1e9), "narrow": two_pole(100, 1e6, 100e6)}
+
+
+@pytest.mark.parametrize("order", [("wide", "narrow"), ("narrow", "wide")])
+def test_worst_state_sets_the_margin(tmp_path, order):
+    items = []
+    for state in order:
+        path = tmp_path / f"{state}.txt"
+        path.write_text("".join(" ".join(f"{value:.9e}" for value in row) + "\n"
+                                for row in rows_for(STATES[state])))
+        items.append(f"tia_0.{state}={path}")
+    result = command(*items)
+    assert result.returncode == 0
+    figures = printed(result.stdout)
+    narrow, _ = expected_margin(100, 1e6, 100e6)
+    assert figures["pm_tia_0_narrow_deg"] == pytest.approx(narrow, abs=3.0)
+    assert figures["pm_tia_0_wide_deg"] > narrow + 20
+    assert figures["pm_tia_0_deg"] == figures["pm_tia_0_narrow_deg"]
+    assert figures["tia_0_worst_state"] == "narrow"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_wrong_sign_in_one_state_fails_the_loop(tmp_path, order):
+    gains = [two_pole(20, 1e6, 1e9), two_pole(20, 1e6, 1e9, sign=+1.0)]
+    items = []
+    for k in order:
+        path = tmp_path / f"state{k}.txt"
+        path.write_text("".join(" ".join(f"{value:.9e}" for value in row) + "\n"
+                                for row in rows_for(gains[k])))
+        items.append(f"tia_0.s{k}={path}")
+    figures = printed(command(*items).stdout)
+    assert figures["pm_tia_0_deg"] == loop.FAILED_DEG
+    assert figures["tia_0_worst_state"] == "s1"
+
+
+def test_missing_state_fails_the_loop(tmp_path):
+    path = write(tmp_path, rows_for(two_pole(20, 1e6, 1e9)))
+    result = command(f"tia_0.disabled={path}", f"tia_0.reset={tmp_path / 'absent.txt'}")
+    assert result.returncode != 0
+    assert "pm_tia_0_deg" not in result.stdout
+    assert "pm_tia_0_disabled_deg" in result.stdout
+
+
+def test_garbled_state_fails_the_loop(tmp_path):
+    good = write(tmp_path, rows_for(two_pole(20, 1e6, 1e9)))
+    bad = tmp_path / "bad.txt"
+    lines = good.read_text().splitlines()
+    lines[3] = lines[3].replace("e", "x", 1)
+    bad.write_text("\n".join(lines) + "\n")
+    result = command(f"tia_0.reset={bad}", f"tia_0.disabled={good}")
+    assert result.returncode != 0
+    assert "pm_tia_0_deg" not in result.stdout
+
+
+@pytest.mark.parametrize("items", [
+    ["tia_0"],
+    ["=loop.txt"],
+    ["tia_0.=loop.txt"],
+    ["tia_0=loop.txt", "tia_0.reset=loop.txt"],
+    ["tia_0.reset=loop.txt", "tia_0.reset=loop.txt"],
+])
+def test_malformed_names_fail(tmp_path, items):
+    write(tmp_path, rows_for(two_pole(20, 1e6, 1e9)))
+    items = [item.replace("loop.txt", str(tmp_path / "loop.txt")) for item in items]
+    result = command(*items)
+    assert result.returncode != 0
+    assert "pm_" not in result.stdout

@@ -17,6 +17,9 @@ plus the phase of T, unwrapped from DC, at each downward unity crossing, and
 the smallest is reported. A loop whose return ratio never reaches 1 with the
 negative-feedback sign has an unbounded margin and is reported as 180 degrees
 with its peak return ratio. A wrong sign, or no loop at all, reports -180.
+
+A loop measured in several states (NAME.STATE=FILE) reports each state and
+takes the worst margin as its own.
 """
 
 import argparse
@@ -91,31 +94,74 @@ def analyse(frequencies, ratios):
     return result
 
 
+def measure(path):
+    frequencies, (v1, i1, v2, i2) = load(path)
+    ratios = [tian(*values) for values in zip(v1, i1, v2, i2)]
+    return analyse(frequencies, ratios)
+
+
+def report(name, result):
+    print(f"{name}_dc_return_ratio = {result['dc']:.4g}")
+    print(f"{name}_peak_return_ratio = {result['peak']:.4g}")
+    if result["crossover_hz"] is None:
+        print(f"{name}_crossover: none")
+    else:
+        print(f"{name}_crossover_mhz = {result['crossover_hz'] / 1e6:.4g}")
+    print(f"{name}_verdict: {result['verdict']}")
+    print(f"pm_{name}_deg = {result['pm_deg']:.2f}")
+
+
+def worst(results):
+    """The state of least margin, the first of equals."""
+    return min(results, key=lambda state: results[state]["pm_deg"])
+
+
+def loops(items):
+    """NAME=FILE, or NAME.STATE=FILE for each state of one loop, in order."""
+    grouped = {}
+    for item in items:
+        label, _, path = item.partition("=")
+        name, dot, state = label.partition(".")
+        if not name or not path or (dot and not state):
+            raise LoopError(f"expected NAME=FILE or NAME.STATE=FILE, got {item!r}")
+        states = grouped.setdefault(name, {})
+        if state in states or (state and "" in states) or (not state and states):
+            raise LoopError(f"{label} given twice or both with and without states")
+        states[state] = path
+    return grouped
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("data", nargs="+", help="NAME=FILE for each broken loop")
+    parser.add_argument("data", nargs="+",
+                        help="NAME=FILE for each broken loop, or NAME.STATE=FILE for each state of one, "
+                             "whose margin is then the worst of its states")
     args = parser.parse_args(argv)
+    try:
+        grouped = loops(args.data)
+    except LoopError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+
     failed = False
-    for item in args.data:
-        name, _, path = item.partition("=")
-        if not name or not path:
-            print(f"loop: expected NAME=FILE, got {item!r}", file=sys.stderr)
-            return 1
-        try:
-            frequencies, (v1, i1, v2, i2) = load(path)
-            ratios = [tian(*values) for values in zip(v1, i1, v2, i2)]
-            result = analyse(frequencies, ratios)
-        except LoopError as error:
-            print(f"loop: {name}: {error}", file=sys.stderr)
-            failed = True
+    for name, states in grouped.items():
+        results = {}
+        for state, path in states.items():
+            label = f"{name}_{state}" if state else name
+            try:
+                results[state] = measure(path)
+            except LoopError as error:
+                print(f"loop: {label}: {error}", file=sys.stderr)
+                failed = True
+                continue
+            report(label, results[state])
+        if len(results) < len(states):
             continue
-        print(f"{name}_dc_return_ratio = {result['dc']:.4g}")
-        print(f"{name}_peak_return_ratio = {result['peak']:.4g}")
-        if result["crossover_hz"] is not None:
-            print(f"{name}_crossover_mhz = {result['crossover_hz'] / 1e6:.4g}")
-        print(f"{name}_verdict: {result['verdict']}")
-        print(f"pm_{name}_deg = {result['pm_deg']:.2f}")
+        if "" not in states:
+            state = worst(results)
+            print(f"{name}_worst_state: {state}")
+            print(f"pm_{name}_deg = {results[state]['pm_deg']:.2f}")
     return 1 if failed else 0
 
 
