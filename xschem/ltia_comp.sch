@@ -16,25 +16,25 @@ C {ipin.sym} 400 -120 0 0 {name=p6 lab=en}
 C {opin.sym} 480 -120 0 0 {name=p7 lab=out}
 T {input switches and parking} -40 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=inp}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tgp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=gp}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {long L passes 0.72 V at slow, width held down by the TIA rebound at fast} 130 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2 l=0.3u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=inp}
+C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=tgp}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=enb}
 C {lab_pin.sym} 620 30 0 1 {name=l7 lab=gp}
 C {lab_pin.sym} 620 0 0 1 {name=l8 lab=vdd}
 T {passes the high common mode, L of 0.3 um for less dL offset} 730 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l9 lab=inn}
+C {lab_pin.sym} 1220 -30 0 1 {name=l9 lab=tgn}
 C {lab_pin.sym} 1180 0 0 0 {name=l10 lab=en}
 C {lab_pin.sym} 1220 30 0 1 {name=l11 lab=gn}
 C {lab_pin.sym} 1220 0 0 1 {name=l12 lab=vss}
 T {matches M1} 1330 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M4 l=0.3u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 1 {name=l13 lab=inn}
+C {lab_pin.sym} 1820 -30 0 1 {name=l13 lab=tgn}
 C {lab_pin.sym} 1780 0 0 0 {name=l14 lab=enb}
 C {lab_pin.sym} 1820 30 0 1 {name=l15 lab=gn}
 C {lab_pin.sym} 1820 0 0 1 {name=l16 lab=vdd}
@@ -51,6 +51,15 @@ C {lab_pin.sym} 2980 0 0 0 {name=l22 lab=enb}
 C {lab_pin.sym} 3020 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 3020 0 0 1 {name=l24 lab=vss}
 T {parks gn at vss, pair off} 3130 -20 0 0 0.2 0.2 {}
+T {input isolation} 3600 -90 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 3600 0 0 0 {name=R1 w=2u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3600 -30 0 1 {name=l300 lab=inp}
+C {lab_pin.sym} 3600 30 0 1 {name=l301 lab=tgp}
+T {2 kOhm, hides the pair from the TIA loop near crossover} 3660 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4200 0 0 0 {name=R2 w=2u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4200 -30 0 1 {name=l302 lab=inn}
+C {lab_pin.sym} 4200 30 0 1 {name=l303 lab=tgn}
+T {matches R1, 32 um2 for matching} 4260 -20 0 0 0.2 0.2 {}
 T {control inverters} -40 130 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l25 lab=vdd}
@@ -443,3 +452,11 @@ C {sg13g2_pr/cap_cpara.sym} 2100 2660 0 0 {name=C14 model=cparasitic C=2f spicep
 C {lab_pin.sym} 2100 2630 0 1 {name=l225 lab=qb}
 C {lab_pin.sym} 2100 2690 0 1 {name=l226 lab=vss}
 T {short} 2160 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 2660 0 0 {name=C15 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 2400 2630 0 1 {name=l304 lab=tgp}
+C {lab_pin.sym} 2400 2690 0 1 {name=l305 lab=vss}
+T {resistor to gates} 2460 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2700 2660 0 0 {name=C16 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 2700 2630 0 1 {name=l306 lab=tgn}
+C {lab_pin.sym} 2700 2690 0 1 {name=l307 lab=vss}
+T {resistor to gates} 2760 2700 0 0 0.2 0.2 {}
