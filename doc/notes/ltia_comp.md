@@ -8,6 +8,8 @@ The input pair is NMOS because the output common mode of the macro is V_GS of th
 
 While comp_en is high, the transmission gates M1 to M4 connect outp and outn to the pair gates gp and gn. While comp_en is low they are open and M5 and M6 park both gates at vss, so the pair is off. The NMOS half of each gate uses a 0.5 um channel, whose lower threshold keeps it conducting at 0.72 V with a 1.08 V supply.
 
+Each input reaches its transmission gate through a 2 kOhm rppd (R1, R2). Above about 100 MHz the branch looks like the resistor, so the pair's capacitance is hidden from the TIA loop at its crossover, and the gates' junctions are hidden while comp_en is low. Without the resistors the TIA margin at 0 mA fell to 48 degrees at fast with the comparator in reset (note "Comparator Load on the TIA Loop"). The time constant of a code step at the gates is then about 2 ns, against the 10 ns between a code change and the strobe.
+
 The StrongARM resets while comp_clk is low. M18 to M21 precharge dp, dn, lp and ln to vdd, and the tail M11 is off. On the rising edge M11 turns on through the local buffer M9, M10, M40 and M41, the pair discharges dp and dn, and once they are a threshold below lp and ln the latch NMOS M14 and M15 pass the difference up until the latch PMOS M16 and M17 close the loop. The node lp ends low when v(inp) > v(inn). The inverters M22 to M25 have weak PMOS and trip only near the bottom of the swing, so the common-mode fall of lp and ln before regeneration never reaches the SR latch. The latch holds comp_out through the reset phase until the next rising edge.
 
 Each side of the input pair is built from eight unit devices of 20 um by 1 um (160 um2). The kit draws its 2 nm length variation once per instance, whatever the width, so the units must be drawn as one common-centroid array. The 1 um channel gives four times the W/L of 2 um in the same area, which keeps the pair nearer weak inversion at high common mode and so raises the gain ahead of the latch, and it decides faster at 0.40 V (note "Comparator offset at the slow corner"). The tail M11 (2 / 0.5 um) is a switch at low common mode and limits the pair current at high common mode, where the pair would otherwise run in strong inversion with little gain ahead of the latch.
@@ -36,6 +38,7 @@ The device sizes and the reason for each are given in the following table. All d
 
 | Device | Type | W / L, fingers | Reason |
 |---|---|---|---|
+| R1, R2 | rppd | 2 / 16 | 2 kOhm, hide the pair's capacitance from the TIA loop near its crossover; 32 um2 so that their mismatch adds under 0.1 mV |
 | M1, M3 | nmos | 12 / 0.5, 2 | transmission gate, low threshold of the long channel passes 0.72 V at 1.08 V; wider gates cut the kick offset but load the TIA outputs ("Comparator Load and the Rebound at Fast") |
 | M2, M4 | pmos | 24 / 0.3, 2 | transmission gate, passes the high common mode, 0.3 um for less offset from the length variation |
 | M5, M6 | nmos | 0.3 / 0.13, 1 | park the gates at vss while comp_en is low |
@@ -53,7 +56,7 @@ The device sizes and the reason for each are given in the following table. All d
 | M28, M29, M32, M33 | nmos | 0.5 / 0.13, 1 | NOR SR latch |
 | M34, M35 | pmos, nmos | 2 and 1 / 0.13, 1 | output inverter for a standard-cell input |
 
-The estimated wire loads are 8 fF on gp, gn and tail, 6 fF on dp, dn, lp and ln, 6 fF on clkb and clki, and 2 fF on enb, set, reset, q and qb.
+The estimated wire loads are 4 fF on tgp and tgn (between each resistor and its gate), 8 fF on gp, gn and tail, 6 fF on dp, dn, lp and ln, 6 fF on clkb and clki, and 2 fF on enb, set, reset, q and qb.
 
 ## 4 Benches
 
@@ -76,7 +79,18 @@ One offset run takes about 30 s of CPU and one decision run about 27 s, so the t
 
 ## 5 Measured Performance
 
-All figures in the following table come from the schematic with estimated wire loads. Runs named signoff sim use signoff/ltia.toml.
+All figures in this section come from the schematic with estimated wire loads. Runs named signoff sim use signoff/ltia.toml. The rows run again after R1 and R2 were added (commit 29d72d1) are given in the following table.
+
+| Figure | Value | Run |
+|---|---|---|
+| Offset sigma at typ, 0.55 V | 0.557 mV | `signoff sim signoff/ltia.toml comp --corner typ --samples 24`, 24 samples |
+| Offset mean, range at typ | -0.005 mV, -0.90 to +1.14 mV | same run |
+| Decision time at typ | 4.90 ns at 0.40 V, 3.36 ns at 0.56 V, 2.93 ns at 0.72 V | `signoff sim signoff/ltia.toml decision --corner typ,slow,fast --samples 0` |
+| Decision time at slow | 7.29 ns at 0.40 V, 4.42 ns at 0.56 V, 3.97 ns at 0.72 V | same run |
+| Decision time at fast | 4.70 ns at 0.40 V, 3.32 ns at 0.56 V, 2.76 ns at 0.72 V | same run |
+| Trip shift with 5 fF more on one input | 0.176 mV typ, 0.165 mV slow, 0.176 mV fast | same run |
+
+The series resistors raised the offset sigma at typ from 0.411 to 0.557 mV and the slow decision at 0.40 V from 6.68 to 7.29 ns, because the strobe's gate current now flows through 2 kOhm more on each side. The offset at slow, the decision time in mismatch and the trim search were not run again. The figures below are from the design before R1 and R2 (commit 1e338b3).
 
 | Figure | Value | Run |
 |---|---|---|
@@ -114,12 +128,14 @@ The following failures were met while sizing the block, each with its cause and 
 3. A tail of 1 / 1 um, meant to keep the pair in weak inversion at high common mode, stretched the decision at slow and 0.40 V to 7.5 ns (0.1 mV, plain ngspice, pair of 20 / 1 um units). The tail is 2 / 0.5 um, which gives 5.1 ns.
 4. Latch NMOS of 8 / 1 um, meant to reduce their mismatch, lowered their threshold and with it the gain ahead of the latch. The trip point sigma at 0.72 V stayed at 1.1 mV (8 samples, plain ngspice) and the slow decision at 0.40 V grew to 7.6 ns. The latch NMOS keep their 0.5 um channel.
 5. A pair of six 10 / 2 um units a side with the four-times latch, as design review finding 16 suggested, decided in 7.76 ns at slow and 0.40 V, and its offset sigma at slow and 0.72 V was still 0.96 mV, because the transmission gates turn the strobe's gate current into offset there. The pair now uses 1 um units and the gates are wider (note "Comparator offset at the slow corner").
+6. With the transmission gates alone between the TIA outputs and the pair, the TIA margin at 0 mA with the comparator in reset was 50.5 degrees at typ and 48.1 degrees at fast, against 55. The pair's capacitance sat behind about 1 kOhm of gate resistance, whose pole fell near the loop's crossover. R1 and R2 were added (note "Comparator Load on the TIA Loop").
 
 ## 7 Open Items and Checks Not Run
 
 - The 24 fixed seeds read low. The sum of sensitivities over every kit mismatch parameter gives 0.50 and 0.63 mV at slow and 0.56 and 0.72 V, and for the first cell it gave 0.95 mV at typ where the seeds gave 0.76 mV. The comparator_offset row judges only the seeds.
 - The gate difference left from the previous decision (0.17 to 0.25 mV, section 5) comes from the larger input capacitance. It adds to the error of the trim search near the trip point, where the TIA's output noise of about 0.8 mV rms is larger.
-- The input capacitance is 0.64 pF while clk is low and 2.0 pF while evaluating, against 0.3 pF in the plan. The trim search settles the front end for 10 ns with clk low, so the 0.64 pF applies. The TIA's loop with this load was seen only through the trim bench (code 31 at typ and slow, as before) on the core's schematic.
+- The input capacitance is 0.64 pF while clk is low and 2.0 pF while evaluating, against 0.3 pF in the plan. The loop bench measures the TIA loop with the comparator in reset. The evaluating state is not measured, because ngspice reaches no decided latch as an operating point at every corner (note "Comparator Load on the TIA Loop", section 4).
+- The trim and trimshift benches were not run again after R1 and R2 were added. The figures of section 5 from before R1 and R2 are marked as such.
 - The common-mode kick at the reset edge is about six times that of the PMOS cell (+328 against +55 mV at typ), and a 1% mismatch of the source resistors moves the offset by 0.19 mV. The outp and outn loads at the comparator must match to about 1 fF (design review finding 15).
 - The channel bench and the trim bench with mismatch were not rerun with the new sizes.
 - The benefit of the unit split rests on independent length errors between units, which the kit's model assumes and no run here can confirm.

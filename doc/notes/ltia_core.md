@@ -139,7 +139,20 @@ The TIA loop is cut at both inputs in differential mode and the CMFB loop at vb5
 | CMFB, margin (deg) | 84.4 | 86.3 | 82.5 | 91.6 | unbounded (peak 0.35) | 86.4 |
 | RK, larger half | 0.688 | 0.625 | 0.745 | 0.739 | 0.583 | 0.848 |
 
-The table is from the loop bench on the schematic. The closed-loop common-mode transimpedance from both inputs to the output common mode (a plain ngspice AC deck of the macro) was 45 Ohm at DC with a peak of 1.20 kOhm near 65 MHz at typ for the design before the range work, against 0.34 kOhm and 5.9 kOhm near 26 MHz for the first cut. It was not run again after the range work.
+The table is from the loop bench on the schematic. At slow with 0.5 mA DC both rows pass only because the loops have no gain left (DC return ratios of 0.44 and 0.35), so they say nothing about stability there. The rows at 0 mA are the ones the design must earn at slow. The loop bench prints the DC return ratio, the peak and the crossover (or none) beside every margin.
+
+During the trim search the TIA runs at 0 mA with comp_en high, so the loop bench also measures the TIA loop with the comparator in reset (comp_clk low), and pm_tia_0_deg is the worse of the two states. The figures below are from `signoff sim signoff/ltia.toml loop --corner CORNER` at commit 29d72d1, on the extracted core with the schematics of the other blocks.
+
+| State at 0 mA | typ | slow | fast |
+|---|---|---|---|
+| comp_en low, DC return ratio | 10.66 | 12.36 | 8.761 |
+| comp_en low, crossover (MHz), margin (deg) | 403, 56.92 | 424, 58.11 | 364, 56.32 |
+| comp_en high, comp_clk low, crossover (MHz), margin (deg) | 377, 59.49 | 405, 60.36 | 336, 58.85 |
+| TIA at 0.5 mA, DC return ratio, margin (deg) | 1.647, 92.52 | 0.4438, unbounded (peak 0.48) | 1.766, 74.67 |
+| CMFB at 0 mA, crossover (MHz), margin (deg) | 6.7, 82.17 | 6.3, 84.63 | 6.7, 79.66 |
+| CMFB at 0.5 mA, DC return ratio, margin (deg) | 7.14, 92.87 | 0.3128, unbounded (peak 0.31) | 9.384, 86.61 |
+
+Before the series resistors of ltia_comp the reset state gave 50.5 degrees at typ and 48.1 degrees at fast (note "Comparator Load on the TIA Loop"). The evaluating comparator (comp_clk high) is not measured, for the reason given in that note. The closed-loop common-mode transimpedance from both inputs to the output common mode (a plain ngspice AC deck of the macro) was 45 Ohm at DC with a peak of 1.20 kOhm near 65 MHz at typ for the design before the range work, against 0.34 kOhm and 5.9 kOhm near 26 MHz for the first cut. It was not run again after the range work.
 
 ## 7 Recovery from Limiting
 

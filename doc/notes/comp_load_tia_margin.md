@@ -1,0 +1,33 @@
+# Comparator Load on the TIA Loop
+
+## 1 Failure
+
+During the trim search the TIA runs at 0 mA with comp_en high, so the comparator's input pair hangs on outp and outn through the transmission gates. The loop bench used to measure the TIA loop only with comp_en low. With comp_en high and comp_clk low (comparator in reset) the TIA margin at 0 mA was below the 55 degrees of the specification at typ and fast.
+
+| Corner | comp_en low | comp_en high, comp_clk low | Run |
+|---|---|---|---|
+| typ | 57.00 deg at 404 MHz | 50.46 deg at 366 MHz | copy of the loop deck, plain ngspice |
+| slow | 58.15 deg at 426 MHz | 56.46 deg at 385 MHz | copy of the loop deck, plain ngspice |
+| fast | 56.43 deg at 365 MHz | 48.05 deg at 334 MHz | `signoff sim signoff/ltia.toml loop --corner fast`, commit f7604ff |
+
+All figures are from the extracted core with the schematics of the other blocks. The copies of the loop deck were taken from the signoff run folders of commit f7604ff (run.sp and cells.spice) and run in a scratch folder.
+
+## 2 Cause
+
+In reset the pair's gates carry about 0.64 pF a side (section 5 of "ltia_comp"), reached through the on-resistance of the transmission gates. That resistance is near 1 kOhm, so the pole of the gate resistance and the pair capacitance sits close to the loop's crossover, where the load adds the most phase lag to the second stage. Narrowing the gates for the rebound at fast ("Comparator Load and the Rebound at Fast") moved that pole down towards the crossover.
+
+## 3 Fix
+
+An rppd of 2 kOhm (2 um by 16 um) is placed in series with each comparator input, ahead of the transmission gates. Above about 100 MHz the branch looks like the resistor, so the pair's capacitance is hidden at the crossover and the resistor damps the second stage a little. The gates' junctions are hidden too, so the load with comp_en low does not grow. The reset state's time constant rises to about 2 ns, which leaves five time constants in the 10 ns between a code change and the strobe.
+
+Scratch runs at fast with 1 kOhm (1 um by 4 um) gave 57.2 degrees in reset, and 2 kOhm at 1 um or 2 um width gave 58.9 degrees, so the wider resistor was kept for its matching. The figures of the final design are given below, each from `signoff sim signoff/ltia.toml loop --corner CORNER` at commit 29d72d1 on the extracted core.
+
+| Corner | comp_en low | comp_en high, comp_clk low | pm_tia_0_deg |
+|---|---|---|---|
+| typ | 56.92 deg at 403 MHz | 59.49 deg at 377 MHz | 56.92 |
+| slow | 58.11 deg at 424 MHz | 60.36 deg at 405 MHz | 58.11 |
+| fast | 56.32 deg at 364 MHz | 58.85 deg at 336 MHz | 56.32 |
+
+## 4 Evaluating Comparator
+
+While comp_clk is high the latch holds a decision and the pair sits in triode with about 2 pF on each gate. ngspice reaches that state as an operating point only by chance. Gmin stepping ends on the symmetric, undecided solution at every corner, a nodeset is dropped by the stepping, Newton alone fails at typ and slow, and a current drawn out of lp decides the latch at some corners and not at others. The loop bench therefore leaves this state out. Copies of the loop deck on the design before the fix, where a decided latch was reached, gave 55.76 degrees at 296 MHz at typ, 62.43 degrees at 362 MHz at slow and 50.02 degrees at 263 MHz at fast, each above the reset state's margin at the same corner. The fast figure came from Newton alone with gmin and source stepping off, whose fallback is the transient operating point, so it may not be a settled operating point. The larger capacitance is hidden better by the series resistor than the reset state's, but no run of the final design in this state exists.
