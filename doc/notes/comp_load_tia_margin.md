@@ -28,6 +28,8 @@ Scratch runs at fast with 1 kOhm (1 um by 4 um) gave 57.2 degrees in reset, and 
 | slow | 58.11 deg at 424 MHz | 60.36 deg at 405 MHz | 58.11 |
 | fast | 56.32 deg at 364 MHz | 58.85 deg at 336 MHz | 56.32 |
 
+The 1 mA eye at fast gave 15.69% with no extra crossing, and the largest rebound stayed 1.96 mV under the threshold, against 2.81 mV with the gates alone ("Comparator Load and the Rebound at Fast"). Over 8 mismatch samples at fast it stayed 0.31 to 5.18 mV under the threshold, with no extra crossing (`signoff sim signoff/ltia.toml eye --corner fast`, commit 29d72d1, extracted core). The sample 0.31 mV under the threshold leaves little room for more load on outp and outn.
+
 ## 4 Evaluating Comparator
 
 While comp_clk is high the latch holds a decision and the pair sits in triode with about 2 pF on each gate. ngspice reaches that state as an operating point only by chance. Gmin stepping ends on the symmetric, undecided solution at every corner, a nodeset is dropped by the stepping, Newton alone fails at typ and slow, and a current drawn out of lp decides the latch at some corners and not at others. The loop bench therefore leaves this state out. Copies of the loop deck on the design before the fix, where a decided latch was reached, gave 55.76 degrees at 296 MHz at typ, 62.43 degrees at 362 MHz at slow and 50.02 degrees at 263 MHz at fast, each above the reset state's margin at the same corner. The fast figure came from Newton alone with gmin and source stepping off, whose fallback is the transient operating point, so it may not be a settled operating point. The larger capacitance is hidden better by the series resistor than the reset state's, but no run of the final design in this state exists.
