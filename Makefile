@@ -74,7 +74,7 @@ $(BUILD)/gds/ltia_core.gds: layout/ltia_core.tcl layout/extblock.py $(VENV)/inst
 
 # Capacitance extraction with parallel fingers merged, which the macro's
 # benches simulate
-CORE_PORTS := vdd vss inp inn outp outn xp xn vbn vb5 fbp fbn
+CORE_PORTS := vdd vss inp inn outp outn xp xn vbn vb5 fbp fbn vb2_trim vb2
 
 extract: $(BUILD)/pex/ltia_core.spice
 

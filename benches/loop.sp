@@ -21,7 +21,7 @@ LTIA loop stability by Tian's method
 vdd    vdd   0 {vdd}
 vdrive drive 0 dc 0
 xphoto inp inn drive photodiode
-xdut   vdd 0 inp inn outp outn fbp fbn vb5_drive vb5
+xdut   vdd 0 inp inn outp outn fbp fbn vb5_drive vb5 vb2 vb2
 +      comp_clk comp_en comp_out code5 code4 code3 code2 code1 code0 ltia_blocks
 cloadp outp 0 100f
 cloadn outn 0 100f

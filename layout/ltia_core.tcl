@@ -21,7 +21,7 @@ array set device {
   M3n    {nmos 10   0.5   4   sn    vbn   vss   100}
   Mr1    {nmos 10   0.5   2   vb2   icm   sr    100}
   Mrt    {nmos 10   0.5   4   sr    vbn   vss   100}
-  Ma     {nmos 10   0.5   1   vb2   ocm   sa    100}
+  Ma     {nmos 10   0.5   1   vb2_trim ocm sa  100}
   Mb     {nmos 10   0.5   1   db    xcm   sa    100}
   Mat    {nmos 10   0.5   4   sa    vbn   vss   100}
   Dn10   {nmos 10   0.5   1   vss   vss   vss   100}
@@ -44,7 +44,7 @@ array set device {
   M5n    {pmos 5    0.5   6   outn  vb5   vdd   100}
   Mla    {pmos 5    0.5   4   vb2   vb2   vdd   100}
   Mlb    {pmos 5    0.5   1   db    db    vdd   100}
-  Mlc    {pmos 5    0.5   1   vb2   db    vdd   100}
+  Mlc    {pmos 5    0.5   1   vb2_trim db  vdd 100}
   Dp5    {pmos 5    0.5   1   vdd   vdd   vdd   100}
   M7p    {pmos 5    0.75  4   g7p   g7p   vdd   100}
   M7n    {pmos 5    0.75  4   g7n   g7n   vdd   100}
@@ -107,16 +107,16 @@ array set trunk {
   ocm  {-18.0 0.6}    xcm  {18.0 0.6}
   vb2  {-20.0 0.6}    vb5  {20.0 0.6}
   sp   {-22.0 0.6}    sn   {22.0 0.6}
-  icm  {-24.0 0.6}
+  icm  {-24.0 0.6}    vb2_trim {24.0 0.6}
   inp  {-26.0 0.6}    inn  {26.0 0.6}
   fbn  {-28.5 0.6}    fbp  {28.5 0.6}
 }
 
-set ports {vdd vss inp inn outp outn xp xn vbn vb5 fbp fbn}
+set ports {vdd vss inp inn outp outn xp xn vbn vb5 fbp fbn vb2_trim vb2}
 
 # Track order within a zone, bottom up. The supplies and quiet bias nets keep
 # the outputs away from the x nodes and from the input side (inp, fbp).
-set track_order {outp outn vss xp xn g7p g7n sp sn vdd sr sa db vbn vb5 vb2 ocm xcm icm inp inn fbp fbn}
+set track_order {outp outn vss xp xn g7p g7n sp sn vdd sr sa db vbn vb5 vb2 vb2_trim ocm xcm icm inp inn fbp fbn}
 
 proc by_track_order {a b} {
   global track_order

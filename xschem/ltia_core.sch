@@ -19,6 +19,8 @@ C {ipin.sym} -700 340 0 0 {name=p9 lab=vbn}
 C {ipin.sym} -700 370 0 0 {name=p10 lab=vb5}
 C {iopin.sym} -700 400 0 0 {name=p11 lab=fbp}
 C {iopin.sym} -700 430 0 0 {name=p12 lab=fbn}
+C {iopin.sym} -700 460 0 0 {name=p13 lab=vb2_trim}
+C {iopin.sym} -700 490 0 0 {name=p14 lab=vb2}
 T {---- Input pair ------------------------------} -240 70 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1p l=0.5u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l1 lab=xp}
@@ -121,7 +123,7 @@ C {lab_pin.sym} 2100 890 0 1 {name=l57 lab=xcm}
 C {lab_pin.sym} 2100 950 0 1 {name=l58 lab=vss}
 T {matches Cto} 2160 965 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 920 0 0 {name=Ma l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2540 890 0 1 {name=l59 lab=vb2}
+C {lab_pin.sym} 2540 890 0 1 {name=l59 lab=vb2_trim}
 C {lab_pin.sym} 2500 920 0 0 {name=l60 lab=ocm}
 C {lab_pin.sym} 2540 950 0 1 {name=l61 lab=sa}
 C {lab_pin.sym} 2540 920 0 1 {name=l62 lab=vss}
@@ -147,7 +149,7 @@ T {copies the Ma drain voltage} 3840 965 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 920 0 0 {name=Mlc l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 890 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 4180 920 0 0 {name=l76 lab=db}
-C {lab_pin.sym} 4220 950 0 1 {name=l77 lab=vb2}
+C {lab_pin.sym} 4220 950 0 1 {name=l77 lab=vb2_trim}
 C {lab_pin.sym} 4220 920 0 1 {name=l78 lab=vdd}
 T {takes the Mb current out of Mla} 4260 965 0 0 0.15 0.15 {}
 T {---- Second stage and feedback ---------------} -240 1150 0 0 0.3 0.3 {}

@@ -14,7 +14,7 @@ LTIA blocks for the real-number model
 vdd    vdd   0 {vdd}
 vdrive drive 0 dc 0
 xphoto inp inn drive photodiode
-xdut   vdd 0 inp inn outp outn fbp fbn vb5 vb5
+xdut   vdd 0 inp inn outp outn fbp fbn vb5 vb5 vb2 vb2
 +      comp_clk comp_en comp_out code5 code4 code3 code2 code1 code0 ltia_blocks
 xpins  vdd 0 code5 code4 code3 code2 code1 code0 comp_clk comp_en static_pins
 cloadp outp 0 100f
