@@ -5,7 +5,8 @@ LTIA loop stability by Tian's method
 
 * The TIA loop is broken between each feedback resistor and its input, driven
 * in differential mode. The common-mode loop is broken between the CMFB output
-* and the M5 gates. tools/loop.py turns each pair of runs into a return ratio.
+* and the M5 gates, and the stage-1 trim loop between the drains of Ma and Mlc
+* and vb2. tools/loop.py turns each pair of runs into a return ratio.
 *
 * During the trim search the TIA runs at 0 mA with the comparator connected,
 * so the TIA loop at 0 mA is measured with the comparator disabled and in
@@ -21,7 +22,7 @@ LTIA loop stability by Tian's method
 vdd    vdd   0 {vdd}
 vdrive drive 0 dc 0
 xphoto inp inn drive photodiode
-xdut   vdd 0 inp inn outp outn fbp fbn vb5_drive vb5 vb2 vb2
+xdut   vdd 0 inp inn outp outn fbp fbn vb5_drive vb5 vb2_trim vb2
 +      comp_clk comp_en comp_out code5 code4 code3 code2 code1 code0 ltia_blocks
 cloadp outp 0 100f
 cloadn outn 0 100f
@@ -38,6 +39,8 @@ itia_p 0         inp dc 0 ac 0 0
 itia_n 0         inn dc 0 ac 0 180
 vcm    vb5_drive vb5 dc 0 ac 0
 icm    0         vb5 dc 0 ac 0
+vtrim  vb2_trim  vb2 dc 0 ac 0
+itrim  0         vb2 dc 0 ac 0
 
 .control
 set num_threads=1
@@ -107,6 +110,20 @@ let i2 = i(vcm)
 wrdata cm_0 real({$first}.v1) imag({$first}.v1) real({$first}.i1) imag({$first}.i1) real(v2) imag(v2) real(i2) imag(i2)
 alter @icm[acmag] = 0
 
+* trim loop
+alter @vtrim[acmag] = 1
+ac dec 40 1k 20g
+let v1 = v(vb2)
+let i1 = i(vtrim)
+set first = $curplot
+alter @vtrim[acmag] = 0
+alter @itrim[acmag] = 1
+ac dec 40 1k 20g
+let v2 = v(vb2)
+let i2 = i(vtrim)
+wrdata trim_0 real({$first}.v1) imag({$first}.v1) real({$first}.i1) imag({$first}.i1) real(v2) imag(v2) real(i2) imag(i2)
+alter @itrim[acmag] = 0
+
 * -----------------------------------------------------------------------------
 * 0.5 mA, clamps conducting
 * -----------------------------------------------------------------------------
@@ -140,5 +157,18 @@ ac dec 40 1k 20g
 let v2 = v(vb5)
 let i2 = i(vcm)
 wrdata cm_500u real({$first}.v1) imag({$first}.v1) real({$first}.i1) imag({$first}.i1) real(v2) imag(v2) real(i2) imag(i2)
+alter @icm[acmag] = 0
+
+alter @vtrim[acmag] = 1
+ac dec 40 1k 20g
+let v1 = v(vb2)
+let i1 = i(vtrim)
+set first = $curplot
+alter @vtrim[acmag] = 0
+alter @itrim[acmag] = 1
+ac dec 40 1k 20g
+let v2 = v(vb2)
+let i2 = i(vtrim)
+wrdata trim_500u real({$first}.v1) imag({$first}.v1) real({$first}.i1) imag({$first}.i1) real(v2) imag(v2) real(i2) imag(i2)
 .endc
 .end
