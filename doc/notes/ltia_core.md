@@ -8,7 +8,7 @@ Per half circuit, the input device M1 sits on its own tail half M3 of eight tail
 
 The stage-1 current is 0.56 mA a side rather than the 0.70 mA of the architecture's design point, so N is 2.48. The pair still steers up to 0.56 mA, the lower current leaves 23 mV more on the tail, and the macro draws 0.6 mA less. The loop rows at 0.5 mA are met at every corner (section 6).
 
-The first stage sets its own common mode. M2 is driven from vb2, the gate of the diode Mla, which carries the current of a quarter-scale replica of one stage-1 half (Mr1 on two tail units Mrt). M2 is four times Mla, so the replica covers all of I_D1 and the stage-1 current into x does not change with the input common mode. Mr1 has the density of M1 and its gate sits on the real input common mode (icm, sensed by Rip and Rin with the bypass capacitors Cip and Cin). The replica tail therefore sees the drain voltage of M3, and M2 follows every change of the tail current, including the triode region that the tail enters when the common mode falls. A trim pair (Ma, Mb on one tail unit) compares the output common mode with the x common mode through 200 kOhm rhigh sense resistors, which need to match each other but not Rf. Ma adds its current to the Mla diode and Mlc, a copy of the Mlb diode, takes the Mb current out of it, so the trim adds nothing when balanced and can turn M2 off when the output common mode collapses. Cto and Ctx keep this trim below a few megahertz, where it removes the DC error of the replica. vb2 is a node inside the core. Section 9 gives the failures that led to this structure.
+The first stage sets its own common mode. M2 is driven from vb2, the gate of the diode Mla, which carries the current of a quarter-scale replica of one stage-1 half (Mr1 on two tail units Mrt). M2 is four times Mla, so the replica covers all of I_D1 and the stage-1 current into x does not change with the input common mode. Mr1 has the density of M1 and its gate sits on the real input common mode (icm, sensed by Rip and Rin with the bypass capacitors Cip and Cin). The replica tail therefore sees the drain voltage of M3, and M2 follows every change of the tail current, including the triode region that the tail enters when the common mode falls. A trim pair (Ma, Mb on one tail unit) compares the output common mode with the x common mode through 200 kOhm rhigh sense resistors, which need to match each other but not Rf. Ma adds its current to the Mla diode and Mlc, a copy of the Mlb diode, takes the Mb current out of it, so the trim adds nothing when balanced and can turn M2 off when the output common mode collapses. Cto and Ctx were meant to keep this trim below a few megahertz, where it removes the DC error of the replica, but it crosses over at 6.7 to 10.5 MHz (section 6). The drains of Ma and Mlc sit on vb2_trim, a port of their own beside vb2, so that the loop bench can open the trim loop. The top level joins the two. Section 9 gives the failures that led to this structure.
 
 The Rf clamps (120u/0.25u) conduct before the Rl clamps (25u/0.25u), so the TIA loop stays closed while the output is limited and the inputs move little. A 0.25 um clamp has the knee of a 0.5 um clamp of the same width and less than half its gate capacitance when conducting. Cf across each Rf and Cl across each Rl set the damping of the recovery from limiting (section 7). M7 and M9 use 0.75 um channels, which slows the Class AB path just enough to keep the rebound after a strong packet under the threshold at the fast corner. The block is drawn (see "ltia_core Layout"), so its schematic carries no estimated wire loads, which LVS refuses as ideal elements. The figures of sections 4 to 8 were taken with R = 1/10 (M4 of 20 fingers of 3u, M6 of 2, M7 and M9 at 0.7 um) and with the earlier wire loads of 30 fF on the inputs, 20 fF on x and 30 fF on the outputs, and the macro's rows now run on the extracted core. Junction areas are left to the kit, which computes them from w and ng.
 
@@ -25,6 +25,8 @@ The port order of each subcircuit is given below. The bias cell supplies vbn (th
 | ltia_core | vbn | in | tail unit gate (19 unit gates in the core and 2 in ltia_cmfb) |
 | ltia_core | vb5 | in | M5 gates, from ltia_cmfb |
 | ltia_core | fbp, fbn | in | input ends of Rf, Cf and the Rf clamps, joined to inp and inn at the top level |
+| ltia_core | vb2_trim | out | drains of Ma and Mlc, joined to vb2 at the top level |
+| ltia_core | vb2 | in | M2 gates, the Mla diode and the Mr1 drain |
 | ltia_cmfb | vdd, vss | supply | |
 | ltia_cmfb | xp, xn | in | sensed through 20 kOhm each |
 | ltia_cmfb | vcmref | in | reference for the x common mode |
@@ -48,7 +50,7 @@ The sizes and the reason for each are listed below, per side where a device has 
 | Ma, Mb, Mat | 10u, one tail unit (40u, ng=4) | trim pair, 35 uA a side |
 | Mlb, Mlc | 5u | Mlc takes the Mb current out of Mla |
 | Rop, Ron, Rxp, Rxn | rhigh 0.5u x 61.5u, 200 kOhm each | output and x common-mode sense for the trim pair, a sixth of the rppd length |
-| Cto, Ctx | cap_cmim 25u x 25u, 0.94 pF | trim acts below a few megahertz |
+| Cto, Ctx | cap_cmim 25u x 25u, 0.94 pF | sense pole near 1.7 MHz with the 200 kOhm pair |
 | M4 | 63u, ng=18 (9 units of 2 x 3.5u) | 1.50 mA at the density of the 3u vcmref replica |
 | M5 | 60u, ng=12 | 6 x the CMFB load at the same density |
 | Rf, Rl | rppd 1u x 10.4u, 2.76 kOhm | equal units, 2 Rf T/(1+T) near 5 kOhm |
@@ -127,7 +129,7 @@ The trim bench at typ with two mismatch samples (signoff sim with --samples 2, f
 
 ## 6 Loops
 
-The TIA loop is cut at both inputs in differential mode and the CMFB loop at vb5, by the loop bench. A margin is 180 degrees less the distance of the phase at unity return ratio from 180 degrees. Where the return ratio never reaches 1 the margin is unbounded, and the peak return ratio is given.
+The TIA loop is cut at both inputs in differential mode, the CMFB loop at vb5 and the trim loop between vb2_trim and vb2, by the loop bench. A margin is 180 degrees less the distance of the phase at unity return ratio from 180 degrees. Where the return ratio never reaches 1 the margin is unbounded, and the peak return ratio is given.
 
 | Loop | typ 0 mA | slow 0 mA | fast 0 mA | typ 0.5 mA | slow 0.5 mA | fast 0.5 mA |
 |---|---|---|---|---|---|---|
@@ -151,6 +153,16 @@ During the trim search the TIA runs at 0 mA with comp_en high, so the loop bench
 | TIA at 0.5 mA, DC return ratio, margin (deg) | 1.647, 92.52 | 0.4438, unbounded (peak 0.48) | 1.766, 74.67 |
 | CMFB at 0 mA, crossover (MHz), margin (deg) | 6.7, 82.17 | 6.3, 84.63 | 6.7, 79.66 |
 | CMFB at 0.5 mA, DC return ratio, margin (deg) | 7.14, 92.87 | 0.3128, unbounded (peak 0.31) | 9.384, 86.61 |
+
+The trim loop is measured at 0 and 0.5 mA by the same bench, with the runs and the reasoning for its sign in "Stage-1 Trim Loop". Its figures are given below, from `signoff sim signoff/ltia.toml loop --corner CORNER` at commit 794ef98 on the extracted core. In those runs the TIA and CMFB margins moved by at most 0.02 degrees from the table above.
+
+| Trim loop | typ | slow | fast |
+|---|---|---|---|
+| 0 mA, DC return ratio | 5.494 | 6.874 | 4.302 |
+| 0 mA, crossover (MHz), margin (deg) | 8.14, 95.40 | 6.69, 93.99 | 10.45, 95.75 |
+| 0.5 mA, DC return ratio, margin (deg) | 0.9052, unbounded (peak 0.91) | 0.587, unbounded (peak 0.59) | 0.8597, unbounded (peak 0.86) |
+
+The trim loop crosses over at or above the CMFB crossover, not below it as intended. Both loops keep at least 79 degrees with the other closed, but they are not separated in frequency.
 
 Before the series resistors of ltia_comp the reset state gave 50.5 degrees at typ and 48.1 degrees at fast (note "Comparator Load on the TIA Loop"). The evaluating comparator (comp_clk high) is not measured, for the reason given in that note. The closed-loop common-mode transimpedance from both inputs to the output common mode (a plain ngspice AC deck of the macro) was 45 Ohm at DC with a peak of 1.20 kOhm near 65 MHz at typ for the design before the range work, against 0.34 kOhm and 5.9 kOhm near 26 MHz for the first cut. It was not run again after the range work.
 
@@ -259,7 +271,7 @@ The failures met in the range work have notes of their own: "Distortion of the U
 
 The following were not run and must not be taken as checked:
 - The 24 mismatch samples of the trim bench. The mismatch runs of the final design are the six scratch samples of section 4 and the two trim samples of section 5, so the spread of RK and of the rebound at fast is not known.
-- The closed-loop common-mode transimpedance and the stage-1 loop cut at vb2, which were not repeated after the range work, and the split of the input noise by source.
+- The closed-loop common-mode transimpedance, which was not repeated after the range work, and the split of the input noise by source.
 - The benches at the crossed corners other than the operating point and the loop bench of section 4, and layout, extraction and LVS.
 
 The weak spots found so far are listed below.
@@ -267,6 +279,7 @@ The weak spots found so far are listed below.
 - The range rungs of 50 to 200 uA miss 20% at typ (22.2 to 27.2%) and slow (26.7 to 34.1%), and 100 uA misses it at fast (20.8%). Section 7.4 gives the cause.
 - RK at 0.5 mA DC is 0.925 at fast, above the 0.82 limit, and RK with no photocurrent reaches 0.842 at fast in mismatch ("Class AB Ratio of One Ninth", section 6).
 - At slow and 0.5 mA DC the CMFB return ratio is 0.35, because M5 of the high side leaves saturation. The x common mode is then held only loosely.
+- The trim loop crosses over at 6.7 to 10.5 MHz at 0 mA, level with the CMFB at 6.3 to 6.7 MHz, so the two common-mode loops are not separated in frequency. Both margins are above 79 degrees, but their large-signal interaction has not been examined ("Stage-1 Trim Loop", section 3).
 - The largest rebound after a 1 mA fall at fast is 13.2 mV on a copy of the eye deck (scratch netlist of the final design), 11.8 mV under the threshold. The TIA margin is 59.5 degrees at fast and 4.5 degrees above the limit at worst, and the drawn block's wiring will lower it, so the loop and eye rows must be run again on the extracted netlist.
 - The tail M3 has 29 to 46 mV of saturation margin over the three corners, under the 50 mV aimed at, although the six mismatch samples of section 4 kept it above 31 mV at typ.
 - ltia_cmfb carries 15 pF in Cc and the core 1.9 pF of trim filter capacitance, which the layout must place. The rhigh sense resistors are 61.5 um long instead of 389 um.

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The drawn core is built by one Magic script, layout/ltia_core.tcl, from the kit's device generators with explicit placement and wires. `make layout` runs it in batch and writes build/gds/ltia_core.gds, and layout/extblock.py then adds the resistor marker layers that Magic leaves out. The schematic that it matches is xschem/ltia_core.sch as described in "ltia_core and ltia_cmfb", section 3. The block is 98.2 um wide and 203.6 um high (20,002 um2), with its axis of symmetry at x = 0. The picture doc/plots/ltia_core_layout.png is drawn from that GDS with `klayout -zz -r layout/ltia_core_png.py -rd gds=build/gds/ltia_core.gds -rd png=doc/plots/ltia_core_layout.png -rd lyp=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp`.
+The drawn core is built by one Magic script, layout/ltia_core.tcl, from the kit's device generators with explicit placement and wires. `make layout` runs it in batch and writes build/gds/ltia_core.gds, and layout/extblock.py then adds the resistor marker layers that Magic leaves out. The schematic that it matches is xschem/ltia_core.sch as described in "ltia_core and ltia_cmfb", section 3. The block is 98.2 um wide and 205.8 um high (20,218 um2), with its axis of symmetry at x = 0. The picture doc/plots/ltia_core_layout.png is drawn from that GDS with `klayout -zz -r layout/ltia_core_png.py -rd gds=build/gds/ltia_core.gds -rd png=doc/plots/ltia_core_layout.png -rd lyp=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp`.
 
 Devices are placed in rows of units. Every row is written as its left half and its middle, and the right half is the left half mirrored about the axis, each unit drawn as the mirror image of its partner (M1p and M1n, Rfp and Rfn, and so on). Every MOS row sits in its own guard ring of body ties (p+ to vss for NMOS, n+ in the row's n-well to vdd for PMOS).
 
@@ -36,7 +36,7 @@ Each unit has a drain strap and a source strap on metal2 across its fingers and 
 | xp, xn | 0.8 um | 0.8 um |
 | other nets | 0.6 um | 0.6 um |
 
-The tracks of a row are stacked in a fixed order (outputs, vss, x nodes, mirror gates, tails, vdd, bias, sense nodes, inputs), so the supplies lie between the outputs and the input side. The input trunks run 18.5 um from the output trunks. The input pair and the clamps have contacts on 40% of each finger, because full-length contacts and a stub every 1.8 um put 89 fF between fbp and outn (section 5).
+The tracks of a row are stacked in a fixed order (outputs, vss, x nodes, mirror gates, tails, vdd, bias, sense nodes, inputs), so the supplies lie between the outputs and the input side. The port labels (vdd, vss, inp, inn, outp, outn, xp, xn, vbn, vb5, fbp, fbn, vb2_trim and vb2) are placed on metal4. The input trunks run 18.5 um from the output trunks. vb2_trim, the drains of Ma (input pair row) and Mlc (load row), has a trunk of its own at x = 24.0 um and a track just above vb2, so that it can be brought out as a port. Its track in each of the two rows made the block 2.2 um taller than the 203.6 um (20,002 um2) it had with those drains on vb2. The input pair and the clamps have contacts on 40% of each finger, because full-length contacts and a stub every 1.8 um put 89 fF between fbp and outn (section 5).
 
 ## 3 Changing Sizes
 
@@ -60,12 +60,12 @@ The partner list names each left-hand device's mirror image, so a new device nee
 | Check | Result |
 |---|---|
 | DRC, kit KLayout deck | 0 errors (density rules not run, antenna rules by `make antenna`, section 7) |
-| LVS, Magic and netgen | match, 51 devices and 12 ports |
-| core_bandwidth | 269.4 MHz at slow (at least 180) |
+| LVS, Magic and netgen | match, 51 devices and 14 ports |
+| core_bandwidth | 271.3 MHz at slow (at least 180) |
 | Planted fault m1p_gate_on_inn | caught by LVS ("in the layout, port inp lacks 1 sg13_lv_nmos gate") |
 | Verdict | SIGNOFF PASS |
 
-The row core_bandwidth comes from benches/ac.sp with ltia_core as extracted by Magic (capacitance only) and the other three cells as schematics. It gave 326.5, 269.4 and 403.5 MHz at typ, slow and fast with R = 1/9 (`signoff sim signoff/ltia_core.toml ac`). The table below is from the layout with R = 1/10 and compares it at every corner with `signoff sim signoff/ltia.toml ac --corner CORNER`, which simulated the core schematic without wire loads.
+The row core_bandwidth comes from benches/ac.sp with ltia_core as extracted by Magic (capacitance only) and the other three cells as schematics. It gave 330.0, 271.3 and 406.7 MHz at typ, slow and fast with R = 1/9 and vb2_trim brought out (`signoff run signoff/ltia_core.toml`, commit a560f79, the sign-off's own extraction), against 326.5, 269.4 and 403.5 MHz before the vb2_trim track was added. The table below is from the layout with R = 1/10 and compares it at every corner with `signoff sim signoff/ltia.toml ac --corner CORNER`, which simulated the core schematic without wire loads.
 
 | Corner | Bandwidth, extracted core (MHz) | Bandwidth, schematic (MHz) | Transimpedance, extracted core (kOhm) | Transimpedance, schematic (kOhm) |
 |---|---|---|---|---|
