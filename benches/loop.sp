@@ -5,7 +5,14 @@ LTIA loop stability by Tian's method
 
 * The TIA loop is broken between each feedback resistor and its input, driven
 * in differential mode. The common-mode loop is broken between the CMFB output
-* and the M5 gates. tools/loop.py turns the four runs into return ratios.
+* and the M5 gates, and the stage-1 trim loop between the drains of Ma and Mlc
+* and vb2. tools/loop.py turns each pair of runs into a return ratio.
+*
+* During the trim search the TIA runs at 0 mA with the comparator connected,
+* so the TIA loop at 0 mA is measured with the comparator disabled and in
+* reset (comp_en high, comp_clk low). The evaluating comparator is left out,
+* because ngspice finds no decided latch as an operating point at every
+* corner, and an undecided one belongs to no real state.
 
 .include $ROOT/spice/ltia.sp
 .include $ROOT/benches/parts/photodiode.sp
@@ -15,11 +22,15 @@ LTIA loop stability by Tian's method
 vdd    vdd   0 {vdd}
 vdrive drive 0 dc 0
 xphoto inp inn drive photodiode
-xdut   vdd 0 inp inn outp outn fbp fbn vb5_drive vb5
+xdut   vdd 0 inp inn outp outn fbp fbn vb5_drive vb5 vb2_trim vb2
 +      comp_clk comp_en comp_out code5 code4 code3 code2 code1 code0 ltia_blocks
-xpins  vdd 0 code5 code4 code3 code2 code1 code0 comp_clk comp_en static_pins
 cloadp outp 0 100f
 cloadn outn 0 100f
+
+* code 32 from tie cells, comparator pins from the sources below
+xpins  vdd 0 code5 code4 code3 code2 code1 code0 clk_tie en_tie static_pins
+ven    comp_en  0 dc 0
+vclk   comp_clk 0 dc 0
 
 * break points
 vtia_p fbp       inp dc 0 ac 0 0
@@ -28,21 +39,31 @@ itia_p 0         inp dc 0 ac 0 0
 itia_n 0         inn dc 0 ac 0 180
 vcm    vb5_drive vb5 dc 0 ac 0
 icm    0         vb5 dc 0 ac 0
+vtrim  vb2_trim  vb2 dc 0 ac 0
+itrim  0         vb2 dc 0 ac 0
 
 .control
 set num_threads=1
 set wr_singlescale
+op
+let supply = v(vdd)
+set supply = "$&supply"
 
-* Plots are named in order (ac1 to ac8), so each second run can reach the
-* vectors of the first.
+* Each first run's plot is kept in first, so the second run can reach its
+* vectors.
 
-* no photocurrent
+* -----------------------------------------------------------------------------
+* No photocurrent
+* -----------------------------------------------------------------------------
+
+* TIA loop, comparator disabled
 alter vdrive dc = 0
 alter @vtia_p[acmag] = 1
 alter @vtia_n[acmag] = 1
 ac dec 40 1k 20g
 let v1 = (v(inp) - v(inn)) / 2
 let i1 = (i(vtia_p) - i(vtia_n)) / 2
+set first = $curplot
 alter @vtia_p[acmag] = 0
 alter @vtia_n[acmag] = 0
 alter @itia_p[acmag] = 1
@@ -50,29 +71,70 @@ alter @itia_n[acmag] = 1
 ac dec 40 1k 20g
 let v2 = (v(inp) - v(inn)) / 2
 let i2 = (i(vtia_p) - i(vtia_n)) / 2
-wrdata tia_0 real(ac1.v1) imag(ac1.v1) real(ac1.i1) imag(ac1.i1) real(v2) imag(v2) real(i2) imag(i2)
+wrdata tia_0_disabled real({$first}.v1) imag({$first}.v1) real({$first}.i1) imag({$first}.i1) real(v2) imag(v2) real(i2) imag(i2)
 alter @itia_p[acmag] = 0
 alter @itia_n[acmag] = 0
 
+* TIA loop, comparator in reset
+alter ven dc = $supply
+alter @vtia_p[acmag] = 1
+alter @vtia_n[acmag] = 1
+ac dec 40 1k 20g
+let v1 = (v(inp) - v(inn)) / 2
+let i1 = (i(vtia_p) - i(vtia_n)) / 2
+set first = $curplot
+alter @vtia_p[acmag] = 0
+alter @vtia_n[acmag] = 0
+alter @itia_p[acmag] = 1
+alter @itia_n[acmag] = 1
+ac dec 40 1k 20g
+let v2 = (v(inp) - v(inn)) / 2
+let i2 = (i(vtia_p) - i(vtia_n)) / 2
+wrdata tia_0_reset real({$first}.v1) imag({$first}.v1) real({$first}.i1) imag({$first}.i1) real(v2) imag(v2) real(i2) imag(i2)
+alter @itia_p[acmag] = 0
+alter @itia_n[acmag] = 0
+
+alter ven dc = 0
+
+* common-mode loop
 alter @vcm[acmag] = 1
 ac dec 40 1k 20g
 let v1 = v(vb5)
 let i1 = i(vcm)
+set first = $curplot
 alter @vcm[acmag] = 0
 alter @icm[acmag] = 1
 ac dec 40 1k 20g
 let v2 = v(vb5)
 let i2 = i(vcm)
-wrdata cm_0 real(ac3.v1) imag(ac3.v1) real(ac3.i1) imag(ac3.i1) real(v2) imag(v2) real(i2) imag(i2)
+wrdata cm_0 real({$first}.v1) imag({$first}.v1) real({$first}.i1) imag({$first}.i1) real(v2) imag(v2) real(i2) imag(i2)
 alter @icm[acmag] = 0
 
+* trim loop
+alter @vtrim[acmag] = 1
+ac dec 40 1k 20g
+let v1 = v(vb2)
+let i1 = i(vtrim)
+set first = $curplot
+alter @vtrim[acmag] = 0
+alter @itrim[acmag] = 1
+ac dec 40 1k 20g
+let v2 = v(vb2)
+let i2 = i(vtrim)
+wrdata trim_0 real({$first}.v1) imag({$first}.v1) real({$first}.i1) imag({$first}.i1) real(v2) imag(v2) real(i2) imag(i2)
+alter @itrim[acmag] = 0
+
+* -----------------------------------------------------------------------------
 * 0.5 mA, clamps conducting
+* -----------------------------------------------------------------------------
+
 alter vdrive dc = 500u
 alter @vtia_p[acmag] = 1
 alter @vtia_n[acmag] = 1
 ac dec 40 1k 20g
 let v1 = (v(inp) - v(inn)) / 2
 let i1 = (i(vtia_p) - i(vtia_n)) / 2
+set first = $curplot
 alter @vtia_p[acmag] = 0
 alter @vtia_n[acmag] = 0
 alter @itia_p[acmag] = 1
@@ -80,7 +142,7 @@ alter @itia_n[acmag] = 1
 ac dec 40 1k 20g
 let v2 = (v(inp) - v(inn)) / 2
 let i2 = (i(vtia_p) - i(vtia_n)) / 2
-wrdata tia_500u real(ac5.v1) imag(ac5.v1) real(ac5.i1) imag(ac5.i1) real(v2) imag(v2) real(i2) imag(i2)
+wrdata tia_500u real({$first}.v1) imag({$first}.v1) real({$first}.i1) imag({$first}.i1) real(v2) imag(v2) real(i2) imag(i2)
 alter @itia_p[acmag] = 0
 alter @itia_n[acmag] = 0
 
@@ -88,11 +150,25 @@ alter @vcm[acmag] = 1
 ac dec 40 1k 20g
 let v1 = v(vb5)
 let i1 = i(vcm)
+set first = $curplot
 alter @vcm[acmag] = 0
 alter @icm[acmag] = 1
 ac dec 40 1k 20g
 let v2 = v(vb5)
 let i2 = i(vcm)
-wrdata cm_500u real(ac7.v1) imag(ac7.v1) real(ac7.i1) imag(ac7.i1) real(v2) imag(v2) real(i2) imag(i2)
+wrdata cm_500u real({$first}.v1) imag({$first}.v1) real({$first}.i1) imag({$first}.i1) real(v2) imag(v2) real(i2) imag(i2)
+alter @icm[acmag] = 0
+
+alter @vtrim[acmag] = 1
+ac dec 40 1k 20g
+let v1 = v(vb2)
+let i1 = i(vtrim)
+set first = $curplot
+alter @vtrim[acmag] = 0
+alter @itrim[acmag] = 1
+ac dec 40 1k 20g
+let v2 = v(vb2)
+let i2 = i(vtrim)
+wrdata trim_500u real({$first}.v1) imag({$first}.v1) real({$first}.i1) imag({$first}.i1) real(v2) imag(v2) real(i2) imag(i2)
 .endc
 .end
