@@ -27,10 +27,12 @@ xdut   vdd 0 inp inn outp outn fbp fbn vb5_drive vb5 vb2_trim vb2
 cloadp outp 0 100f
 cloadn outn 0 100f
 
-* code 32 from tie cells, comparator pins from the sources below
+* code 32 from tie cells, comparator pins through logic buffers
 xpins  vdd 0 code5 code4 code3 code2 code1 code0 clk_tie en_tie static_pins
-ven    comp_en  0 dc 0
-vclk   comp_clk 0 dc 0
+ven    en_set   0 dc 0
+vclk   clk_set  0 dc 0
+xen    comp_en  en_set  vdd 0 sg13g2_buf_1
+xclk   comp_clk clk_set vdd 0 sg13g2_buf_1
 
 * break points
 vtia_p fbp       inp dc 0 ac 0 0
