@@ -8,12 +8,19 @@ LTIA channel from power-up to the last packet
 * 32 ns gaps. tools/eye.py slices the output at +25 mV differential and
 * counts every wrong bit.
 
+* A known offset current at the input gives the search something to find. The
+* residual is taken in the gap before the first packet and is given in DAC
+* steps of this run, measured after the last packet by overriding the code
+* to 0 and then 63 (trim_load and trim_in). The eye ends at 3.60 us.
+
 .include $ROOT/spice/ltia.sp
 .include $ROOT/benches/parts/photodiode.sp
 .include $ROOT/benches/parts/trim_logic.sp
 .include $ROOT/benches/parts/clock.sp
 .include $ROOT/build/stimuli/channel.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param offset_current = 1u
 
 vmacro vdd   0 pwl(0 0 100n {vdd})
 vlogic vdd_l 0 pwl(0 0 100n {vdd})
@@ -22,6 +29,7 @@ xdut   vdd 0 inp inn outp outn comp_clk comp_en comp_out
 +      code5 code4 code3 code2 code1 code0 ltia
 cloadp outp 0 100f
 cloadn outn 0 100f
+ioffset inn inp dc {offset_current}
 
 * clock, reset and start through 50 Ohm
 xclock clk clock50
@@ -29,14 +37,17 @@ vrst   rst_s   0 pwl(0 0 1.0u 0 1.0001u {vdd})
 rrst   rst_s   rst_n 50
 vstart start_s 0 pwl(0 0 1.1u 0 1.1001u {vdd})
 rstart start_s trim_start 50
-vlow   low     0 0
-xlogic vdd_l 0 clk rst_n trim_start low low low low low low low comp_out
+vload  load_s  0 pwl(0 0 3.602u 0 3.6021u {vdd})
+rload  load_s  trim_load 50
+vin    in_s    0 pwl(0 0 3.652u 0 3.6521u {vdd})
+rin    in_s    trim_in 50
+xlogic vdd_l 0 clk rst_n trim_start trim_load trim_in trim_in trim_in trim_in trim_in trim_in comp_out
 +      code5 code4 code3 code2 code1 code0 trim_done comp_clk comp_en trim_logic
 
 .control
 set num_threads=1
 save outp outn vdd trim_start trim_done code5 code4 code3 code2 code1 code0
-tran 20p 3.7u 0 50p
+tran 20p 3.75u 0 50p
 
 * search time and code found
 let half = vecmax(v(vdd)) / 2
@@ -70,7 +81,35 @@ foreach bit code5 code4 code3 code2 code1 code0
 end
 echo "trim_code = $&trim_code"
 
+* residual before the first packet, step from codes 0 and 63
 let vdiff = v(outp) - v(outn)
+let settle = tdone + 100n
+let finish = tdone + 200n
+if finish > 1.99u
+  echo "Error: the search ended too late to leave a quiet gap before the packets"
+  quit 1
+end
+let trimmed = 1e30
+let at_code0 = 1e30
+let at_code63 = 1e30
+meas tran trimmed avg vdiff from=$&settle to=$&finish
+meas tran at_code0 avg vdiff from=3.665u to=3.705u
+meas tran at_code63 avg vdiff from=3.725u to=3.75u
+if trimmed > 1e29 or at_code0 > 1e29 or at_code63 > 1e29
+  echo "Error: an offset or step measurement did not run"
+  quit 1
+end
+let dac_step_mv = (at_code0 - at_code63) / 63 * 1000
+if dac_step_mv <= 0
+  echo "Error: codes 0 and 63 gave no positive DAC step"
+  quit 1
+end
+let trim_residual_mv = abs(trimmed) * 1000
+let trim_residual_steps = trim_residual_mv / dac_step_mv
+echo "dac_step_mv = $&dac_step_mv"
+echo "trim_residual_mv = $&trim_residual_mv"
+echo "trim_residual_steps = $&trim_residual_steps"
+
 wrdata channel.txt vdiff
 .endc
 .end
