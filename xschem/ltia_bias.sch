@@ -112,18 +112,18 @@ T {M4 at 1/20 as diode} 2690 -570 0 0 0.2 0.2 {}
 L 4 -100 1300 5500 1300 {}
 T {6-bit trim DAC} -100 1310 0 0 0.5 0.5 {}
 L 4 -100 1350 5500 1350 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1450 0 0 {name=MP9 l=2u w=7.70u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1450 0 0 {name=MP9 l=2u w=41.07u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1480 0 1 {name=l55 lab=dac_gate}
 C {lab_pin.sym} -20 1450 0 0 {name=l56 lab=vbp}
 C {lab_pin.sym} 20 1420 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 20 1450 0 1 {name=l58 lab=vdd}
-T {0.48 of MP1, 2.4 uA for twelve units} 90 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1650 0 0 {name=MN12 l=30u w=6u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.57 of MP1, 12.8 uA for 64 units, fingers as MP1} 90 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1650 0 0 {name=MN12 l=30u w=32u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1620 0 1 {name=l59 lab=dac_gate}
 C {lab_pin.sym} -20 1650 0 0 {name=l60 lab=dac_gate}
 C {lab_pin.sym} 20 1680 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 20 1650 0 1 {name=l62 lab=vss}
-T {twelve units as diode, its 1/gm and 9 pF of sink gates filter the gate noise} 90 1630 0 0 0.2 0.2 {}
+T {64 units as diode, its gm settles 15 pF of gates in 0.15 us after power-up} 90 1630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1450 0 0 {name=MPI0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 1480 0 1 {name=l63 lab=codeb0}
 C {lab_pin.sym} 1080 1450 0 0 {name=l64 lab=code0}
@@ -400,7 +400,7 @@ C {lab_pin.sym} 1300 2480 0 1 {name=l242 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1560 2450 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1560 2420 0 1 {name=l243 lab=tail_b}
 C {lab_pin.sym} 1560 2480 0 1 {name=l244 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1820 2450 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1820 2450 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1820 2420 0 1 {name=l245 lab=dac_gate}
 C {lab_pin.sym} 1820 2480 0 1 {name=l246 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2080 2450 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
