@@ -38,6 +38,7 @@ xloen comp_en  vdd 0 sg13g2_tielo
 .control
 set num_threads=1
 save outp outn xdut.xblocks.vbn xdut.xblocks.vcmref
+* every name here needs a vector probe_NAME, set after each transient below
 set probes = ( vbn vcmref outcm dac )
 
 let settle_worst = 0

@@ -20,7 +20,7 @@ The first cut held a 1/10 replica of one stage-1 half (MN7, MN8, MP6, R2, C3 and
 
 ### 1.4 Trim DAC
 
-The DAC is six binary-weighted NMOS sinks (MNS0 to MNS5) built from a 0.5u/30u unit, each bit drawn as 2^k fingers of the unit, so that every bit has the unit's finger width. The unit has a threshold sigma of 1.0 mV, or 0.7% of its current, which puts the sigma of the MSB against the other 31 units near 0.06 LSB. Each sink is steered to dacp or dacn by a pair of NMOS switches (2u/0.5u), driven by two inverters a bit that give the true and the complementary gate. With bit k set, 2^k units are sunk from dacp, and with it clear they are sunk from dacn. The gate line is set by MN12, twelve units connected as a diode and fed 2.4 uA by MP9. Its 1/gm and the 9 pF of sink and diode gates form the gate filter, so no separate RC is used (see section 5).
+The DAC is six binary-weighted NMOS sinks (MNS0 to MNS5) built from a 0.5u/30u unit, each bit drawn as 2^k fingers of the unit, so that every bit has the unit's finger width. The unit has a threshold sigma of 1.0 mV, or 0.7% of its current, which puts the sigma of the MSB against the other 31 units near 0.06 LSB. Each sink is steered to dacp or dacn by a pair of NMOS switches (2u/0.5u), driven by two inverters a bit that give the true and the complementary gate. With bit k set, 2^k units are sunk from dacp, and with it clear they are sunk from dacn. The gate line is set by MN12, 64 units connected as a diode and fed 12.8 uA by MP9. The line carries 128 unit gates (about 15 pF), and the diode's gm sets how fast it follows the reference after power-up, with a time constant of about 0.15 us (section 4.3). Because the units run in strong inversion, a small error in the gate voltage is a larger one in the unit current, so the diode is sized for settling rather than for the current it carries. Its 1/gm and the gate capacitance also filter the gate noise, so no separate RC is used (see section 5).
 
 A 64th unit, MNSC, centres the search. Its switch MNPC steers it to dacn while comp_en is high, and MNDC parks it on vdd otherwise, so that the sink stays biased. During the search it sinks one unit from inn alone, which raises the differential output by half a step, so the search ends at the code whose output lies within half a step of zero. MNPC takes its gate through two inverters and MNDC through one, as the DAC's own switches do, so MNDC opens before MNPC closes when comp_en rises and no current flows from vdd into inn.
 
@@ -58,15 +58,15 @@ Each device and the reason for its size are listed below. The same reasons are w
 | MN5 | sg13_lv_nmos | 10u/0.5u | tail unit of the core |
 | C2 | cap_cmim | 36u x 36u | 1.9 pF bypass for the tail gates |
 | MN6 | sg13_lv_nmos | 3u/0.5u | M4 at 1/20 |
-| MP9 | sg13_lv_pmos | 7.70u/2u | 2.4 uA for the DAC diode, sets the unit to 0.2 uA at typ |
-| MN12 | sg13_lv_nmos | 6u/30u, ng=12 | twelve units as the gate diode |
+| MP9 | sg13_lv_pmos | 41.07u/2u, ng=5 | 12.8 uA for the DAC diode, sets the unit to 0.2 uA at typ, fingers as MP1 |
+| MN12 | sg13_lv_nmos | 32u/30u, ng=64 | 64 units as the gate diode, settles the gate line in about 0.15 us |
 | MNS0 to MNS5 | sg13_lv_nmos | 0.5u/30u times 2^k, ng=2^k | 0.7% sigma a unit, V_DSsat 0.25 V at typ |
 | MNP0 to MNP5, MNN0 to MNN5 | sg13_lv_nmos | 2u/0.5u | L of 0.5 um for a low threshold at 1.08 V, drop under 20 mV at 6.4 uA |
 | MPI0 to MPI5, MPT0 to MPT5 | sg13_lv_pmos | 1u/0.13u | switch drivers |
 | MNI0 to MNI5, MNT0 to MNT5 | sg13_lv_nmos | 0.5u/0.13u | switch drivers |
 | MNSC, MNPC, MNDC | sg13_lv_nmos | as MNS0, MNP0 and MNN0 | centring unit, its switch to dacn and its park switch to vdd |
 | MPIC, MPTC, MNIC, MNTC | sg13_lv_pmos, sg13_lv_nmos | as MPI0, MPT0, MNI0, MNT0 | comp_en drivers |
-| CW1 to CW17 | cap_cpara | 2 to 10 fF | estimated wire loads on every internal net and the outputs |
+| CW1 to CW17 | cap_cpara | 2 to 10 fF | estimated wire loads on every internal net and the outputs (10 fF on dac_gate) |
 
 ## 4 Performance
 
@@ -91,7 +91,7 @@ The operating point at the three corners is given below (deck op). The imbalance
 | Start-up pull-up (MP3) | 0.29 | 0.21 | 0.35 | uA |
 | Cell current with DAC | 238 | 242 | 226 | uA |
 
-The reference current moves by -4.6% and +0.6% from typ over the corners.
+The reference current moves by -4.6% and +0.6% from typ over the corners. These figures were taken with twelve diode units at 2.4 uA. The 64-unit diode adds 10.4 uA, and the power bench of the macro (`signoff sim signoff/ltia.toml power --corner typ`, commit 8be74c1, extracted core) gives 5.995 mW against 5.98 mW before.
 
 ### 4.2 Trim DAC
 
@@ -128,6 +128,18 @@ The supply was ramped from 0 V through 1 Ohm in 100 ns (deck startup_fast) and i
 | DAC gate | 2.05 | 1.79 | 2.53 | us |
 
 On the 10 us ramp every signal is within 5% of its final value before the supply reaches 90%, at least 0.77 us ahead (slow corner, DAC gate). vcmref settles later than the reference because R2 carries current from x_r while vb2 is still slewing.
+
+The table above is a record of the version with the stage-1 replica and twelve diode units. The macro's start-up bench now also judges the DAC, by the differential output at code 63, since the unit current moves several times faster than dac_gate in relative terms. With the 64-unit diode it gives the times below after the 100 ns ramp (`signoff sim signoff/ltia.toml startup`, commit 8be74c1, extracted core, the bias cell as schematic). The 10 us ramp settles every probe before the supply reaches 90%.
+
+| Probe | typ | slow | fast | Unit |
+|---|---|---|---|---|
+| vbn | 0.74 | 0.59 | 0.95 | us |
+| vcmref | 0.79 | 0.75 | 0.97 | us |
+| Output common mode | 0.82 | 0.77 | 1.00 | us |
+| DAC, output at code 63 | 1.29 | 1.18 | 1.55 | us |
+| DAC, twelve diode units (commit ed701e6) | 2.68 | 2.41 | 3.14 | us |
+
+The DAC settles 0.4 to 0.6 us after the reference. The search should therefore start at least 1.6 us after the supply passes 90%, and 2 us leaves margin at fast.
 
 Separate start-up checks were run in plain ngspice on the same netlist. With MN4 removed, the reference stays off after the 100 ns ramp at typ and slow (ref_x below 1 mV) and starts only from leakage at fast. With MN4 in place, an operating point started from the zero-current state and one started from the state described in section 5 both converge to the normal point at all three corners.
 
@@ -167,6 +179,7 @@ The failures met during the design are listed below with their cause and fix.
 |---|---|---|
 | At slow, a DC sweep landed in a second state with 100 uA in the DAC, ref_x at 0.17 V, vbn at 0.84 V and kick high. | The injector pulled vbp to ground. MN2 then had no drain voltage to feed R1, so ref_x could not rise far enough for MN3 to turn the injector off. | MN4 injects into R1 (source at ref_x), so its own current raises ref_x. The old state was confirmed as a real operating point by a nodeset, and the same nodeset now converges to the normal point at all corners. |
 | DAC gate settled 6.4 us after the 100 ns ramp at typ. | A 200 kOhm and 1 pF filter on the gate line also saw the 9 pF of sink gates, and 1.2 uA had to charge them. | The RC was removed and the diode doubled to twelve units at 2.4 uA. The diode's 1/gm with the sink gates filters the gate noise. |
+| After power-up the search started while the DAC current was far from final, and with 1 uA at the input ended 6.9 steps from the best code (channel bench at typ). | Twelve diode units at 2.4 uA could not charge the 9 pF gate line in time, with a time constant of 0.45 us and 1.7 us of slew. | 64 diode units at 12.8 uA. See the note DAC Gate Line Too Slow for the Search after Power-Up. |
 | Reference loop phase margin of 22 degrees at typ. | With 150 fF on ref_y the crossover (20 MHz) lay close to the pole at ref_x. | C1 raised to 1 pF, margin 76 degrees. |
 | Tail half of the copy at 609 uA at typ (589 at slow), not 700 uA. | MN5 as a plain diode sits at V_DS = V_GS (0.39 V), while the core tail sits near 0.18 V, and the 0.5 um unit loses 13% of its current there. | MN13 sets the drain of MN5 to the core tail's voltage, and the copy carries 664 to 706 uA. |
 
@@ -180,8 +193,11 @@ The following problems are open and need a decision outside this block.
 - **vcmref finger width.** The vcmref replica is a 3u/0.5u device. A replica with other fingers than M4 had a V_GS 13 to 16 mV above M4 at 1.4 mA, which would put I_D4 about 10% high. M4 is now drawn with 3 um fingers (60u, ng=20), exactly 20 replicas.
 - **Replica mismatch.** The imbalance sigma of 14.2 uA (section 4.5) comes mostly from MN7, a single tail unit with 1.7 mV of threshold sigma, set against the ten units of the core. At 1/10 scale this cannot be reduced without more area at the same current density, which means a 1/5 replica and about 0.31 mA for the cell.
 - **Body of MN8 and MN13.** The bodies are tied to vss. They must match the body connection of M1 in the core.
+- **Reference start-up.** The reference reaches 1% of its final current about 1.3 us after the supply ramp at typ and later at fast, because the start-up injector pulls vbp (about 8 pF of mirror gates) down with a few uA only. The DAC cannot settle before it. The channel bench starts its search at 1.1 us, earlier than the 1.6 us that section 4.3 asks for.
 - **DAC noise.** 15.5 nA of the 20 nA budget is used at the fast corner, and most of it lies above 5 MHz, where the kit's quasi-static model of a 30 um channel is least certain.
 
 ## 7 Not Run
 
-The following were not simulated: the block inside the full front end (spice/ltia.sp) and its project benches, mismatch at slow and fast, the crossed corners, supply rejection of vbn, vb2 and vcmref, noise of vbn, vb2 and vcmref into the core, vb2 loaded by both halves of the core (only one half and 1 pF stand in), and DAC steps other than code 31 to 32. No layout exists, so no figure includes extracted parasitics.
+The DAC noise deck, the DAC sweep and the mismatch samples of section 4.5 were not run again with the 64-unit diode. The input noise of the macro at typ is 52.8 nA rms (`signoff sim signoff/ltia.toml noise --corner typ`, commit 8be74c1, extracted core), against 52.7 nA in the datasheet's Key Parameters (section 2).
+
+The following were not simulated in the first version: the block inside the full front end (spice/ltia.sp) and its project benches, mismatch at slow and fast, the crossed corners, supply rejection of vbn, vb2 and vcmref, noise of vbn, vb2 and vcmref into the core, vb2 loaded by both halves of the core (only one half and 1 pF stand in), and DAC steps other than code 31 to 32. No layout exists, so no figure includes extracted parasitics.
