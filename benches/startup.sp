@@ -5,7 +5,8 @@ LTIA start-up from a supply ramp
 
 * Settling is the last time that a probe lies outside 5% of its final value,
 * counted from the supply passing 90%. The probes are vbn, vcmref, the output
-* common mode and the differential output at code 63. The DAC unit current
+* common mode, the differential output at code 63 and vb2, the M2 gate line
+* that the core's trim loop drives. The DAC unit current
 * follows dac_gate steeply, so the DAC is judged by the output it drives
 * rather than by its gate voltage. The final output common mode must also sit
 * within 40 mV of vcmref, so that a latched common-mode state fails even
@@ -37,9 +38,9 @@ xloen comp_en  vdd 0 sg13g2_tielo
 
 .control
 set num_threads=1
-save outp outn xdut.xblocks.vbn xdut.xblocks.vcmref
+save outp outn xdut.xblocks.vbn xdut.xblocks.vcmref xdut.vb2
 * every name here needs a vector probe_NAME, set after each transient below
-set probes = ( vbn vcmref outcm dac )
+set probes = ( vbn vcmref outcm dac vb2 )
 
 let settle_worst = 0
 let cm_error_worst = 0
@@ -60,6 +61,7 @@ foreach ramp 100n 10u
   let probe_vcmref = v(xdut.xblocks.vcmref)
   let probe_outcm = (v(outp) + v(outn)) / 2
   let probe_dac = v(outp) - v(outn)
+  let probe_vb2 = v(xdut.vb2)
 
   let settle = 0
   foreach probe $probes
