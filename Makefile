@@ -137,7 +137,7 @@ $(BUILD)/stimuli/prbs_ladder.sp: tools/prbs.py Makefile
 # power-up, reset, trim search, then weak, strong and weak packets
 $(BUILD)/stimuli/channel.sp: tools/prbs.py Makefile
 	@mkdir -p $(@D)
-	$(PYTHON) tools/prbs.py --packets 10u,1m,10u --start 2.0e-6 --pwl $@ --record $(@:.sp=.json)
+	$(PYTHON) tools/prbs.py --packets 10u,1m,10u --start 2.7e-6 --pwl $@ --record $(@:.sp=.json)
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -3,15 +3,16 @@ LTIA channel from power-up to the last packet
 * channel.sp : power-up, trim search, weak, strong and weak PRBS7 packets
 * =============================================================================
 
-* The supply ramps in 100 ns, reset is released at 1.0 us and the search
-* starts at 1.1 us. Packets of 10 uA, 1 mA and 10 uA peak start at 2.0 us with
+* The supply ramps in 100 ns, reset is released at 1.7 us and the search
+* starts at 1.8 us, 1.71 us after the supply passes 90%, which is longer than
+* the start-up time. Packets of 10 uA, 1 mA and 10 uA peak start at 2.7 us with
 * 32 ns gaps. tools/eye.py slices the output at +25 mV differential and
 * counts every wrong bit.
 
 * A known offset current at the input gives the search something to find. The
 * residual is taken in the gap before the first packet and is given in DAC
 * steps of this run, measured after the last packet by overriding the code
-* to 0 and then 63 (trim_load and trim_in). The eye ends at 3.60 us.
+* to 0 and then 63 (trim_load and trim_in). The eye ends at 4.30 us.
 
 .include $ROOT/spice/ltia.sp
 .include $ROOT/benches/parts/photodiode.sp
@@ -33,13 +34,13 @@ ioffset inn inp dc {offset_current}
 
 * clock, reset and start through 50 Ohm
 xclock clk clock50
-vrst   rst_s   0 pwl(0 0 1.0u 0 1.0001u {vdd})
+vrst   rst_s   0 pwl(0 0 1.7u 0 1.7001u {vdd})
 rrst   rst_s   rst_n 50
-vstart start_s 0 pwl(0 0 1.1u 0 1.1001u {vdd})
+vstart start_s 0 pwl(0 0 1.8u 0 1.8001u {vdd})
 rstart start_s trim_start 50
-vload  load_s  0 pwl(0 0 3.602u 0 3.6021u {vdd})
+vload  load_s  0 pwl(0 0 4.302u 0 4.3021u {vdd})
 rload  load_s  trim_load 50
-vin    in_s    0 pwl(0 0 3.652u 0 3.6521u {vdd})
+vin    in_s    0 pwl(0 0 4.352u 0 4.3521u {vdd})
 rin    in_s    trim_in 50
 xlogic vdd_l 0 clk rst_n trim_start trim_load trim_in trim_in trim_in trim_in trim_in trim_in comp_out
 +      code5 code4 code3 code2 code1 code0 trim_done comp_clk comp_en trim_logic
@@ -47,7 +48,7 @@ xlogic vdd_l 0 clk rst_n trim_start trim_load trim_in trim_in trim_in trim_in tr
 .control
 set num_threads=1
 save outp outn vdd trim_start trim_done code5 code4 code3 code2 code1 code0
-tran 20p 3.75u 0 50p
+tran 20p 4.45u 0 50p
 
 * search time and code found
 let half = vecmax(v(vdd)) / 2
@@ -85,7 +86,7 @@ echo "trim_code = $&trim_code"
 let vdiff = v(outp) - v(outn)
 let settle = tdone + 100n
 let finish = tdone + 200n
-if finish > 1.99u
+if finish > 2.69u
   echo "Error: the search ended too late to leave a quiet gap before the packets"
   quit 1
 end
@@ -93,8 +94,8 @@ let trimmed = 1e30
 let at_code0 = 1e30
 let at_code63 = 1e30
 meas tran trimmed avg vdiff from=$&settle to=$&finish
-meas tran at_code0 avg vdiff from=3.665u to=3.705u
-meas tran at_code63 avg vdiff from=3.725u to=3.75u
+meas tran at_code0 avg vdiff from=4.365u to=4.405u
+meas tran at_code63 avg vdiff from=4.425u to=4.45u
 if trimmed > 1e29 or at_code0 > 1e29 or at_code63 > 1e29
   echo "Error: an offset or step measurement did not run"
   quit 1
