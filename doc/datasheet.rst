@@ -628,7 +628,11 @@ The starving I_D4 of both designs at typ is drawn below with the two bounds
 The output offset is trimmed once after power-up, with no light on the
 photodiode, in the following steps.
 
-1. Apply vdd and let the bias settle for 5 us (start-up row, 0.94 us worst).
+1. Apply vdd and wait at least 1.7 us after it passes 90% before step 3. The
+   DAC current settles last, 1.29, 1.18 and 1.55 us after the supply passes
+   90% at typ, slow and fast (start-up bench with the DAC probe, ``signoff
+   sim signoff/ltia.toml startup`` at commit 8be74c1, extracted core). The
+   channel bench starts its search at exactly that wait.
 2. Hold rst_n low for at least one clk period with clk running, then release
    it. trim_code is 32 and trim_done is low.
 3. Pulse trim_start high for at least 1 ns with trim_load low. The search
@@ -746,6 +750,20 @@ release. signoff/pending lists each with its figure and cause.
 * The model's Class AB cut-off falls 5.6% under the ideal-mirror bound at
   slow, because RK measured on the transistors there is 0.682 against the
   0.778 of R = 1/9 and K = 7.
+* The TIA loop margin at 0 mA is measured with the comparator disabled and
+  in reset, but not while it evaluates, because no decided latch is reached
+  as an operating point at every corner.
+* At slow with 0.5 mA DC the TIA loop and the common-mode loop have no gain
+  above one (DC return ratios 0.44 and 0.31), because the input pair is
+  fully steered at 0.56 mA of I_D2 and the clamps take the second stage's
+  gain. Their margins print as unbounded and say only that the loops cannot
+  oscillate there. The stage-1 trim loop has no gain above one at 0.5 mA at
+  any corner (0.91, 0.59 and 0.86). The rows at 0 mA are the ones these
+  loops earn.
+* The stage-1 trim loop crosses over at 6.7 to 10.5 MHz, at the common-mode
+  loop's crossover rather than a decade below it. Each keeps at least 79
+  degrees with the other closed. Their interaction in large signals was not
+  simulated.
 * A continuous DC photocurrent above 0.5 mA holds more than 2.4 mA in the
   output tracks of the heavy side, over the kit's limit for electromigration
   at 105 C (plain ngspice operating point at slow, schematic).

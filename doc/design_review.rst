@@ -284,3 +284,105 @@ next table.
      - The unit's switches are drawn as the DAC's own (W = 2 um,
        L = 0.5 um).
      - netlist of ltia_bias
+
+5 Review of the Built Macro
+===========================
+
+The built macro was read against the specification, netlists and benches,
+and short decks were run at one corner each. The review found faults that let
+a row pass while the circuit did not do what the row claims. Each is listed
+in the next table with the bench case that showed it, its fix, and the row
+that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The DAC gate line charged at 2.4 uA into about 9 pF. On the channel
+       bench's timing it sat at 0.30 of its final 0.45 V when the search
+       started, so +1 uA at the input ended at code 48 where 37 is right
+       (6.90 steps, channel bench with a known offset at typ, commit
+       e22a64b). The trim rows passed only because trim.sp starts from a
+       settled operating point, and the channel bench had no offset.
+     - serious
+     - MN12 is 64 diode units fed 12.8 uA, so the line settles with the
+       reference ("DAC Gate Line Too Slow for the Search after
+       Power-Up"). The start-up bench judges the DAC by the output at
+       code 63, and the channel bench starts the search 1.71 us after the
+       supply passes 90%, after the start-up time.
+     - channel bench with +1 uA at the input, row channel_trim_residual
+       (one DAC step at every corner); row startup with the DAC probe
+   * - 23
+     - out_of_reach covers a whole row, so a regression of the 1 mA eye or
+       of the model's Class AB bound at typ or fast would hide under the
+       pending entry of the slow corner, and the planted model fault could
+       not be credited.
+     - moderate
+     - Rows of the project's own hold the same figures at typ and fast, and
+       the fault m9_half_fingers is aimed at the model's row (30.2% at typ
+       with the fault, model bench in a patched copy).
+     - rows pwd_1ma_typ_fast and model_classab_bound_typ_fast; fault
+       m9_half_fingers
+   * - 24
+     - The 24 untrimmed offsets lie within about +-2.3 mV, so the
+       specification's 4 mV row would pass with code 32, and several
+       samples ended worse after the search than before it.
+     - moderate
+     - A row the search must earn: searches with +4 uA and -4 uA at the
+       input over six mismatch samples, each ending within one DAC step.
+       Samples end worse because the comparator trips near +0.5 mV in the
+       macro, which cancels the centring unit ("Comparator Trip Point in
+       the Macro"), not because of the search.
+     - row trim_shift_mismatch (trimshift_mismatch bench)
+   * - 25
+     - The core's trim pair (Ma, Mb) closes a third common-mode loop
+       through vb2, M2, M4 and Rl, sharing xcm with the CMFB. No bench
+       opened it.
+     - serious
+     - The drains of Ma and Mlc are on a net of their own (vb2_trim), a
+       port of ltia_core joined to vb2 in ltia, and the loop bench breaks
+       it there. It crosses over at 6.7 to 10.5 MHz with 94 to 96 degrees
+       at 0 mA, at the CMFB's crossover rather than below it; both loops
+       keep at least 79 degrees with the other closed ("Stage-1 Trim
+       Loop").
+     - rows pm_trim_0 and pm_trim_500u (the latter cannot fail, its return
+       ratio stays under one); vb2 among the start-up probes
+   * - 26
+     - The loop bench ran with comp_en low. With the comparator in reset on
+       the outputs the TIA margin at 0 mA was 50.5 degrees at typ and 48.1
+       at fast.
+     - serious
+     - 2 kOhm rppd in series with each comparator input isolates the input
+       pair's capacitance at the loop's crossover (59.5 and 58.9 degrees in
+       reset; "Comparator Load on the TIA Loop"). The loop bench measures
+       every state it can and holds the worst against pm_tia_0. The
+       evaluating state is not measured (pending).
+     - row pm_tia_0 (worst of comparator disabled and in reset); rows
+       comparator_offset, comparator_decision and comparator_load_skew
+   * - 27
+     - At slow with 0.5 mA DC the TIA loop's DC return ratio is 0.44 and
+       the CMFB's 0.31, so both margins print as unbounded and the rows
+       cannot fail there.
+     - minor
+     - The rows stay as the specification writes them. The loop bench
+       prints the DC return ratio and the crossover, or none, beside every
+       margin, and the datasheet says where a loop has no gain above one
+       (the input pair is fully steered at 0.56 mA of I_D2).
+     - tests of the loop measurement; rows pm_tia_0 and pm_cm_0, which the
+       loops earn at every corner
+   * - 28
+     - CI used 388 CPU minutes, over half in the trim bench (about 7.5 CPU
+       minutes a search with the noise stepping every 0.5 ns), so it
+       cannot meet 30 minutes on 8 cores.
+     - moderate
+     - The search deck holds its noise for a clock period, runs with a
+       2 ns maximum step, and leaves the override sequence out of the
+       mismatch samples (141 against 455 CPU seconds at typ, codes and DAC
+       steps unchanged).
+     - CI time, recorded at each landing
