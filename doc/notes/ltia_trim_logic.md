@@ -35,7 +35,7 @@ The length of each step of a search is given below. The search before these chan
 | Bits 1 and 0 | 5 each | 10 each, 20 in all |
 | Whole search from the pin | 14 | 30 to 31, 620 ns at most |
 
-The power bench measures the supply from 850 to 1000 ns and the trim bench runs to 1320 ns, so that both windows lie after the longer search. The channel bench starts its search at 1.1 us and its packets at 2.0 us, which leaves about 280 ns after trim_done.
+The power bench measures the supply from 850 to 1000 ns, after the longer search. The trim bench stops 700 ns after trim_start (section 9). The channel bench starts its search at 1.1 us and its packets at 2.0 us, which leaves about 280 ns after trim_done.
 
 ## 4 Faults Mended
 
@@ -61,7 +61,7 @@ The search was run in d_cosim on the macro (extracted core, other cells as schem
 
 Both shifted searches at slow miss the one-step rows trim_shift_plus and trim_shift_minus by 1.5% and 3.7%. The output at the next code up was within 0.04 mV of zero, so the comparisons there fell either way in the noise, and the truncating search kept the lower code. The code found is still within one of the best code. Centring the comparison (section 6) would put these residuals near half a step.
 
-trim_done rose 610 ns after trim_start at every corner (1090 ns into the run). The untrimmed offsets with the shift were +19.4 and -20.5 mV at typ, +21.5 and -22.7 mV at slow and +17.2 and -18.2 mV at fast, and the DAC step was 1.011 mV at typ, 1.135 mV at slow and 0.845 mV at fast. One trim run takes about 4.5 CPU minutes on this machine and one trimshift run about 9.
+trim_done rose 610 ns after trim_start at every corner (1090 ns into the run). The untrimmed offsets with the shift were +19.4 and -20.5 mV at typ, +21.5 and -22.7 mV at slow and +17.2 and -18.2 mV at fast, and the DAC step was 1.011 mV at typ, 1.135 mV at slow and 0.845 mV at fast. With the deck of that time one trim run took about 4.5 CPU minutes and one trimshift run about 9. Section 9 gives the present deck.
 
 ## 6 Centring of the Residual
 
@@ -118,3 +118,39 @@ The figures of `signoff sim signoff/ltia.toml trimlogic --corner typ` are given 
 | near_trip_strobes | 255 | 255 |
 
 With a 10 ps step the quiet figures are unchanged, and the noisy run gives 0.869 mV rms, a code error of 1 and a residual of 1.676 mV. Two other noise seeds at 20 ps give 0.878 and 0.871 mV rms, a code error of 2 and residuals of 2.056 and 2.278 mV, so the change with the step lies within the spread of the seeds. The RTL of e3a3410, before the faults of section 4 were mended, gives 76 failures on this bench: 63 timed searches, 5 trim_in phases and 8 for the short start pulses.
+
+## 9 Trim Bench
+
+The trim benches run the search in d_cosim on the macro with the logic pins, bridges and clock of the product (benches/parts/trim_logic.sp and clock.sp). d_cosim runs one analysis a session, so benches/trim_search.py runs three decks in turn at each corner and sample: noise.sp for the integrated output noise, trim_gain.sp for the DC transimpedance at code 32 (a .tf analysis), and trim.sp for the search.
+
+Devices are silent in transient, so trim.sp adds a seeded Gaussian current between the inputs while comp_en is high. The comparator samples the output only at its strobes, so one value is held for each clk period. It steps 2.13 ns after each rising edge, 7.87 ns before the strobe, which leaves the TIA about 16 time constants to settle. Each decision therefore sees one independent draw, and the transient gets one noise breakpoint a cycle instead of one every 0.5 ns. The standard deviation is the integrated output noise of noise.sp (100 kHz to 250 MHz) over the DC transimpedance, so the held output noise at each strobe equals the integrated noise. The injected noise is an estimate, because the noise above 250 MHz and the comparator's own noise are left out. The earlier deck filtered a sequence held for 0.5 ns at 250 MHz and sized it by the input-referred noise, which by estimate put about 0.2 mV rms at the output. The noise is off outside the search, so the offsets before and after the search are measured without it.
+
+The sequence of trim.sp is given in the following table. The overrides and the hold check feed dac_step_mv, dac_range_mv and load_hold_errors.
+
+| Time | Pins | Figure measured |
+|---|---|---|
+| 0 to 20 ns | rst_n low | |
+| 40 to 60 ns | code 32, comp_en low | offset_untrimmed_mv |
+| 60 ns | trim_load high, trim_in at 0 | |
+| 130 to 160 ns | code 0 | dac_step_mv, dac_range_mv |
+| 160 ns | trim_in at 63 | |
+| 230 to 260 ns | code 63 | dac_step_mv, dac_range_mv |
+| 260 ns | trim_load low | |
+| 290 to 320 ns | code 63 held | load_hold_errors |
+| 320 ns | trim_start high | search_ns |
+| trim_done + 40 to + 80 ns | code found, comp_en low | offset_mv, residual_mv, trimmed_code |
+
+A mismatch sample of the trim bench leaves the overrides and the hold check out and raises trim_start at 60 ns, because the two rows with samples, offset_trimmed and offset_untrimmed, need only the offsets before and after the search. trim_search.py tells a sample by the mismatch model sections that the corner header loads. The shifted searches of trimshift and trimshift_mismatch run the overrides with +4 uA only, and the DAC step of that run gives the residual in steps for both signs. residual_steps of trimshift_mismatch is the larger of the two, and residual_mv is its signed residual. The run stops 700 ns after trim_start with a maximum step of 2 ns.
+
+The runs without mismatch before and after the change are given below (`signoff sim signoff/ltia.toml trim --corner CORNER --samples 0`, at commit 1e338b3 before and 71f9ad2 after, extracted core with the other cells as schematics). CPU time is the user time of the whole bench (noise, gain and search decks) on this machine while other simulations shared it.
+
+| Corner | Deck | Code | Before trim (mV) | After trim (mV) | DAC step (mV) | CPU (s) |
+|---|---|---|---|---|---|---|
+| typ | earlier | 31 | -0.552 | +0.520 | 1.0107 | 455 |
+| typ | present | 31 | -0.493 | +0.492 | 1.0109 | 141 |
+| slow | earlier | 31 | -0.576 | +0.545 | 1.1348 | 466 |
+| slow | present | 31 | -0.519 | +0.518 | 1.1350 | 125 |
+| fast | earlier | 31 | -0.480 | +0.446 | 0.8454 | 455 |
+| fast | present | 31 | -0.419 | +0.419 | 0.8455 | 136 |
+
+The codes and DAC steps agree. The offsets move by 0.03 to 0.06 mV, because the earlier deck averaged its injected noise into both windows (40 and 100 ns of noise with a correlation time near 1 ns). Plain ngspice operating points at typ give -0.493 mV at code 32 and +0.493 mV at code 31 with comp_en low, which the present deck reproduces. At typ the present deck gives the same code and offsets within 0.01 uV with a maximum step of 100 ps, a held noise of zero or a 0.2 ns filter on the noise, and the 2 ns step takes about 30% less CPU time than 100 ps (plain ngspice copies of the typ deck). The noise itself costs almost nothing, since the run takes about 12,000 time points with or without it.

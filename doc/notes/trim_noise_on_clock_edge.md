@@ -11,3 +11,5 @@ The noise source steps every 0.5 ns from time zero, so one of its steps fell on 
 ## 3 Fix
 
 The noise steps start 0.13 ns after time zero (benches/trim.sp), off the 10 ns clock grid. The deck then ran through the search at the typical corner with the noise applied.
+
+The noise source of the present deck holds each value for a whole clock period and steps 2.13 ns after each rising clk edge, 7.87 ns before the strobe, so it keeps clear of the clock grid in the same way ("ltia_trim Pin Timing and Search Cadence", section 9).
