@@ -83,7 +83,7 @@ With no shift the offset at code 32 is half a step below zero, because the DAC's
 
 - trim_start drives an asynchronous set, so the OpenROAD flow must treat the path from the capture flop into its synchroniser as asynchronous. The flow was not run with this RTL.
 - Metastability cannot be shown in Icarus. The 20 ns between the comparator's reset edge and the read rests on the comparator's decision row and on its latch resolving within that time.
-- The channel bench was not run with the centring unit outside CI. The 24 mismatch samples of offset_trimmed with it gave 1.13 mV worst and 1.17 mV sigma before trim (`signoff sim signoff/ltia.toml trim --corner typ -j 3` at commit 76c833c).
+- The channel bench was not run with the centring unit outside CI. The 24 mismatch samples of offset_trimmed with it gave 1.13 mV worst and 1.17 mV sigma before trim with the earlier deck of section 9 (`signoff sim signoff/ltia.toml trim --corner typ -j 3` at commit 76c833c).
 
 ## 8 Testbench on the Model
 
@@ -154,3 +154,57 @@ The runs without mismatch before and after the change are given below (`signoff 
 | fast | present | 31 | -0.419 | +0.419 | 0.8455 | 136 |
 
 The codes and DAC steps agree. The offsets move by 0.03 to 0.06 mV, because the earlier deck averaged its injected noise into both windows (40 and 100 ns of noise with a correlation time near 1 ns). Plain ngspice operating points at typ give -0.493 mV at code 32 and +0.493 mV at code 31 with comp_en low, which the present deck reproduces. At typ the present deck gives the same code and offsets within 0.01 uV with a maximum step of 100 ps, a held noise of zero or a 0.2 ns filter on the noise, and the 2 ns step takes about 30% less CPU time than 100 ps (plain ngspice copies of the typ deck). The noise itself costs almost nothing, since the run takes about 12,000 time points with or without it.
+
+## 10 Trimmed Offset over Mismatch
+
+The 24 mismatch samples of offset_trimmed at typ were run with the present deck (`signoff sim signoff/ltia.toml trim --corner typ --samples 24 -j 1` at commit 71f9ad2, extracted core with the other cells as schematics). The row is met, with 1.11 mV worst after the search (sample 18) against 4 mV. Before the search the offsets have a sigma of 1.16 mV and a mean of -0.32 mV, from -1.84 to +2.28 mV. Nine samples end with a larger offset than they had at code 32, and 18 of the 24 residuals are positive. The offsets of every sample are given below in mV.
+
+| Sample | Before | Code | After | Worse |
+|---|---|---|---|---|
+| 1 | -0.334 | 31 | +0.619 | yes |
+| 2 | -0.716 | 32 | -0.715 | |
+| 3 | +0.079 | 31 | +0.999 | yes |
+| 4 | -0.563 | 31 | +0.454 | |
+| 5 | -0.938 | 31 | +0.078 | |
+| 6 | -0.360 | 31 | +0.621 | yes |
+| 7 | -1.066 | 31 | -0.011 | |
+| 8 | -1.798 | 30 | +0.128 | |
+| 9 | +1.239 | 33 | +0.236 | |
+| 10 | +2.276 | 34 | +0.233 | |
+| 11 | -1.782 | 30 | +0.249 | |
+| 12 | -1.432 | 31 | -0.530 | |
+| 13 | -1.768 | 30 | +0.292 | |
+| 14 | +1.117 | 33 | +0.112 | |
+| 15 | +1.284 | 34 | -0.727 | |
+| 16 | -0.209 | 31 | +0.751 | yes |
+| 17 | +0.458 | 33 | -0.575 | yes |
+| 18 | +0.080 | 31 | +1.110 | yes |
+| 19 | -1.629 | 30 | +0.351 | |
+| 20 | -1.149 | 31 | -0.201 | |
+| 21 | +1.101 | 32 | +1.101 | yes |
+| 22 | +0.112 | 31 | +1.044 | yes |
+| 23 | +0.186 | 31 | +1.105 | yes |
+| 24 | -1.836 | 30 | +0.211 | |
+
+The offset before the search is the output at code 32, one of the codes that the search can end at, so a search that ends at the best code never leaves a larger offset. Every sample marked worse ended one code from the best. Eight samples have their best code at 32 (before the search within half a step of zero), and none of them kept it. The search ends at the code whose output with the centring unit on lies just above the comparator's trip point, so the residual lies within one step above the trip point less the unit's half step. The candidates were checked as follows.
+
+- Comparator trip point. In the macro the comparator trips at +0.55 mV at code 32 and +0.33 mV at code 48 without mismatch, although its own bench puts it at zero (note "Comparator trip point in the macro"). This cancels the centring unit, so the threshold of the search lies near zero instead of half a step below it, and the comparator's mismatch (0.41 mV sigma, comparator_offset row) spreads it further. A Monte Carlo of the quantiser alone (100,000 draws in Python, offsets before the search of 1.17 mV sigma, 0.4 mV of comparator mismatch) gives about 5 of 24 samples worse with the threshold at zero and about 3 with the threshold half a step below zero.
+- Injected noise and the majority vote. Searches of samples 1 and 3 with the noise set to zero ended at the same codes and offsets as with noise (plain ngspice copies of the sample decks). Seven of the eight samples whose best code is 32 ended at 31, and that boundary is decided by the single strobe of bit 5 at code 32, not by a vote. In the noiseless run of sample 3 the output at that strobe was +0.71 mV and still settling from the rise of comp_en 10 ns earlier, which had swung it to -2.4 mV, and the comparator called it negative.
+- Centring unit. It moves the output by +0.506 mV at code 32 (0.50 step, operating points at typ).
+- DAC nonlinearity. The step from code 32 to 31 is 0.986 mV against a mean of 1.011 mV (0.025 step).
+- The search. The logic bench ends at the rounded code in every noiseless case and in all 63 cases near a trip point (section 8), so the search follows the comparator's decisions.
+
+The cause is therefore the comparator's trip point in the macro, with its mismatch, and not the search, so the RTL is unchanged. The trim bench still meets offset_trimmed, because the residual stays within about one step. The offset after trim is at most about one step plus the comparator's offset until the trip point is corrected or the centring unit is sized for it.
+
+The first four samples were also run with the earlier deck (`signoff sim signoff/ltia.toml trim --corner typ --samples 4 -j 1` at commit 1e338b3). Their results are compared below in mV.
+
+| Sample | Earlier deck | Present deck |
+|---|---|---|
+| 1 | code 31, -0.342 before, +0.589 after | code 31, -0.334 before, +0.619 after |
+| 2 | code 31, -0.806 before, +0.159 after | code 32, -0.716 before, -0.715 after |
+| 3 | code 31, +0.063 before, +1.029 after | code 31, +0.079 before, +0.999 after |
+| 4 | code 31, -0.586 before, +0.465 after | code 31, -0.563 before, +0.454 after |
+
+In sample 2 the output at code 32 with the unit on is -0.21 mV, within the noise of the comparator's trip point in that sample, and the single strobe of bit 5 fell the other way in the two decks, whose noise sequences differ. The other offsets differ by the noise that the earlier deck averaged into its windows.
+
+The earlier deck took 2291 s of CPU for these four samples and the typ run (458 s a run), and the present deck 3067 s for 24 samples and the typ run (122 s a sample), with other simulations sharing the machine.
