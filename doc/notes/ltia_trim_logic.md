@@ -189,7 +189,7 @@ The 24 mismatch samples of offset_trimmed at typ were run with the present deck 
 The offset before the search is the output at code 32, one of the codes that the search can end at, so a search that ends at the best code never leaves a larger offset. Every sample marked worse ended one code from the best. Eight samples have their best code at 32 (before the search within half a step of zero), and none of them kept it. The search ends at the code whose output with the centring unit on lies just above the comparator's trip point, so the residual lies within one step above the trip point less the unit's half step. The candidates were checked as follows.
 
 - Comparator trip point. In the macro the comparator trips at +0.55 mV at code 32 and +0.33 mV at code 48 without mismatch, although its own bench puts it at zero (note "Comparator trip point in the macro"). This cancels the centring unit, so the threshold of the search lies near zero instead of half a step below it, and the comparator's mismatch (0.41 mV sigma, comparator_offset row) spreads it further. A Monte Carlo of the quantiser alone (100,000 draws in Python, offsets before the search of 1.17 mV sigma, 0.4 mV of comparator mismatch) gives about 5 of 24 samples worse with the threshold at zero and about 3 with the threshold half a step below zero.
-- Injected noise and the majority vote. Searches of samples 1 and 3 with the noise set to zero ended at the same codes and offsets as with noise (plain ngspice copies of the sample decks). Seven of the eight samples whose best code is 32 ended at 31, and that boundary is decided by the single strobe of bit 5 at code 32, not by a vote. In the noiseless run of sample 3 the output at that strobe was +0.71 mV and still settling from the rise of comp_en 10 ns earlier, which had swung it to -2.4 mV, and the comparator called it negative.
+- Injected noise and the majority vote. Searches of samples 1, 3 and 6 with the noise set to zero ended at the same codes and offsets as with noise (plain ngspice copies of the sample decks). Seven of the eight samples whose best code is 32 ended at 31, and that boundary is decided by the single strobe of bit 5 at code 32, not by a vote. In the noiseless run of sample 3 the output at that strobe was +0.71 mV and still settling from the rise of comp_en 10 ns earlier, which had swung it to -2.4 mV, and the comparator called it negative.
 - Centring unit. It moves the output by +0.506 mV at code 32 (0.50 step, operating points at typ).
 - DAC nonlinearity. The step from code 32 to 31 is 0.986 mV against a mean of 1.011 mV (0.025 step).
 - The search. The logic bench ends at the rounded code in every noiseless case and in all 63 cases near a trip point (section 8), so the search follows the comparator's decisions.
