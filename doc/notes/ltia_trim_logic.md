@@ -35,7 +35,7 @@ The length of each step of a search is given below. The search before these chan
 | Bits 1 and 0 | 5 each | 10 each, 20 in all |
 | Whole search from the pin | 14 | 30 to 31, 620 ns at most |
 
-The power bench measures the supply from 850 to 1000 ns and the trim bench runs to 1320 ns, so that both windows lie after the longer search. The channel bench starts its search at 1.1 us and its packets at 2.0 us, which leaves about 280 ns after trim_done.
+The power bench measures the supply from 850 to 1000 ns, after the longer search. The trim bench stops 700 ns after trim_start (section 9). The channel bench starts its search at 1.1 us and its packets at 2.0 us, which leaves about 280 ns after trim_done.
 
 ## 4 Faults Mended
 
@@ -61,7 +61,7 @@ The search was run in d_cosim on the macro (extracted core, other cells as schem
 
 Both shifted searches at slow miss the one-step rows trim_shift_plus and trim_shift_minus by 1.5% and 3.7%. The output at the next code up was within 0.04 mV of zero, so the comparisons there fell either way in the noise, and the truncating search kept the lower code. The code found is still within one of the best code. Centring the comparison (section 6) would put these residuals near half a step.
 
-trim_done rose 610 ns after trim_start at every corner (1090 ns into the run). The untrimmed offsets with the shift were +19.4 and -20.5 mV at typ, +21.5 and -22.7 mV at slow and +17.2 and -18.2 mV at fast, and the DAC step was 1.011 mV at typ, 1.135 mV at slow and 0.845 mV at fast. One trim run takes about 4.5 CPU minutes on this machine and one trimshift run about 9.
+trim_done rose 610 ns after trim_start at every corner (1090 ns into the run). The untrimmed offsets with the shift were +19.4 and -20.5 mV at typ, +21.5 and -22.7 mV at slow and +17.2 and -18.2 mV at fast, and the DAC step was 1.011 mV at typ, 1.135 mV at slow and 0.845 mV at fast. With the deck of that time one trim run took about 4.5 CPU minutes and one trimshift run about 9. Section 9 gives the present deck.
 
 ## 6 Centring of the Residual
 
@@ -83,7 +83,7 @@ With no shift the offset at code 32 is half a step below zero, because the DAC's
 
 - trim_start drives an asynchronous set, so the OpenROAD flow must treat the path from the capture flop into its synchroniser as asynchronous. The flow was not run with this RTL.
 - Metastability cannot be shown in Icarus. The 20 ns between the comparator's reset edge and the read rests on the comparator's decision row and on its latch resolving within that time.
-- The channel bench was not run with the centring unit outside CI. The 24 mismatch samples of offset_trimmed with it gave 1.13 mV worst and 1.17 mV sigma before trim (`signoff sim signoff/ltia.toml trim --corner typ -j 3` at commit 76c833c).
+- The channel bench was not run with the centring unit outside CI. The 24 mismatch samples of offset_trimmed with it gave 1.13 mV worst and 1.17 mV sigma before trim with the earlier deck of section 9 (`signoff sim signoff/ltia.toml trim --corner typ -j 3` at commit 76c833c).
 
 ## 8 Testbench on the Model
 
@@ -118,3 +118,93 @@ The figures of `signoff sim signoff/ltia.toml trimlogic --corner typ` are given 
 | near_trip_strobes | 255 | 255 |
 
 With a 10 ps step the quiet figures are unchanged, and the noisy run gives 0.869 mV rms, a code error of 1 and a residual of 1.676 mV. Two other noise seeds at 20 ps give 0.878 and 0.871 mV rms, a code error of 2 and residuals of 2.056 and 2.278 mV, so the change with the step lies within the spread of the seeds. The RTL of e3a3410, before the faults of section 4 were mended, gives 76 failures on this bench: 63 timed searches, 5 trim_in phases and 8 for the short start pulses.
+
+## 9 Trim Bench
+
+The trim benches run the search in d_cosim on the macro with the logic pins, bridges and clock of the product (benches/parts/trim_logic.sp and clock.sp). d_cosim runs one analysis a session, so benches/trim_search.py runs three decks in turn at each corner and sample: noise.sp for the integrated output noise, trim_gain.sp for the DC transimpedance at code 32 (a .tf analysis), and trim.sp for the search.
+
+Devices are silent in transient, so trim.sp adds a seeded Gaussian current between the inputs while comp_en is high. The comparator samples the output only at its strobes, so one value is held for each clk period. It steps 2.13 ns after each rising edge, 7.87 ns before the strobe, which leaves the TIA about 16 time constants to settle. Each decision therefore sees one independent draw, and the transient gets one noise breakpoint a cycle instead of one every 0.5 ns. The standard deviation is the integrated output noise of noise.sp (100 kHz to 250 MHz) over the DC transimpedance, so the held output noise at each strobe equals the integrated noise. The injected noise is an estimate, because the noise above 250 MHz and the comparator's own noise are left out. The earlier deck filtered a sequence held for 0.5 ns at 250 MHz and sized it by the input-referred noise, which by estimate put about 0.2 mV rms at the output. The noise is off outside the search, so the offsets before and after the search are measured without it.
+
+The sequence of trim.sp is given in the following table. The overrides and the hold check feed dac_step_mv, dac_range_mv and load_hold_errors.
+
+| Time | Pins | Figure measured |
+|---|---|---|
+| 0 to 20 ns | rst_n low | |
+| 40 to 60 ns | code 32, comp_en low | offset_untrimmed_mv |
+| 60 ns | trim_load high, trim_in at 0 | |
+| 130 to 160 ns | code 0 | dac_step_mv, dac_range_mv |
+| 160 ns | trim_in at 63 | |
+| 230 to 260 ns | code 63 | dac_step_mv, dac_range_mv |
+| 260 ns | trim_load low | |
+| 290 to 320 ns | code 63 held | load_hold_errors |
+| 320 ns | trim_start high | search_ns |
+| trim_done + 40 to + 80 ns | code found, comp_en low | offset_mv, residual_mv, trimmed_code |
+
+A mismatch sample of the trim bench leaves the overrides and the hold check out and raises trim_start at 60 ns, because the two rows with samples, offset_trimmed and offset_untrimmed, need only the offsets before and after the search. trim_search.py tells a sample by the mismatch model sections that the corner header loads. The shifted searches of trimshift and trimshift_mismatch run the overrides with +4 uA only, and the DAC step of that run gives the residual in steps for both signs. residual_steps of trimshift_mismatch is the larger of the two, and residual_mv is its signed residual. The run stops 700 ns after trim_start with a maximum step of 2 ns.
+
+The runs without mismatch before and after the change are given below (`signoff sim signoff/ltia.toml trim --corner CORNER --samples 0`, at commit 1e338b3 before and 71f9ad2 after, extracted core with the other cells as schematics). CPU time is the user time of the whole bench (noise, gain and search decks) on this machine while other simulations shared it.
+
+| Corner | Deck | Code | Before trim (mV) | After trim (mV) | DAC step (mV) | CPU (s) |
+|---|---|---|---|---|---|---|
+| typ | earlier | 31 | -0.552 | +0.520 | 1.0107 | 455 |
+| typ | present | 31 | -0.493 | +0.492 | 1.0109 | 141 |
+| slow | earlier | 31 | -0.576 | +0.545 | 1.1348 | 466 |
+| slow | present | 31 | -0.519 | +0.518 | 1.1350 | 125 |
+| fast | earlier | 31 | -0.480 | +0.446 | 0.8454 | 455 |
+| fast | present | 31 | -0.419 | +0.419 | 0.8455 | 136 |
+
+The codes and DAC steps agree. The offsets move by 0.03 to 0.06 mV, because the earlier deck averaged its injected noise into both windows (40 and 100 ns of noise with a correlation time near 1 ns). Plain ngspice operating points at typ give -0.493 mV at code 32 and +0.493 mV at code 31 with comp_en low, which the present deck reproduces. At typ the present deck gives the same code and offsets within 0.01 uV with a maximum step of 100 ps, a held noise of zero or a 0.2 ns filter on the noise, and the 2 ns step takes about 30% less CPU time than 100 ps (plain ngspice copies of the typ deck). The noise itself costs almost nothing, since the run takes about 12,000 time points with or without it.
+
+## 10 Trimmed Offset over Mismatch
+
+The 24 mismatch samples of offset_trimmed at typ were run with the present deck (`signoff sim signoff/ltia.toml trim --corner typ --samples 24 -j 1` at commit 71f9ad2, extracted core with the other cells as schematics). The row is met, with 1.11 mV worst after the search (sample 18) against 4 mV. Before the search the offsets have a sigma of 1.16 mV and a mean of -0.32 mV, from -1.84 to +2.28 mV. Nine samples end with a larger offset than they had at code 32, and 18 of the 24 residuals are positive. The offsets of every sample are given below in mV.
+
+| Sample | Before | Code | After | Worse |
+|---|---|---|---|---|
+| 1 | -0.334 | 31 | +0.619 | yes |
+| 2 | -0.716 | 32 | -0.715 | |
+| 3 | +0.079 | 31 | +0.999 | yes |
+| 4 | -0.563 | 31 | +0.454 | |
+| 5 | -0.938 | 31 | +0.078 | |
+| 6 | -0.360 | 31 | +0.621 | yes |
+| 7 | -1.066 | 31 | -0.011 | |
+| 8 | -1.798 | 30 | +0.128 | |
+| 9 | +1.239 | 33 | +0.236 | |
+| 10 | +2.276 | 34 | +0.233 | |
+| 11 | -1.782 | 30 | +0.249 | |
+| 12 | -1.432 | 31 | -0.530 | |
+| 13 | -1.768 | 30 | +0.292 | |
+| 14 | +1.117 | 33 | +0.112 | |
+| 15 | +1.284 | 34 | -0.727 | |
+| 16 | -0.209 | 31 | +0.751 | yes |
+| 17 | +0.458 | 33 | -0.575 | yes |
+| 18 | +0.080 | 31 | +1.110 | yes |
+| 19 | -1.629 | 30 | +0.351 | |
+| 20 | -1.149 | 31 | -0.201 | |
+| 21 | +1.101 | 32 | +1.101 | yes |
+| 22 | +0.112 | 31 | +1.044 | yes |
+| 23 | +0.186 | 31 | +1.105 | yes |
+| 24 | -1.836 | 30 | +0.211 | |
+
+The offset before the search is the output at code 32, one of the codes that the search can end at, so a search that ends at the best code never leaves a larger offset. Every sample marked worse ended one code from the best. Eight samples have their best code at 32 (before the search within half a step of zero), and none of them kept it. The search ends at the code whose output with the centring unit on lies just above the comparator's trip point, so the residual lies within one step above the trip point less the unit's half step. The candidates were checked as follows.
+
+- Comparator trip point. In the macro the comparator trips at +0.55 mV at code 32 and +0.33 mV at code 48 without mismatch, although its own bench puts it at zero (note "Comparator trip point in the macro"). This cancels the centring unit, so the threshold of the search lies near zero instead of half a step below it, and the comparator's mismatch (0.41 mV sigma, comparator_offset row) spreads it further. A Monte Carlo of the quantiser alone (100,000 draws in Python, offsets before the search of 1.17 mV sigma, 0.4 mV of comparator mismatch) gives about 5 of 24 samples worse with the threshold at zero and about 3 with the threshold half a step below zero.
+- Injected noise and the majority vote. Searches of samples 1, 3 and 6 with the noise set to zero ended at the same codes and offsets as with noise (plain ngspice copies of the sample decks). Seven of the eight samples whose best code is 32 ended at 31, and that boundary is decided by the single strobe of bit 5 at code 32, not by a vote. In the noiseless run of sample 3 the output at that strobe was +0.71 mV and still settling from the rise of comp_en 10 ns earlier, which had swung it to -2.4 mV, and the comparator called it negative.
+- Centring unit. It moves the output by +0.506 mV at code 32 (0.50 step, operating points at typ).
+- DAC nonlinearity. The step from code 32 to 31 is 0.986 mV against a mean of 1.011 mV (0.025 step).
+- The search. The logic bench ends at the rounded code in every noiseless case and in all 63 cases near a trip point (section 8), so the search follows the comparator's decisions.
+
+The cause is therefore the comparator's trip point in the macro, with its mismatch, and not the search, so the RTL is unchanged. The trim bench still meets offset_trimmed, because the residual stays within about one step. The offset after trim is at most about one step plus the comparator's offset until the trip point is corrected or the centring unit is sized for it.
+
+The first four samples were also run with the earlier deck (`signoff sim signoff/ltia.toml trim --corner typ --samples 4 -j 1` at commit 1e338b3). Their results are compared below in mV.
+
+| Sample | Earlier deck | Present deck |
+|---|---|---|
+| 1 | code 31, -0.342 before, +0.589 after | code 31, -0.334 before, +0.619 after |
+| 2 | code 31, -0.806 before, +0.159 after | code 32, -0.716 before, -0.715 after |
+| 3 | code 31, +0.063 before, +1.029 after | code 31, +0.079 before, +0.999 after |
+| 4 | code 31, -0.586 before, +0.465 after | code 31, -0.563 before, +0.454 after |
+
+In sample 2 the output at code 32 with the unit on is -0.21 mV, within the noise of the comparator's trip point in that sample, and the single strobe of bit 5 fell the other way in the two decks, whose noise sequences differ. The other offsets differ by the noise that the earlier deck averaged into its windows.
+
+The earlier deck took 2291 s of CPU for these four samples and the typ run (458 s a run), and the present deck 3067 s for 24 samples and the typ run (122 s a sample), with other simulations sharing the machine.
