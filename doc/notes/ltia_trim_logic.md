@@ -208,3 +208,26 @@ The first four samples were also run with the earlier deck (`signoff sim signoff
 In sample 2 the output at code 32 with the unit on is -0.21 mV, within the noise of the comparator's trip point in that sample, and the single strobe of bit 5 fell the other way in the two decks, whose noise sequences differ. The other offsets differ by the noise that the earlier deck averaged into its windows.
 
 The earlier deck took 2291 s of CPU for these four samples and the typ run (458 s a run), and the present deck 3067 s for 24 samples and the typ run (122 s a sample), with other simulations sharing the machine.
+
+## 11 Shifted Searches
+
+The shifted searches at the corners with the present deck are given below (`signoff sim signoff/ltia.toml trimshift --corner typ,slow,fast --samples 0 -j 1` at commit 71f9ad2, extracted core). Both rows are met, and the codes and residuals agree with section 6 within one code. At fast the +4 uA search ended at code 53 instead of 52, where the output with the centring unit on is -0.09 mV, within the comparator's trip point and noise. The bench took 835 s of CPU for the three corners (six searches).
+
+| Corner | +4 uA | -4 uA |
+|---|---|---|
+| typ | code 51, +0.287 mV, 0.283 steps | code 11, +0.725 mV, 0.717 steps |
+| slow | code 51, -0.014 mV, 0.012 steps | code 12, +0.014 mV, 0.012 steps |
+| fast | code 53, -0.510 mV, 0.603 steps | code 10, +0.510 mV, 0.603 steps |
+
+The row trim_shift_mismatch repeats both searches over six mismatch samples at typ (`signoff sim signoff/ltia.toml trimshift_mismatch --corner typ --samples 6 -j 1` at commit 71f9ad2, extracted core). Its figure is the larger residual of the two searches in DAC steps. The results are given below.
+
+| Sample | DAC step (mV) | +4 uA | -4 uA | Figure (steps) |
+|---|---|---|---|---|
+| 1 | 1.0093 | code 51, +0.586 mV | code 11, +0.682 mV | 0.676 |
+| 2 | 1.0170 | code 52, -1.032 mV | code 11, +0.507 mV | 1.014 |
+| 3 | 1.0158 | code 51, +0.672 mV | code 12, +0.406 mV | 0.662 |
+| 4 | 1.0153 | code 51, +0.287 mV | code 11, +0.611 mV | 0.602 |
+| 5 | 1.0208 | code 51, -0.182 mV | code 11, +0.349 mV | 0.342 |
+| 6 | 1.0043 | code 51, +0.530 mV | code 11, +0.746 mV | 0.743 |
+
+The row misses in sample 2 by 1.4%. The +4 uA search ended at code 52, one above the best code 51 (-0.015 mV), because the comparator called -0.53 mV positive at code 52 with the centring unit on. The same sample kept code 32 in the trim bench with -0.21 mV there, so its comparator trips well below zero in the macro. The miss follows from the comparator's trip point and its mismatch (section 10), and it is listed in signoff/pending. The bench took 1635 s of CPU for the six samples (12 searches).
