@@ -164,7 +164,7 @@ PLOT_RUNS := $(BUILD)/plots
 
 # The sign-off rows may miss in these runs, and plots.py checks every
 # waveform it reads. The trim run draws 24 mismatch samples of about
-# 5 minutes each.
+# 2 CPU minutes each.
 plots: all $(VENV)/installed
 	signoff sim signoff/ltia.toml ac eye noise range --corner typ,slow,fast --samples 0 \
 	  -j $(PLOT_JOBS) --out $(PLOT_RUNS)/extracted || true

@@ -4,7 +4,7 @@
 
 LTIA is a hard macro for an optical-link receiver that takes burst traffic. It is a fully differential limiting transimpedance amplifier of 5 kOhm for 250 Mbit/s, built from sg13_lv devices at 1.2 V. A two-stage Cherry-Hooper TIA with rppd feedback and load resistors converts the photodiode current to a differential voltage. Anti-parallel diode-connected NMOS clamps across every Rf and Rl limit the swing of strong bursts, and a Class AB transconductor (M6, M7, M9) moves second-stage bias from the side that has too much to the side that is starving, so that the second stage is not cut off by bursts of 1 mA and more. No gain-control loop is used, so a packet needs no preamble.
 
-A common-mode feedback amplifier holds the common mode of the second-stage gates against a replica reference. A V_GS/R bias cell feeds every block and holds a 6-bit current DAC that steers 0.2 uA steps between the inputs (1 mV at the output). At power-up a successive-approximation search reads the sign of the output offset with a StrongARM comparator and sets the DAC code, which stays readable and can be overridden at pins.
+A common-mode feedback amplifier holds the common mode of the second-stage gates against a replica reference, and a slow trim pair inside the core holds the output common mode to that of the second-stage gates through the first-stage loads. A V_GS/R bias cell feeds every block and holds a 6-bit current DAC that steers 0.2 uA steps between the inputs (1 mV at the output). At power-up a successive-approximation search reads the sign of the output offset with a StrongARM comparator and sets the DAC code, which stays readable and can be overridden at pins. The comparator reaches the outputs through 2 kOhm in series with each input, so its input pair does not cost the TIA loop its margin while it is connected.
 
 The blocks and their connections are shown below.
 

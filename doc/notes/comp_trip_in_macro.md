@@ -1,4 +1,4 @@
-# Comparator trip point in the macro
+# Comparator Trip Point in the Macro
 
 ## 1 Failure
 

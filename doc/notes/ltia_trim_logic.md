@@ -188,7 +188,7 @@ The 24 mismatch samples of offset_trimmed at typ were run with the present deck 
 
 The offset before the search is the output at code 32, one of the codes that the search can end at, so a search that ends at the best code never leaves a larger offset. Every sample marked worse ended one code from the best. Eight samples have their best code at 32 (before the search within half a step of zero), and none of them kept it. The search ends at the code whose output with the centring unit on lies just above the comparator's trip point, so the residual lies within one step above the trip point less the unit's half step. The candidates were checked as follows.
 
-- Comparator trip point. In the macro the comparator trips at +0.55 mV at code 32 and +0.33 mV at code 48 without mismatch, although its own bench puts it at zero (note "Comparator trip point in the macro"). This cancels the centring unit, so the threshold of the search lies near zero instead of half a step below it, and the comparator's mismatch (0.41 mV sigma, comparator_offset row) spreads it further. A Monte Carlo of the quantiser alone (100,000 draws in Python, offsets before the search of 1.17 mV sigma, 0.4 mV of comparator mismatch) gives about 5 of 24 samples worse with the threshold at zero and about 3 with the threshold half a step below zero.
+- Comparator trip point. In the macro the comparator trips at +0.55 mV at code 32 and +0.33 mV at code 48 without mismatch, although its own bench puts it at zero ("Comparator Trip Point in the Macro"). This cancels the centring unit, so the threshold of the search lies near zero instead of half a step below it, and the comparator's mismatch (0.41 mV sigma, comparator_offset row) spreads it further. A Monte Carlo of the quantiser alone (100,000 draws in Python, offsets before the search of 1.17 mV sigma, 0.4 mV of comparator mismatch) gives about 5 of 24 samples worse with the threshold at zero and about 3 with the threshold half a step below zero.
 - Injected noise and the majority vote. Searches of samples 1, 3 and 6 with the noise set to zero ended at the same codes and offsets as with noise (plain ngspice copies of the sample decks). Seven of the eight samples whose best code is 32 ended at 31, and that boundary is decided by the single strobe of bit 5 at code 32, not by a vote. In the noiseless run of sample 3 the output at that strobe was +0.71 mV and still settling from the rise of comp_en 10 ns earlier, which had swung it to -2.4 mV, and the comparator called it negative.
 - Centring unit. It moves the output by +0.506 mV at code 32 (0.50 step, operating points at typ).
 - DAC nonlinearity. The step from code 32 to 31 is 0.986 mV against a mean of 1.011 mV (0.025 step).
@@ -230,4 +230,6 @@ The row trim_shift_mismatch repeats both searches over six mismatch samples at t
 | 5 | 1.0208 | code 51, -0.182 mV | code 11, +0.349 mV | 0.342 |
 | 6 | 1.0043 | code 51, +0.530 mV | code 11, +0.746 mV | 0.743 |
 
-The row misses in sample 2 by 1.4%. The +4 uA search ended at code 52, one above the best code 51 (-0.015 mV), because the comparator called -0.53 mV positive at code 52 with the centring unit on. The same sample kept code 32 in the trim bench with -0.21 mV there, so its comparator trips well below zero in the macro. The miss follows from the comparator's trip point and its mismatch (section 10), and it is listed in signoff/pending. The bench took 1635 s of CPU for the six samples (12 searches).
+The row misses in sample 2 by 1.4%. The +4 uA search ended at code 52, one above the best code 51 (-0.015 mV), because the comparator called -0.53 mV positive at code 52 with the centring unit on. The same sample kept code 32 in the trim bench with -0.21 mV there, so its comparator trips well below zero in the macro. The miss follows from the comparator's trip point and its mismatch (section 10).
+
+The same searches were run again after the comparator got its 2 kOhm series resistors and the DAC its 64-unit gate diode (`signoff sim signoff/ltia.toml trimshift_mismatch --corner typ --samples 2 -j 2` at commit cdf4c9d, extracted core). Sample 1 gave 0.408 steps (+4 uA at code 53, -4 uA at code 13) and sample 2 gave 0.659 steps (codes 51 and 11), so sample 2 now ends at its best code. The row is judged over all six samples in CI. The bench took 1635 s of CPU for the six samples (12 searches).
