@@ -132,8 +132,8 @@ def test_no_crossing_at_the_top_frequency_is_an_error():
 # Files
 # -----------------------------------------------------------------------------
 
-def write(tmp_path, rows):
-    path = tmp_path / "loop.txt"
+def write(tmp_path, rows, name="loop.txt"):
+    path = tmp_path / name
     path.write_text("".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows))
     return path
 
@@ -238,9 +238,7 @@ STATES = {"wide": two_pole(100, 1e6, 1e9), "narrow": two_pole(100, 1e6, 100e6)}
 def test_worst_state_sets_the_margin(tmp_path, order):
     items = []
     for state in order:
-        path = tmp_path / f"{state}.txt"
-        path.write_text("".join(" ".join(f"{value:.9e}" for value in row) + "\n"
-                                for row in rows_for(STATES[state])))
+        path = write(tmp_path, rows_for(STATES[state]), f"{state}.txt")
         items.append(f"tia_0.{state}={path}")
     result = command(*items)
     assert result.returncode == 0
@@ -257,9 +255,7 @@ def test_wrong_sign_in_one_state_fails_the_loop(tmp_path, order):
     gains = [two_pole(20, 1e6, 1e9), two_pole(20, 1e6, 1e9, sign=+1.0)]
     items = []
     for k in order:
-        path = tmp_path / f"state{k}.txt"
-        path.write_text("".join(" ".join(f"{value:.9e}" for value in row) + "\n"
-                                for row in rows_for(gains[k])))
+        path = write(tmp_path, rows_for(gains[k]), f"state{k}.txt")
         items.append(f"tia_0.s{k}={path}")
     figures = printed(command(*items).stdout)
     assert figures["pm_tia_0_deg"] == loop.FAILED_DEG
