@@ -47,7 +47,7 @@ The blocks and their connections are shown below.
                   ltia_trim (logic) ◄── clk, rst_n, trim_start, trim_load, trim_in[5:0]
 
 The core ltia_core (TIA, clamps and transconductor) is drawn in Magic and
-measures 98.2 um by 203.6 um (20,002 um2). The picture below is drawn from
+measures 98.2 um by 205.8 um (20,218 um2). The picture below is drawn from
 its GDS (doc/plots/ltia_core_layout.png).
 
 .. image:: plots/ltia_core_layout.png
@@ -59,7 +59,7 @@ its GDS (doc/plots/ltia_core_layout.png).
 The key parameters are given in the following table, over the three corners
 of the specification (typ: tt, 1.20 V, 27 C; slow: ss, 1.08 V, -20 C, wcs
 passives; fast: ff, 1.32 V, 85 C, bcs passives). Every figure comes from
-the clean-clone CI run of commit ebdbfd7 (``bash .ci/run``) on the extracted core unless noted. The minimum and maximum are the
+the clean-clone CI run of commit fce0781 (``bash .ci/run``) on the extracted core unless noted. The minimum and maximum are the
 extremes over the three corners, and the typical value is the typ corner.
 
 .. list-table::
@@ -77,39 +77,39 @@ extremes over the three corners, and the typical value is the typ corner.
      - 5.52
      - kOhm
    * - Bandwidth, -3 dB
-     - 270
-     - 329
+     - 271
+     - 330
      - 406
      - MHz
    * - Pulse-width distortion, 1 mA PRBS7 at +25 mV
-     - 15.6
-     - 19.6
-     - 39.7 *
+     - 15.7
+     - 19.7
+     - 39.8 *
      - % UI
    * - Input noise, 100 kHz to 250 MHz (.noise)
-     - 46.7
-     - 52.7
-     - 59.9
+     - 46.9
+     - 52.9
+     - 60.1
      - nA rms
-   * - Output offset after trim, 24 samples at typ (a, section 5)
+   * - Output offset after trim, 24 samples at typ
      -
      -
-     - 1.13
+     - 1.56
      - mV
-   * - Phase margin of the TIA loop, 0 mA
-     - 56.4
-     - 57.0
+   * - Phase margin of the TIA loop, 0 mA, comparator disabled or in reset
+     - 56.3
+     - 56.9
      - 58.1
      - deg
    * - Quiescent power
      -
-     - 5.98
+     - 6.00
      -
      - mW
-   * - Start-up after 90% of the supply
-     - 0.73
-     - 0.77
-     - 0.94
+   * - Start-up after 90% of the supply, DAC current included
+     - 1.18
+     - 1.29
+     - 1.55
      - us
    * - Trim search from trim_start to trim_done
      -
@@ -118,7 +118,7 @@ extremes over the three corners, and the typical value is the typ corner.
      - ns
    * - Core area (ltia_core, drawn)
      -
-     - 20,002
+     - 20,218
      -
      - um2
 
@@ -264,11 +264,12 @@ The macro is specified under the conditions of the next table.
 5 Electrical Characteristics
 ============================
 
-The figures below come from the clean-clone CI run of commit ebdbfd7 (``bash .ci/run``, ``signoff run signoff/ltia.toml``) (extracted core, with ltia_cmfb,
-ltia_bias and ltia_comp as schematics) and, in the schematic column, from
-``signoff sim signoff/ltia.toml BENCH --corner typ,slow,fast --samples 0 --schematic`` at the same commit (the core's schematic without wire loads). Mismatch rows draw fixed
+The figures below come from the clean-clone CI run of commit fce0781 (``bash .ci/run``, ``signoff run signoff/ltia.toml``) on the extracted core, with ltia_cmfb,
+ltia_bias and ltia_comp as schematics. The schematic column is the core's schematic without wire loads, from
+``signoff sim signoff/ltia.toml BENCH --corner typ,slow,fast --samples 0 --schematic`` at commit ebdbfd7, before the comparator's series resistors, the 64-unit DAC gate diode and the trim loop's ports. It was not run again. Mismatch rows draw fixed
 seeds at typ only. A value marked with an asterisk misses its limit, and
-signoff/pending gives the reason.
+signoff/pending gives the reason. Where a margin is unbounded the loop has no
+gain above one (section 8).
 
 .. list-table::
    :header-rows: 1
@@ -284,6 +285,11 @@ signoff/pending gives the reason.
      - 0, 0, 0
      - not run
      - channel
+   * - channel: residual after its own search, +1 uA at the input (DAC steps)
+     - 1 max
+     - 0.46, 0.41, 0.27
+     - not run
+     - channel
    * - transimpedance at 10 uA (kOhm)
      - 4.0 to 6.0
      - 5.00, 5.52, 4.42
@@ -291,52 +297,62 @@ signoff/pending gives the reason.
      - tz
    * - same over 8 mismatch samples at typ (kOhm)
      - 4.0 to 6.0
-     - 4.97 to 5.05
+     - 4.97 to 5.02
      - not run
      - tz
    * - bandwidth (MHz)
      - 180 min
-     - 329, 271, 406
+     - 330, 271, 406
      - 380, 325, 443
      - ac
    * - pulse-width distortion, 1 mA (% UI)
      - 20 max
-     - 19.6, 39.7 *, 15.6
+     - 19.7, 39.8 *, 15.7
      - 17.4, 35.0 *, 13.8
      - eye
    * - same over 8 mismatch samples at typ (% UI)
      - 20 max
-     - 19.89 worst
+     - 19.38 to 20.13 *
      - not run
      - eye
    * - input noise (nA rms)
      - 250 max
-     - 52.7, 46.7, 59.9
+     - 52.9, 46.9, 60.1
      - 50.6, 44.6, 57.5
      - noise
-   * - output offset after trim, 24 samples at typ (mV) (a)
+   * - output offset after trim, 24 samples at typ (mV)
      - 4 max
-     - 1.13 worst
+     - 1.56 worst
      - not run
      - trim
-   * - output offset before trim, sigma of 24 samples (mV) (a)
+   * - output offset before trim, sigma of 24 samples (mV)
      - printed
-     - 1.17
+     - 1.13
      - not run
      - trim
    * - trimmed offset at slow and fast, no mismatch (mV)
      - 4 max
-     - 0.55, 0.45
+     - 0.52, 0.42
      - not run
      - trim
-   * - TIA loop margin, 0 mA (deg)
+   * - residual after +4 and -4 uA at the input (DAC steps)
+     - 1 max
+     - 0.32 and 0.32, 0.03 and 0.03, 0.59 and 0.41
+     - not run
+     - trimshift
+   * - same over 6 mismatch samples at typ, the larger of the two (DAC steps)
+     - 1 max
+     - 0.25 to 1.74 *
+     - not run
+     - trimshift_mismatch
+   * - TIA loop margin, 0 mA, worst of comparator disabled and in reset (deg)
      - 55 min
-     - 57.0, 58.1, 56.4
-     - 60.7, 61.6, 60.2
+     - 56.9, 58.1, 56.3
+     - 60.7, 61.6, 60.2 (disabled)
      - loop
    * - TIA loop margin, 0.5 mA DC (deg)
      - 55 min
-     - 92.5, unbounded, 74.6
+     - 92.5, unbounded, 74.7
      - 95.7, unbounded, 78.5
      - loop
    * - CM loop margin, 0 mA (deg)
@@ -349,25 +365,40 @@ signoff/pending gives the reason.
      - 92.9, unbounded, 86.6
      - 93.1, unbounded, 87.0
      - loop
+   * - trim loop margin, 0 mA (deg)
+     - 55 min
+     - 95.4, 94.0, 95.8
+     - not run
+     - loop
+   * - trim loop margin, 0.5 mA DC (deg)
+     - 55 min
+     - unbounded at every corner
+     - not run
+     - loop
    * - quiescent power (mW)
      - 7.5 max at typ
-     - 5.98 at typ
+     - 6.00 at typ
      - 5.98, 5.39, 6.38
      - power
    * - comparator offset, sigma of 24 samples at typ (mV)
      - 1 max
-     - 0.40
+     - 0.56
      - the same cell
      - comp
    * - comparator decision at 0.40 to 0.72 V (ns)
      - 8 max
-     - 4.85, 6.85, 4.58
+     - 4.90, 7.29, 4.70
      - the same cell
      - decision
-   * - start-up (us)
+   * - comparator trip point with 5 fF more load on one input (mV)
+     - 1 max
+     - 0.18, 0.16, 0.18
+     - the same cell
+     - decision
+   * - start-up, DAC current included (us)
      - 5 max
-     - 0.77, 0.73, 0.94
-     - 0.77, 0.73, 0.95
+     - 1.29, 1.18, 1.55
+     - 0.77, 0.73, 0.95 (without the DAC)
      - startup
    * - output common mode less vcmref after start-up (mV)
      - 40 max
@@ -376,7 +407,7 @@ signoff/pending gives the reason.
      - startup
    * - output common mode less vcmref, 8 mismatch samples (mV)
      - 40 max
-     - 10.7 worst
+     - 6.5 worst
      - not run
      - tz
    * - RK, 0 mA
@@ -391,17 +422,12 @@ signoff/pending gives the reason.
      - classab
    * - RK over 8 mismatch samples at typ, 0 and 0.5 mA
      - 0.82 max
-     - 0.778, 0.820 worst
+     - 0.768, 0.808 worst
      - not run
      - classab
-   * - residual after +20 and -20 mV of known offset (DAC steps)
-     - 1 max
-     - 0.31 and 0.74, 0.01 and 1.04 *, 0.43 and 0.63
-     - not run
-     - trimshift
    * - pulse-width distortion, 1.5 mA (% UI, stretch)
      - 20 max
-     - 20.1, 42.4, 100
+     - 20.2, 42.4, 100
      - not run
      - overload
    * - dynamic range (dB, stretch)
@@ -411,12 +437,12 @@ signoff/pending gives the reason.
      - range
    * - least I_D4 of the starving side in a 1 mA burst (uA)
      -
-     - 63.2, 4.3, 114.4 (schematic)
+     - 63.2, 4.3, 114.4 (schematic, commit ebdbfd7)
      - 63.2, 4.3, 114.4
      - headroom
    * - model bandwidth against the transistors (%)
      - 10 max
-     - 3.7, 2.0, 9.4
+     - 3.7, 2.0, 9.3
      -
      - model
    * - model Class AB cut-off against the bound (%)
@@ -434,25 +460,6 @@ signoff/pending gives the reason.
      - 0, 0.266, 0.111
      -
      - flow
-   * - search with +4 uA and -4 uA at the input, residual (DAC steps) (b)
-     - 1 max
-     - 0.31 and 0.74, 0.01 and 0.04, 0.43 and 0.63
-     - not run
-     - trimshift
-   * - comparator trip point with 5 fF more load on one input (mV) (b)
-     - 1 max
-     - 0.47, 0.39, 0.49
-     - the same cell
-     - decision
-
-The rows marked (a) and (b) follow the centring unit of the trim DAC and
-come from runs after the CI run above. (a) is ``signoff sim
-signoff/ltia.toml trim --corner typ -j 3`` at commit 76c833c (extracted core,
-24 mismatch samples), and (b) are ``signoff sim signoff/ltia.toml trimshift``
-at commit 7c94ca6 and ``signoff sim signoff/ltia.toml decision`` at commit
-76c833c, one corner at a time. The centring unit adds about 2 fF to inn,
-under 0.2% of the input capacitance, and the other rows are those of the CI
-run of ebdbfd7.
 
 The distortion of each rung of the range ladder is given below in % of a
 unit interval (range bench, the same CI run). A value of 100 means extra crossings of
@@ -477,35 +484,35 @@ the threshold or wrong bits.
      - 0.5
      - 13.3
      - 26.0
-     - 33.5
-     - 29.4
-     - 21.6
-     - 19.6
-     - 20.1
-     - 21.9
-     - 100
+     - 33.3
+     - 29.3
+     - 21.7
+     - 19.7
+     - 20.2
+     - 22.0
+     - 25.4
    * - slow
      - 2.2
      - 16.8
-     - 33.6
-     - 48.5
-     - 45.1
-     - 38.1
-     - 39.7
+     - 33.5
+     - 48.4
+     - 44.6
+     - 38.2
+     - 39.8
      - 42.4
      - 45.8
      - 100
    * - fast
      - 3.6
      - 10.4
-     - 20.8
-     - 23.3
-     - 21.3
-     - 17.1
-     - 15.6
+     - 20.9
+     - 23.4
+     - 21.4
+     - 17.2
+     - 15.7
      - 100
      - 100
-     - 40.5
+     - 100
 
 The curves below are drawn by tools/plots.py (``make plots``). The
 transimpedance, the eyes, the distortion and the noise density come from
@@ -662,12 +669,20 @@ written out, extracted core). The first packet may follow trim_done after
 way, so one search ends within one step of the best code. With no mismatch
 the offset at code 32 is half a step below zero, so the trimmed offset is
 about half a step (+0.52 mV at typ, +0.45 mV at fast, trim bench at the same
-commit).
+commit). In the macro the comparator trips near +0.5 mV, which cancels the
+centring unit's half step, so the trimmed offset lies up to about one step
+above zero plus the comparator's offset ("Comparator Trip Point in the
+Macro").
 
 The output offset of the 24 mismatch samples at typ before and after the
 search is drawn below (``signoff sim signoff/ltia.toml trim --corner typ
 -j 3`` at commit 76c833c, extracted core). The worst after trim is 1.13 mV,
-and the spread before it is 1.17 mV sigma (-1.85 to +2.25 mV).
+and the spread before it is 1.17 mV sigma (-1.85 to +2.25 mV). The
+clean-clone CI run of commit fce0781, with the comparator's series resistors,
+gives 1.56 mV worst after trim and 1.13 mV sigma before it. The trim bench
+injects one seeded noise value a clock period while the search runs, sized so
+that each strobe sees the integrated output noise of a .noise run, which is
+an estimate.
 
 .. image:: plots/ltia_trim_offset.png
    :width: 420px
@@ -741,6 +756,14 @@ release. signoff/pending lists each with its figure and cause.
   0.5 V and the output common mode is 0.61 V, so the second stage saturates
   at the top of its swing from about 200 uA and falls out of saturation
   slowly.
+* Over eight mismatch samples at typ the 1 mA distortion reaches 20.13%
+  in one sample, against 19.89% before this release. The comparator's
+  series resistors, the DAC gate diode and the trim loop's ports came in
+  together, and which of them moves the eye was not run apart.
+* The searches with +4 uA and -4 uA at the input end within one DAC step at
+  every corner, but over six mismatch samples one ends 1.74 steps from zero,
+  because the comparator trips near +0.5 mV in the macro and its mismatch
+  moves the search's threshold.
 * The range ladder misses 20% between 50 uA and 0.5 mA at typ and from
   50 uA at slow, so the dynamic range (a stretch row) is about 52 dB
   against 74 dB.

@@ -40,50 +40,56 @@ The ports of the macro are listed in the next table. Digital pins use 1.2 V CMOS
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/ltia.toml` as .ci/run calls it on a clean clone (commit ebdbfd7), over the corners typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C), with mismatch samples at typ where a row asks for them. In that run ltia_core is the extracted layout (capacitance only, the project's own extraction with merged fingers, `make extract`), and ltia_cmfb, ltia_bias and ltia_comp are schematics. The schematic column gives the core's schematic without wire loads, from `signoff sim signoff/ltia.toml BENCH --corner typ,slow,fast --samples 0 --schematic` at the same commit. Rows that are not met stand in signoff/pending. The 1.5 mA distortion, the dynamic range and the spread before trim are stretch rows and gate nothing. doc/datasheet.rst gives every row.
+The figures below come from `signoff run signoff/ltia.toml` as .ci/run calls it on a clean clone (commit fce0781), over the corners typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C), with mismatch samples at typ where a row asks for them. In that run ltia_core is the extracted layout (capacitance only, the project's own extraction with merged fingers, `make extract`), and ltia_cmfb, ltia_bias and ltia_comp are schematics. The core's schematic was not run at this commit, and the datasheet keeps its schematic figures of commit ebdbfd7. Rows that are not met stand in signoff/pending. The 1.5 mA distortion, the dynamic range and the spread before trim are stretch rows and gate nothing. Rows marked (p) are the project's own. doc/datasheet.rst gives every row.
 
-| Row | Limit | Extracted core: typ, slow, fast | Schematic: typ, slow, fast | Bench | Status |
-|---|---|---|---|---|---|
-| Channel, power-up, trim and three packets (bit errors) | 0 | 0, 0, 0 | not run | channel | met |
-| Transimpedance at 10 uA (kOhm) | 4.0 to 6.0 | 5.00, 5.52, 4.42 | 5.00, 5.52, 4.41 | tz | met |
-| Bandwidth (MHz) | at least 180 | 329, 271, 406 | 380, 325, 443 | ac | met |
-| Pulse-width distortion, 1 mA PRBS7 (% UI) | at most 20 | 19.6, 39.7, 15.6 | 17.4, 35.0, 13.8 | eye | missed at slow |
-| Same over 8 mismatch samples at typ (% UI) | at most 20 | 19.89 worst | not run | eye | met |
-| Input noise, 100 kHz to 250 MHz (nA rms) | at most 250 | 52.7, 46.7, 59.9 | 50.6, 44.6, 57.5 | noise | met |
-| Output offset after trim, 24 samples (mV) (a) | at most 4 | 1.13 worst | not run | trim | met |
-| Output offset before trim, sigma of 24 samples (mV) (a) | printed | 1.17 | not run | trim | printed |
-| Search with +4 uA and -4 uA at the input, residual (DAC steps, project rows) (b) | at most 1 | 0.31 and 0.74, 0.01 and 0.04, 0.43 and 0.63 | not run | trimshift | met |
-| Comparator trip point with 5 fF more load on one input (mV, project row) (b) | at most 1 | 0.47, 0.39, 0.49 | the same cell | decision | met |
-| Phase margin, TIA loop, 0 mA (deg) | at least 55 | 57.0, 58.1, 56.4 | 60.7, 61.6, 60.2 | loop | met |
-| Phase margin, TIA loop, 0.5 mA (deg) | at least 55 | 92.5, unbounded, 74.6 | 95.7, unbounded, 78.5 | loop | met |
-| Phase margin, CM loop, 0 mA (deg) | at least 55 | 82.2, 84.6, 79.7 | 82.9, 85.3, 80.4 | loop | met |
-| Phase margin, CM loop, 0.5 mA (deg) | at least 55 | 92.9, unbounded, 86.6 | 93.1, unbounded, 87.0 | loop | met |
-| Quiescent power at typ (mW) | at most 7.5 | 5.98 | 5.98 | power | met |
-| Comparator offset, sigma of 24 samples (mV) | at most 1 | 0.40 | the same cell | comp | met |
-| Comparator decision, 0.1 mV, 0.40 to 0.72 V (ns) | at most 8 | 4.85, 6.85, 4.58 | the same cell | decision | met |
-| Start-up after 90% supply (us) | at most 5 | 0.77, 0.73, 0.94 | 0.77, 0.73, 0.95 | startup | met |
-| RK at 0 mA (project row) | at most 0.82 | 0.751, 0.682, 0.814 | the same | classab | met |
-| RK at 0.5 mA DC (project row) | at most 0.82 | 0.783, 0.640, 0.925 | the same | classab | missed at fast |
-| Model bandwidth against the transistors (%) | at most 10 | 3.7, 2.0, 9.4 | | model | met |
-| Model Class AB cut-off against the bound (%) | at most 5 | 0.6, 5.6, 2.1 | | model | missed at slow |
-| Trim logic bench, failures and unknown outputs after reset | 0 | 0, 0 | | trimlogic | met |
-| Trim logic flow: violations, setup and hold slack at slow and fast (ns) | 0, 0, 0 | 0, 0.266, 0.111 | | flow | met |
-| Pulse-width distortion, 1.5 mA (% UI, stretch) | at most 20 | 20.1, 42.4, 100 | not run | overload | missed |
-| Dynamic range (dB, stretch) | at least 74 | 51.6, 52.6, 50.5 | not run | range | missed |
+| Row | Limit | Extracted core: typ, slow, fast | Bench | Status |
+|---|---|---|---|---|
+| Channel, power-up, trim and three packets (bit errors) | 0 | 0, 0, 0 | channel | met |
+| Channel, residual after its own search with +1 uA at the input (DAC steps) (p) | at most 1 | 0.46, 0.41, 0.27 | channel | met |
+| Transimpedance at 10 uA (kOhm) | 4.0 to 6.0 | 5.00, 5.52, 4.42 | tz | met |
+| Bandwidth (MHz) | at least 180 | 330, 271, 406 | ac | met |
+| Pulse-width distortion, 1 mA PRBS7 (% UI) | at most 20 | 19.7, 39.8, 15.7 | eye | missed at slow (typ and fast held by a project row) |
+| Same over 8 mismatch samples at typ (% UI) (p) | at most 20 | 19.38 to 20.13 | eye | missed |
+| Input noise, 100 kHz to 250 MHz (nA rms) | at most 250 | 52.9, 46.9, 60.1 | noise | met |
+| Output offset after trim, 24 samples (mV) | at most 4 | 1.56 worst | trim | met |
+| Output offset before trim, sigma of 24 samples (mV) | printed | 1.13 | trim | printed |
+| Search with +4 uA and -4 uA at the input, residual (DAC steps) (p) | at most 1 | 0.32 and 0.32, 0.03 and 0.03, 0.59 and 0.41 | trimshift | met |
+| Same over 6 mismatch samples at typ (DAC steps) (p) | at most 1 | 0.25 to 1.74 | trimshift_mismatch | missed |
+| Phase margin, TIA loop, 0 mA, worst of comparator disabled and in reset (deg) | at least 55 | 56.9, 58.1, 56.3 | loop | met |
+| Phase margin, TIA loop, 0.5 mA (deg) | at least 55 | 92.5, unbounded (a), 74.7 | loop | met |
+| Phase margin, CM loop, 0 mA (deg) | at least 55 | 82.2, 84.6, 79.7 | loop | met |
+| Phase margin, CM loop, 0.5 mA (deg) | at least 55 | 92.9, unbounded (a), 86.6 | loop | met |
+| Phase margin, trim loop, 0 mA (deg) (p) | at least 55 | 95.4, 94.0, 95.8 | loop | met |
+| Phase margin, trim loop, 0.5 mA (deg) (p) | at least 55 | unbounded (a), unbounded, unbounded | loop | cannot fail |
+| Quiescent power at typ (mW) | at most 7.5 | 6.00 | power | met |
+| Comparator offset, sigma of 24 samples (mV) | at most 1 | 0.56 | comp | met |
+| Comparator decision, 0.1 mV, 0.40 to 0.72 V (ns) | at most 8 | 4.90, 7.29, 4.70 | decision | met |
+| Comparator trip point with 5 fF more load on one input (mV) (p) | at most 1 | 0.18, 0.16, 0.18 | decision | met |
+| Start-up after 90% supply, DAC current included (us) | at most 5 | 1.29, 1.18, 1.55 | startup | met |
+| RK at 0 mA (p) | at most 0.82 | 0.751, 0.682, 0.814 | classab | met |
+| RK at 0.5 mA DC (p) | at most 0.82 | 0.783, 0.640, 0.925 | classab | missed at fast |
+| Model bandwidth against the transistors (%) | at most 10 | 3.7, 2.0, 9.3 | model | met |
+| Model Class AB cut-off against the bound (%) | at most 5 | 0.6, 5.6, 2.1 | model | missed at slow (typ and fast held by a project row) |
+| Trim logic bench, failures and unknown outputs after reset | 0 | 0, 0 | trimlogic | met |
+| Trim logic flow: violations, setup and hold slack at slow and fast (ns) | 0, 0, 0 | 0, 0.266, 0.111 | flow | met |
+| Pulse-width distortion, 1.5 mA (% UI, stretch) | at most 20 | 20.2, 42.4, 100 | overload | missed |
+| Dynamic range (dB, stretch) | at least 74 | 51.6, 52.6, 50.5 | range | missed |
 
-The rows marked (a) and (b) follow the centring unit of the trim DAC, one more DAC unit on inn while the search runs, and come from later runs on the extracted core: (a) from `signoff sim signoff/ltia.toml trim --corner typ -j 3` at commit 76c833c, (b) from `signoff sim signoff/ltia.toml trimshift` at commit 7c94ca6 and `signoff sim signoff/ltia.toml decision` at commit 76c833c, one corner at a time. The comparator rows involve no core device, so their schematic figures are the same runs. At the fast corner the 1.5 mA packet has extra crossings (100), where rebounds cross the threshold. The trim search found code 31 and ended 610 ns after trim_start at each corner (channel bench on the extracted core, same run).
+(a) The loop has no gain above one there, so the margin is unbounded and says only that the loop cannot oscillate. At slow with 0.5 mA DC the TIA loop's DC return ratio is 0.44 and the CM loop's 0.31, because the input pair is fully steered at 0.56 mA of I_D2 and the clamps take the second stage's gain. The trim loop's return ratio at 0.5 mA is 0.91, 0.59 and 0.86. The rows at 0 mA are the ones these loops earn. The loop bench prints the DC return ratio and the crossover, or none, beside every margin.
 
-The least M4 current on the starving side during a 1 mA burst shows the Class AB technique at work. It is 63.2 uA at typ, 4.3 uA at slow and 114.4 uA at fast, against 1.50 mA at rest (headroom bench on the schematic, which .ci/run runs after the sign-off, same clean-clone run).
+The TIA loop margin at 0 mA is measured with the comparator disabled (56.9, 58.1 and 56.3 degrees) and in reset on the outputs (59.5, 60.4 and 58.9), and the row takes the worse. The evaluating comparator is not measured, and signoff/pending says why. The trim search found codes 36, 36 and 37 with +1 uA at the input and ended 610 ns after trim_start (channel bench, same run). The locked limits give the 1 mA distortion and the model's Class AB bound out_of_reach records, which the project's copy leaves out because signoff stops on them (signoff/pending, locked_limits_copy).
 
-The distortion of each rung of the range ladder is given below in % of a unit interval (range bench on the extracted core, same run). A value of 100 means extra crossings of the threshold or wrong bits.
+The least M4 current on the starving side during a 1 mA burst shows the Class AB technique at work. It is 63.2 uA at typ, 4.3 uA at slow and 114.4 uA at fast, against 1.50 mA at rest (headroom bench on the schematic, which .ci/run runs after the sign-off, clean-clone run of commit ebdbfd7).
+
+The distortion of each rung of the range ladder is given below in % of a unit interval (range bench on the extracted core, clean-clone run of commit fce0781). A value of 100 means extra crossings of the threshold or wrong bits.
 
 | Peak | 10 uA | 20 uA | 50 uA | 100 uA | 200 uA | 0.5 mA | 1 mA | 1.5 mA | 2 mA | 3 mA |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 0.5 | 13.3 | 26.0 | 33.5 | 29.4 | 21.6 | 19.6 | 20.1 | 21.9 | 100 |
-| slow | 2.2 | 16.8 | 33.6 | 48.5 | 45.1 | 38.1 | 39.7 | 42.4 | 45.8 | 100 |
-| fast | 3.6 | 10.4 | 20.8 | 23.3 | 21.3 | 17.1 | 15.6 | 100 | 100 | 40.5 |
+| typ | 0.5 | 13.3 | 26.0 | 33.3 | 29.3 | 21.7 | 19.7 | 20.2 | 22.0 | 25.4 |
+| slow | 2.2 | 16.8 | 33.5 | 48.4 | 44.6 | 38.2 | 39.8 | 42.4 | 45.8 | 100 |
+| fast | 3.6 | 10.4 | 20.9 | 23.4 | 21.4 | 17.2 | 15.7 | 100 | 100 | 100 |
 
-The drawn core passes its own configuration (`signoff run signoff/ltia_core.toml`, same CI run, sign-off's own extraction): zero DRC errors in the kit's KLayout deck, an LVS match by netgen, 20,002 um2, and a bandwidth of 326, 269 and 404 MHz at typ, slow and fast. `make antenna` finds no antenna violation. The crossings of process, supply, temperature and passives are in doc/crossed_corners.rst, and the long PRBS7 runs of the real-number model in doc/model_eye.md.
+The drawn core passes its own configuration (`signoff run signoff/ltia_core.toml`, same CI run, sign-off's own extraction): zero DRC errors in the kit's KLayout deck, an LVS match by netgen with 14 ports, 20,218 um2, and a bandwidth of 330, 271 and 407 MHz at typ, slow and fast. `make antenna` finds no antenna violation. The crossings of process, supply, temperature and passives are in doc/crossed_corners.rst (earlier design), and the long PRBS7 runs of the real-number model in doc/model_eye.md.
 
 ## 4 Use
 
