@@ -21,3 +21,7 @@ At code 32 the offset of +0.55 mV cancels the centring unit's +0.506 mV (operati
 ## 3 Status
 
 Not mended. The search itself decides correctly on what the comparator reports, so the RTL is unchanged. The fix lies in ltia_comp or its connection to the outputs (for example a slower strobe edge, a smaller kick into the outputs or a balanced DAC load on inp and inn), or in a centring unit sized for the trip point that the comparator has in the macro. Either needs the trip-point runs above at slow and fast and at several codes before it is chosen.
+
+## 4 Shifted Searches in CI
+
+In the clean-clone CI run of commit cdf4c9d, with the comparator's series resistors and the 64-unit DAC gate diode, the row trim_shift_mismatch gave 0.25 to 1.74 DAC steps over its six samples at typ, and sample 5 missed the limit of one step. The searches at the three corners stayed within 0.6 steps. The row stays in signoff/pending until the trip point is mended.
