@@ -10,4 +10,4 @@ Not found yet. Three changes came in together before that run: 2 kOhm of rppd in
 
 ## 3 Fix
 
-None yet. The row stays in signoff/pending until the eye of each change is run apart and the cause is mended. The design is not to trade the TIA margin with the comparator in reset (59.5 degrees at typ with the resistors, 50.5 without) for the eye.
+None yet. The row stays in signoff/pending until the eye of each change is run apart and the cause is mended. A fix must keep the TIA margin with the comparator in reset (59.5 degrees at typ with the resistors, 50.5 without).
