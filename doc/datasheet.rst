@@ -437,8 +437,8 @@ gain above one (section 8).
      - range
    * - least I_D4 of the starving side in a 1 mA burst (uA)
      -
-     - 63.2, 4.3, 114.4 (schematic, commit ebdbfd7)
-     - 63.2, 4.3, 114.4
+     - 62.7, 4.3, 114.5 (schematic)
+     - 62.7, 4.3, 114.5
      - headroom
    * - model bandwidth against the transistors (%)
      - 10 max

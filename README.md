@@ -79,7 +79,7 @@ The figures below come from `signoff run signoff/ltia.toml` as .ci/run calls it 
 
 The TIA loop margin at 0 mA is measured with the comparator disabled (56.9, 58.1 and 56.3 degrees) and in reset on the outputs (59.5, 60.4 and 58.9), and the row takes the worse. The evaluating comparator is not measured, and signoff/pending says why. The trim search found codes 36, 36 and 37 with +1 uA at the input and ended 610 ns after trim_start (channel bench, same run). The locked limits give the 1 mA distortion and the model's Class AB bound out_of_reach records, which the project's copy leaves out because signoff stops on them (signoff/pending, locked_limits_copy).
 
-The least M4 current on the starving side during a 1 mA burst shows the Class AB technique at work. It is 63.2 uA at typ, 4.3 uA at slow and 114.4 uA at fast, against 1.50 mA at rest (headroom bench on the schematic, which .ci/run runs after the sign-off, clean-clone run of commit ebdbfd7).
+The least M4 current on the starving side during a 1 mA burst shows the Class AB technique at work. It is 62.7 uA at typ, 4.3 uA at slow and 114.5 uA at fast, against 1.50 mA at rest (headroom bench on the schematic, which .ci/run runs after the sign-off, same clean-clone run).
 
 The distortion of each rung of the range ladder is given below in % of a unit interval (range bench on the extracted core, clean-clone run of commit fce0781). A value of 100 means extra crossings of the threshold or wrong bits.
 
@@ -100,7 +100,7 @@ Two commands do all the set-up and work on a fresh machine with the tools listed
 | `make channel` | builds the netlists, the logic and the stimuli, then runs the main job: power-up, trim search and three PRBS7 packets at the typical corner |
 | `make test` | builds everything, the layout and its extraction included, sets up pytest in build/venv and passes the tests of the measurement and netlist code |
 
-`bash .ci/run` does what continuous integration does: it installs missing Debian packages, checks the tool versions, runs `make test`, then `signoff run` on every configuration in signoff/, and the headroom bench on the schematic at every corner. It also runs `make antenna`, the kit's antenna rules on the drawn core. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. On this 8-core machine the clean-clone CI runs took 34 to 62 minutes, longer than the 30 aimed at, mostly for the trim benches with the longer search. The same benches ran up to 1.6 times slower from one run to the next, with the figures unchanged.
+`bash .ci/run` does what continuous integration does: it installs missing Debian packages, checks the tool versions, runs `make test`, then `signoff run` on every configuration in signoff/, and the headroom bench on the schematic at every corner. It also runs `make antenna`, the kit's antenna rules on the drawn core. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. On this 8-core machine the clean-clone CI run of commit fce0781 took 40 minutes and 264 CPU minutes, longer than the 30 minutes and 200 CPU minutes aimed at. The trim benches (36 searches), the channel at three corners, the comparator's 48 mismatch runs and the range ladder take most of it.
 
 The following targets run outside CI and record their results:
 
