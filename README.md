@@ -100,7 +100,7 @@ Two commands do all the set-up and work on a fresh machine with the tools listed
 | `make channel` | builds the netlists, the logic and the stimuli, then runs the main job: power-up, trim search and three PRBS7 packets at the typical corner |
 | `make test` | builds everything, the layout and its extraction included, sets up pytest in build/venv and passes the tests of the measurement and netlist code |
 
-`bash .ci/run` does what continuous integration does: it installs missing Debian packages, checks the tool versions, runs `make test`, then `signoff run` on every configuration in signoff/, and the headroom bench on the schematic at every corner. It also runs `make antenna`, the kit's antenna rules on the drawn core. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. On this 8-core machine the clean-clone CI run of commit fce0781 took 40 minutes and 264 CPU minutes, longer than the 30 minutes and 200 CPU minutes aimed at. The trim benches (36 searches), the channel at three corners, the comparator's 48 mismatch runs and the range ladder take most of it.
+`bash .ci/run` does what continuous integration does: it installs missing Debian packages, checks the tool versions, runs `make test`, then `signoff run` on every configuration in signoff/, and the headroom bench on the schematic at every corner. It also runs `make antenna`, the kit's antenna rules on the drawn core. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. On this 8-core machine the clean-clone CI run of commit fce0781 took 40 minutes and 264 CPU minutes, longer than the 30 minutes and 200 CPU minutes aimed at. The trim benches (36 searches), the channel at three corners, the 48 runs of the comparator benches and the range ladder take most of it.
 
 The following targets run outside CI and record their results:
 
