@@ -9,10 +9,8 @@ LTIA loop stability by Tian's method
 * and vb2. tools/loop.py turns each pair of runs into a return ratio.
 *
 * During the trim search the TIA runs at 0 mA with the comparator connected,
-* so the TIA loop at 0 mA is measured with the comparator disabled and in
-* reset (comp_en high, comp_clk low). The evaluating comparator is left out,
-* because ngspice finds no decided latch as an operating point at every
-* corner, and an undecided one belongs to no real state.
+* so the TIA loop at 0 mA is measured with the comparator disabled, in reset
+* (comp_en high, comp_clk low) and evaluating with its latch decided.
 
 .include $ROOT/spice/ltia.sp
 .include $ROOT/benches/parts/photodiode.sp
@@ -172,5 +170,44 @@ ac dec 40 1k 20g
 let v2 = v(vb2)
 let i2 = i(vtrim)
 wrdata trim_500u real({$first}.v1) imag({$first}.v1) real({$first}.i1) imag({$first}.i1) real(v2) imag(v2) real(i2) imag(i2)
+alter @itrim[acmag] = 0
+
+* -----------------------------------------------------------------------------
+* No photocurrent, comparator evaluating
+* -----------------------------------------------------------------------------
+
+* Newton and gmin stepping end on the undecided latch, so the operating point
+* is the end of a 3 us transient with the supply ramped. The AC runs take
+* theirs from a transient without the ramp, which starts at that point,
+* because AC responses after a ramped operating point come out wrong.
+alter vdrive dc = 0
+alter ven dc = $supply
+alter vclk dc = $supply
+optran 1 0 0 1n 3u 100n
+op
+optran 0 0 0 1n 3u 0
+op
+let latch = abs(v(xdut.xcomp.lp) - v(xdut.xcomp.ln))
+let common = (v(outp) + v(outn)) / 2
+echo "evaluating_latch_v = $&latch"
+echo "evaluating_output_cm_v = $&common"
+if latch < 0.8 * $supply
+  echo "Error: the comparator's latch did not decide"
+end
+
+alter @vtia_p[acmag] = 1
+alter @vtia_n[acmag] = 1
+ac dec 40 1k 20g
+let v1 = (v(inp) - v(inn)) / 2
+let i1 = (i(vtia_p) - i(vtia_n)) / 2
+set first = $curplot
+alter @vtia_p[acmag] = 0
+alter @vtia_n[acmag] = 0
+alter @itia_p[acmag] = 1
+alter @itia_n[acmag] = 1
+ac dec 40 1k 20g
+let v2 = (v(inp) - v(inn)) / 2
+let i2 = (i(vtia_p) - i(vtia_n)) / 2
+wrdata tia_0_evaluating real({$first}.v1) imag({$first}.v1) real({$first}.i1) imag({$first}.i1) real(v2) imag(v2) real(i2) imag(i2)
 .endc
 .end

@@ -32,4 +32,14 @@ The 1 mA eye at fast gave 15.69% with no extra crossing, and the largest rebound
 
 ## 4 Evaluating Comparator
 
-While comp_clk is high the latch holds a decision and the pair sits in triode with about 2 pF on each gate. ngspice reaches that state as an operating point only by chance. Gmin stepping ends on the symmetric, undecided solution at every corner, a nodeset is dropped by the stepping, Newton alone fails at typ and slow, and a current drawn out of lp decides the latch at some corners and not at others. The loop bench therefore leaves this state out. Copies of the loop deck on the design before the fix, where a decided latch was reached, gave 55.76 degrees at 296 MHz at typ, 62.43 degrees at 362 MHz at slow and 50.02 degrees at 263 MHz at fast, each above the reset state's margin at the same corner. The fast figure came from Newton alone with gmin and source stepping off, whose fallback is the transient operating point, so it may not be a settled operating point. The larger capacitance is hidden better by the series resistor than the reset state's, but no run of the final design in this state exists.
+While comp_clk is high the latch holds a decision and the pair sits in triode with about 2 pF on each gate. Gmin stepping ends on the symmetric, undecided solution at every corner, a nodeset is dropped by the stepping, Newton alone fails at typ and slow, and a current drawn out of lp decides the latch at some corners and not at others. Copies of the loop deck on the design before the fix, where a decided latch was reached by one of these, gave 55.76 degrees at typ, 62.43 at slow and 50.02 at fast.
+
+ngspice's transient operating point (optran) reaches the decided latch at every corner. A 3 us transient with the supply ramped over 100 ns ends with the latch at the rails, because the TIA's own offset at code 32 tips it. AC runs directly after such an operating point came out wrong (no loop found at typ with the comparator in reset, where the ordinary operating point gives 59.49 degrees, and the node voltages of both points agree to 10 nV). The loop deck therefore takes the evaluating state's AC runs from a second transient operating point without the ramp, which starts from the settled one. Run in the reset state in a plain ngspice copy of the loop deck at typ, this gives 59.49 degrees, as the ordinary operating point does. The deck prints the latch's output difference and stops with an error where the latch has not decided.
+
+The results of the final design are given below (`signoff sim signoff/ltia.toml loop --corner typ,slow,fast` at commit fc66c0a with the evaluating state added, extracted core). The evaluating comparator costs the loop less than the reset state, because the series resistor hides the larger gate capacitance. The row pm_tia_0 takes the worst of the three states, which is the disabled comparator at every corner.
+
+| Corner | Latch difference (V) | Output common mode (V) | Disabled (deg) | Reset (deg) | Evaluating (deg) |
+|---|---|---|---|---|---|
+| typ | 1.200 | 0.549 | 56.92 | 59.49 | 60.77 at 376 MHz |
+| slow | 1.080 | 0.609 | 58.11 | 60.36 | 60.98 at 405 MHz |
+| fast | 1.319 | 0.487 | 56.32 | 58.85 | 60.82 at 334 MHz |
