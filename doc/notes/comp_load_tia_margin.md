@@ -36,7 +36,7 @@ While comp_clk is high the latch holds a decision and the pair sits in triode wi
 
 ngspice's transient operating point (optran) reaches the decided latch at every corner. A 3 us transient with the supply ramped over 100 ns ends with the latch at the rails, because the TIA's own offset at code 32 tips it. AC runs directly after such an operating point came out wrong (no loop found at typ with the comparator in reset, where the ordinary operating point gives 59.49 degrees, and the node voltages of both points agree to 10 nV). The loop deck therefore takes the evaluating state's AC runs from a second transient operating point without the ramp, which starts from the settled one. Run in the reset state in a plain ngspice copy of the loop deck at typ, this gives 59.49 degrees, as the ordinary operating point does. The deck prints the latch's output difference and stops with an error where the latch has not decided.
 
-The results of the final design are given below (`signoff sim signoff/ltia.toml loop --corner typ,slow,fast` at commit fc66c0a with the evaluating state added, extracted core). The evaluating comparator costs the loop less than the reset state, because the series resistor hides the larger gate capacitance. The row pm_tia_0 takes the worst of the three states, which is the disabled comparator at every corner.
+The results of the final design are given below (`signoff sim signoff/ltia.toml loop --corner typ,slow,fast` at commit 8695a50, extracted core). The evaluating comparator costs the loop less than the reset state, because the series resistor hides the larger gate capacitance. The row pm_tia_0 takes the worst of the three states, which is the disabled comparator at every corner.
 
 | Corner | Latch difference (V) | Output common mode (V) | Disabled (deg) | Reset (deg) | Evaluating (deg) |
 |---|---|---|---|---|---|
