@@ -361,9 +361,10 @@ that now covers it.
      - 2 kOhm rppd in series with each comparator input isolates the input
        pair's capacitance at the loop's crossover (59.5 and 58.9 degrees in
        reset; "Comparator Load on the TIA Loop"). The loop bench measures
-       every state it can and holds the worst against pm_tia_0. The
-       evaluating state is not measured (pending).
-     - row pm_tia_0 (worst of comparator disabled and in reset); rows
+       the comparator disabled, in reset and evaluating, the last with its
+       latch decided by a transient operating point (60.8 to 61.0
+       degrees), and holds the worst against pm_tia_0.
+     - row pm_tia_0 (worst of the three comparator states); rows
        comparator_offset, comparator_decision and comparator_load_skew
    * - 27
      - At slow with 0.5 mA DC the TIA loop's DC return ratio is 0.44 and
