@@ -6,7 +6,7 @@ comp offset bench
 .param cm=0.55
 .param span=3m
 .param tstart=60n
-.param tramp=1u
+.param tramp=0.4u
 .param thold=60n
 .param tstop={2*tstart+2*tramp+thold}
 .csparam tstart={tstart}
@@ -22,7 +22,9 @@ cout out 0 5f
 * -----------------------------------------------------------------------------
 * The ramp climbs and then falls back over the same span. The mean of the two
 * flip points is the offset, because the ramp lag and any memory of the last
-* decision shift the two flips by equal amounts in opposite directions.
+* decision shift the two flips by equal amounts in opposite directions. The
+* ramp moves 0.15 mV between strobes, which adds about 30 uV rms to each
+* offset, a twentieth of the offset sigma.
 vsourcep srcp 0 pwl(0 {cm-span/2} {tstart} {cm-span/2} {tstart+tramp} {cm+span/2}
 + {tstart+tramp+thold} {cm+span/2} {tstart+2*tramp+thold} {cm-span/2} {tstop} {cm-span/2})
 vsourcen srcn 0 pwl(0 {cm+span/2} {tstart} {cm+span/2} {tstart+tramp} {cm-span/2}

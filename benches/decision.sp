@@ -46,16 +46,18 @@ save v(out) v(clk) v(vdd)
 * trip point
 * Each step is a fresh transient with one strobe at 15 ns, so no earlier
 * decision is remembered. The interval of plus and minus 4 mV is halved
-* 13 times, to about 1 uV.
+* 10 times, to about 8 uV, which moves the decision time at 0.1 mV by less
+* than 0.2%. Only the level after the strobe is read here, so the step may
+* be twice that of the timed runs.
 let low = -4m
 let high = 4m
 let step = 0
-while step < 13
+while step < 10
   let middle = (low + high) / 2
   alterparam first = $&middle
   alterparam second = $&middle
   reset
-  tran 50p 26n 0 50p
+  tran 50p 26n 0 100p
   let half = v(vdd)[0] / 2
   let level = -1
   meas tran level find v(out) at=25.5n
@@ -92,7 +94,7 @@ foreach microvolts 100 1000
   alterparam first = $&below
   alterparam second = $&above
   reset
-  tran 20p 65n 0 20p
+  tran 20p 65n 0 50p
   let half = v(vdd)[0] / 2
 
   let level1 = -1
