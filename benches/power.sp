@@ -35,7 +35,7 @@ xlogic vdd_l 0 clk rst_n trim_start low low low low low low low comp_out
 .control
 set num_threads=1
 save vmacro#branch trim_done vdd
-tran 50p 1000n
+tran 50p 1000n 0 100p
 
 let tdone = -1
 meas tran tdone when v(trim_done)=0.6 rise=1
