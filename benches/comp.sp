@@ -24,7 +24,7 @@ cout out 0 5f
 * flip points is the offset, because the ramp lag and any memory of the last
 * decision shift the two flips by equal amounts in opposite directions. The
 * ramp moves 0.15 mV between strobes, which adds about 30 uV rms to each
-* offset, a twentieth of the offset sigma.
+* offset.
 vsourcep srcp 0 pwl(0 {cm-span/2} {tstart} {cm-span/2} {tstart+tramp} {cm+span/2}
 + {tstart+tramp+thold} {cm+span/2} {tstart+2*tramp+thold} {cm-span/2} {tstop} {cm-span/2})
 vsourcen srcn 0 pwl(0 {cm+span/2} {tstart} {cm+span/2} {tstart+tramp} {cm-span/2}
