@@ -14,9 +14,9 @@ LTIA channel from power-up to the last packet
 * steps of this run, measured after the last packet by overriding the code
 * to 0 and then 63 (trim_load and trim_in). The eye ends at 4.30 us.
 
-* The largest time step is 100 ps, twice that of the eye and range benches.
-* The code, the residual and the bit count of this bench do not move with it,
-* while the range rungs from 50 to 200 uA do, because they cross the
+* The largest time step is 200 ps, four times that of the eye and range
+* benches. The code, the residual and the bit count of this bench do not move
+* with it, while the range rungs from 50 to 200 uA do, because they cross the
 * threshold in their slow linear tail.
 
 .include $ROOT/spice/ltia.sp
@@ -53,7 +53,7 @@ xlogic vdd_l 0 clk rst_n trim_start trim_load trim_in trim_in trim_in trim_in tr
 .control
 set num_threads=1
 save outp outn vdd trim_start trim_done code5 code4 code3 code2 code1 code0
-tran 20p 4.45u 0 100p
+tran 20p 4.45u 0 200p
 
 * search time and code found
 let half = vecmax(v(vdd)) / 2
