@@ -15,9 +15,9 @@ LTIA channel from power-up to the last packet
 * to 0 and then 63 (trim_load and trim_in). The eye ends at 4.30 us.
 
 * The largest time step is 200 ps, four times that of the eye and range
-* benches. The code, the residual and the bit count of this bench do not move
-* with it, while the range rungs from 50 to 200 uA do, because they cross the
-* threshold in their slow linear tail.
+* benches. The code, the residual and the bit count of this bench are the same
+* as at 50 ps, while the range rungs from 50 to 200 uA are not, because they
+* cross the threshold in their slow linear tail.
 
 .include $ROOT/spice/ltia.sp
 .include $ROOT/benches/parts/photodiode.sp

@@ -11,3 +11,5 @@ The same deck with a largest step of 50 ps took 42 s and gave the same figures w
 ## 3 Change
 
 The eye, overload, range and channel benches use a largest step of 50 ps. The solver still shortens its step on every edge.
+
+The channel bench has since moved to 200 ps, and "Run Time of the Transient Benches" gives the evidence.

@@ -1,0 +1,83 @@
+# Run Time of the Transient Benches
+
+## 1 Cost of a Time Point
+
+The transient benches spend almost all of their CPU time evaluating the device models. A plain ngspice copy of the range deck (600 ns of the ladder at typ, extracted core) accepted 12,405 time points in 61.2 s, of which 52.7 s was the matrix load and 4.7 s the factor and solve. Each point took two Newton iterations and none was rejected, so the run time follows the number of points, and that number follows the largest time step wherever it is the limit. A faster matrix solver cannot help much, and fewer points is the only lever.
+
+## 2 Changes
+
+The benches below were changed. Every other bench, the limits and the sign-off configuration are as they were.
+
+| Bench | Before | After |
+|---|---|---|
+| comp | ramp of 1 us each way (60 uV between strobes) | ramp of 0.4 us each way (0.15 mV between strobes) |
+| decision | trip search of 13 halvings at 50 ps, timed runs at 20 ps | 10 halvings at 100 ps, timed runs at 50 ps |
+| channel | largest step 50 ps | largest step 200 ps |
+| power | largest step 50 ps (the default of tstep) | largest step 100 ps |
+
+The offset of the comp bench is the mean of two flip points, each found at a strobe. It is therefore quantized to half the ramp step between strobes, and the error is spread evenly about zero with about 30 uV rms at the new ramp. The trip search of the decision bench now ends within about 4 uV of the trip point, which moves the decision time at 0.1 mV by about 0.1%.
+
+## 3 Figures Before and After
+
+All runs were made with `signoff sim signoff/ltia.toml BENCH --corner CORNER --out RUN_FOLDER`, with `-j 1` where a bench has more than one run, and take ltia_core from its extraction (the default of signoff sim), with the other cells as schematics. The runs before were made at commit 0760b52, the runs after at the commits named with each table. CPU time is the user time of the whole signoff command. The machine ran other work at the same time (load average 6 to 12 on 8 cores), which raises the CPU time of every run by an amount that differs from run to run, so the CPU figures compare only roughly.
+
+The comparator offset bench gave the figures below at typ with 24 mismatch samples (`--samples 24`, after at commit 5f2985a).
+
+| Figure | Before | After |
+|---|---|---|
+| offset sigma (mV) | 0.5575 | 0.5585 |
+| largest change of one sample's offset (mV) | | 0.089 |
+| rms change of the sample offsets (mV) | | 0.054 |
+| CPU time of the 24 runs (s) | 1085 | 516 |
+
+The decision bench gave the figures below at typ with 6 mismatch samples at both ends of the common-mode range (`--samples 6`, 16 runs, after at commit 5f2985a).
+
+| Figure | Before | After |
+|---|---|---|
+| comparator_decision, largest of 3 (ns) | 4.9033 | 4.8999 |
+| comparator_decision_mismatch, largest of 12 (ns) | 4.9906 | 4.9863 |
+| largest change of one run's decision_ns | | -0.55% |
+| comparator_load_skew (mV) | 0.1763 | 0.1758 |
+| largest change of one run's trip point (mV) | | 0.004 |
+| CPU time of the 16 runs (s) | 596 | 333 |
+
+The channel bench gave the figures below (after at commit 6e8939a, largest step 200 ps). Slow is the corner where the strong packet comes closest to a wrong bit.
+
+| Figure | typ before | typ after | slow before | slow after |
+|---|---|---|---|---|
+| trim_code | 36 | 36 | 36 | 36 |
+| search_ns | 610.18 | 610.18 | 610.23 | 610.23 |
+| dac_step_mv | 1.0090 | 1.0090 | 1.1327 | 1.1327 |
+| trim_residual_mv | 0.4678 | 0.4678 | 0.4634 | 0.4634 |
+| trim_residual_steps | 0.4636 | 0.4636 | 0.4091 | 0.4091 |
+| bit_errors | 0 | 0 | 0 | 0 |
+| distortion, first 10 uA packet (% UI) | 0.482 | 0.532 | 3.158 | 3.198 |
+| distortion, 1 mA packet (% UI) | 19.704 | 19.714 | 39.774 | 39.655 |
+| distortion, last 10 uA packet (% UI) | 0.482 | 0.532 | 3.248 | 3.263 |
+| highest zero, 1 mA packet (mV) | -15.15 | -14.73 | -13.76 | -13.43 |
+| CPU time (s) | 895 | 454 | 941 | 452 |
+
+A run at typ with a largest step of 100 ps (commit 659c123) gave the same code and residual, 0.494% and 19.712% for the packets and 633 s of CPU. Beyond 100 ps the solver limits the step by its own error estimate over much of the run, so 200 ps saves less again. A plain ngspice copy of the bench's run.sp at typ accepted 46,678 points and rejected 8,305.
+
+The power bench gave the figures below at typ (after at commit 6e8939a).
+
+| Figure | Before | After |
+|---|---|---|
+| quiescent_mw | 5.99543 | 5.99543 |
+| search_done_ns | 710.228 | 710.225 |
+| CPU time (s) | 194 | 162 |
+
+## 4 Range Bench
+
+The range bench was not changed. Its ladder of ten PRBS7 packets spends 93% of its 5.45 us in measured packets, so shorter gaps could save only a few percent, and every rung's distortion is reported. A larger step moves the rungs that cross the threshold in their slow linear tail. A plain ngspice copy of the typ deck with a largest step of 100 ps (tran only) gave the figures below against the range bench at 50 ps (`signoff sim signoff/ltia.toml range --corner typ`, commit 0760b52, 665 s of CPU).
+
+| Rung | 10 uA | 20 uA | 50 uA | 100 uA | 200 uA | 0.5 mA | 1 mA | 1.5 mA | 2 mA | 3 mA |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 50 ps (% UI) | 0.526 | 13.311 | 25.964 | 33.299 | 29.308 | 21.683 | 19.719 | 20.221 | 21.975 | 25.407 |
+| 100 ps (% UI) | 0.536 | 13.313 | 25.593 | 32.188 | 28.699 | 21.584 | 19.689 | 20.195 | 21.970 | 25.343 |
+
+The 100 uA rung moved by 1.1% of a unit interval and the levels at the bit centres of the strong rungs by up to 3.8 mV, which is more than numerical noise, so the range bench keeps 50 ps. The copy took 66,548 time points against about 109,000. The option maxord=3 gave the same figures to the last digit at 100 ps, and a tighter trtol of 1 at 100 ps was slower than the bench at 50 ps. A copy with only the 50, 100 and 200 uA rungs gave the same figures as the full ladder, so each rung is settled before the next begins.
+
+## 5 Not Run
+
+The eye and overload benches keep 50 ps and were not run. The channel bench was not run at fast, and the comparator benches were not run at slow or fast. The model bench reads the decision times of decision.sp for its comparator law, and the 1 mV decision times moved by up to 0.4%, but the model bench was not run. The full CI run was not made.
