@@ -41,6 +41,8 @@ The decision bench gave the figures below at typ with 6 mismatch samples at both
 | largest change of one run's trip point (mV) | | 0.004 |
 | CPU time of the 16 runs (s) | 596 | 333 |
 
+At slow, where the decision is slowest (`--samples 0`, 4 runs, after at commit 6e8939a), comparator_decision went from 7.2901 to 7.2879 ns and comparator_load_skew from 0.1646 to 0.1680 mV, with 150 s and 75 s of CPU. The trip point moved by less than the search's 4 uV.
+
 The channel bench gave the figures below (after at commit 6e8939a, largest step 200 ps). Slow is the corner where the strong packet comes closest to a wrong bit.
 
 | Figure | typ before | typ after | slow before | slow after |
