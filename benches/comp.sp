@@ -23,8 +23,8 @@ cout out 0 5f
 * The ramp climbs and then falls back over the same span. The mean of the two
 * flip points is the offset, because the ramp lag and any memory of the last
 * decision shift the two flips by equal amounts in opposite directions. The
-* ramp moves 0.15 mV between strobes, which adds about 30 uV rms to each
-* offset.
+* input moves 0.3 mV between strobes, so the offset falls on a 0.15 mV grid
+* and carries about 45 uV rms of rounding.
 vsourcep srcp 0 pwl(0 {cm-span/2} {tstart} {cm-span/2} {tstart+tramp} {cm+span/2}
 + {tstart+tramp+thold} {cm+span/2} {tstart+2*tramp+thold} {cm-span/2} {tstop} {cm-span/2})
 vsourcen srcn 0 pwl(0 {cm+span/2} {tstart} {cm+span/2} {tstart+tramp} {cm-span/2}

@@ -10,12 +10,12 @@ The benches below were changed. Every other bench, the limits and the sign-off c
 
 | Bench | Before | After |
 |---|---|---|
-| comp | ramp of 1 us each way (60 uV between strobes) | ramp of 0.4 us each way (0.15 mV between strobes) |
+| comp | ramp of 1 us each way (0.12 mV between strobes) | ramp of 0.4 us each way (0.3 mV between strobes) |
 | decision | trip search of 13 halvings at 50 ps, timed runs at 20 ps | 10 halvings at 100 ps, timed runs at 50 ps |
 | channel | largest step 50 ps | largest step 200 ps |
 | power | largest step 50 ps (the default of tstep) | largest step 100 ps |
 
-The offset of the comp bench is the mean of two flip points, each found at a strobe. It is therefore quantized to half the ramp step between strobes, and the error is spread evenly about zero with about 30 uV rms at the new ramp. The trip search of the decision bench now ends within about 4 uV of the trip point, which moves the decision time at 0.1 mV by about 0.1%.
+The offset of the comp bench is the mean of two flip points, each found at a strobe. It therefore falls on a grid of half the input step between strobes, 0.15 mV against 0.06 mV before, which adds about 45 uV rms of rounding to each sample. The trip search of the decision bench now ends within about 4 uV of the trip point, which moves the decision time at 0.1 mV by about 0.1%.
 
 ## 3 Figures Before and After
 

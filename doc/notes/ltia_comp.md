@@ -60,9 +60,9 @@ The estimated wire loads are 4 fF on tgp and tgn (between each resistor and its 
 
 ## 4 Benches
 
-benches/comp.sp gives the offset. It feeds each input from a 2.75 kOhm source with 100 fF to ground at a common mode of 0.55 V (the typical operating point), loads comp_out with 5 fF and drives clk and en through 50 Ohm with 100 ps edges. The differential input ramps from -3 mV to +3 mV over 50 clock cycles, holds, and ramps back. The offset is the mean of the input at the rising and at the falling output flip, and half their difference is printed as split_mv. The input moves 0.12 mV a decision, so offset_mv falls on a 0.06 mV grid. The bench stops with an ngspice error when a flip or a level is not found, or when the output is not low, high and low around the two ramps.
+benches/comp.sp gives the offset. It feeds each input from a 2.75 kOhm source with 100 fF to ground at a common mode of 0.55 V (the typical operating point), loads comp_out with 5 fF and drives clk and en through 50 Ohm with 100 ps edges. The differential input ramps from -3 mV to +3 mV over 20 clock cycles, holds, and ramps back. The offset is the mean of the input at the rising and at the falling output flip, and half their difference is printed as split_mv. The input moves 0.3 mV a decision, so offset_mv falls on a 0.15 mV grid. The bench stops with an ngspice error when a flip or a level is not found, or when the output is not low, high and low around the two ramps.
 
-benches/decision.sp gives the decision time at the common mode cm, with the same sources and controls and a sg13g2_buf_1 on comp_out. It first finds the trip point of the run by halving plus and minus 4 mV 13 times, each step a fresh transient with one strobe, so the result is within about 1 uV and no earlier decision is remembered. It then applies 0.1 mV below, above and below the trip point, changing the input on the falling clk edge as the trim logic does, so each timed decision reverses the previous one. The decision time is taken from clk to comp_out at half supply, and decision_ns is the larger of the rising and falling decisions. The bench stops with an ngspice error when a level, a strobe or a decision is not found, when a decision is wrong, or when the trip point is outside plus and minus 3.9 mV.
+benches/decision.sp gives the decision time at the common mode cm, with the same sources and controls and a sg13g2_buf_1 on comp_out. It first finds the trip point of the run by halving plus and minus 4 mV 10 times, each step a fresh transient with one strobe, so the result is within about 4 uV and no earlier decision is remembered. It then applies 0.1 mV below, above and below the trip point, changing the input on the falling clk edge as the trim logic does, so each timed decision reverses the previous one. The decision time is taken from clk to comp_out at half supply, and decision_ns is the larger of the rising and falling decisions. The bench stops with an ngspice error when a level, a strobe or a decision is not found, when a decision is wrong, or when the trip point is outside plus and minus 3.9 mV.
 
 The rows of the decision bench are given below.
 
