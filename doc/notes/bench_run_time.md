@@ -43,21 +43,21 @@ The decision bench gave the figures below at typ with 6 mismatch samples at both
 
 At slow, where the decision is slowest (`--samples 0`, 4 runs, after at commit 6e8939a), comparator_decision went from 7.2901 to 7.2879 ns and comparator_load_skew from 0.1646 to 0.1680 mV, with 150 s and 75 s of CPU. The trip point moved by less than the search's 4 uV.
 
-The channel bench gave the figures below (after at commit 6e8939a, largest step 200 ps). Slow is the corner where the strong packet comes closest to a wrong bit.
+The channel bench gave the figures below (after at commit 6e8939a, largest step 200 ps). The strong packet has its largest distortion at slow and its highest zero closest to the threshold at fast.
 
-| Figure | typ before | typ after | slow before | slow after |
-|---|---|---|---|---|
-| trim_code | 36 | 36 | 36 | 36 |
-| search_ns | 610.18 | 610.18 | 610.23 | 610.23 |
-| dac_step_mv | 1.0090 | 1.0090 | 1.1327 | 1.1327 |
-| trim_residual_mv | 0.4678 | 0.4678 | 0.4634 | 0.4634 |
-| trim_residual_steps | 0.4636 | 0.4636 | 0.4091 | 0.4091 |
-| bit_errors | 0 | 0 | 0 | 0 |
-| distortion, first 10 uA packet (% UI) | 0.482 | 0.532 | 3.158 | 3.198 |
-| distortion, 1 mA packet (% UI) | 19.704 | 19.714 | 39.774 | 39.655 |
-| distortion, last 10 uA packet (% UI) | 0.482 | 0.532 | 3.248 | 3.263 |
-| highest zero, 1 mA packet (mV) | -15.15 | -14.73 | -13.76 | -13.43 |
-| CPU time (s) | 895 | 454 | 941 | 452 |
+| Figure | typ before | typ after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| trim_code | 36 | 36 | 36 | 36 | 37 | 37 |
+| search_ns | 610.18 | 610.18 | 610.23 | 610.23 | 610.15 | 610.15 |
+| dac_step_mv | 1.0090 | 1.0090 | 1.1327 | 1.1327 | 0.8452 | 0.8452 |
+| trim_residual_mv | 0.4678 | 0.4678 | 0.4634 | 0.4634 | 0.2241 | 0.2242 |
+| trim_residual_steps | 0.4636 | 0.4636 | 0.4091 | 0.4091 | 0.2652 | 0.2652 |
+| bit_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| distortion, first 10 uA packet (% UI) | 0.482 | 0.532 | 3.158 | 3.198 | 3.389 | 3.440 |
+| distortion, 1 mA packet (% UI) | 19.704 | 19.714 | 39.774 | 39.655 | 15.672 | 15.669 |
+| distortion, last 10 uA packet (% UI) | 0.482 | 0.532 | 3.248 | 3.263 | 3.479 | 3.484 |
+| highest zero, 1 mA packet (mV) | -15.15 | -14.73 | -13.76 | -13.43 | -3.78 | -3.54 |
+| CPU time (s) | 895 | 454 | 941 | 452 | 934 | 547 |
 
 A run at typ with a largest step of 100 ps (commit 659c123) gave the same code and residual, 0.494% and 19.712% for the packets and 633 s of CPU. Beyond 100 ps the solver limits the step by its own error estimate over much of the run, so 200 ps saves less again. A plain ngspice copy of the bench's run.sp at typ accepted 46,678 points and rejected 8,305.
 
@@ -82,4 +82,4 @@ The 100 uA rung moved by 1.1% of a unit interval and the levels at the bit centr
 
 ## 5 Not Run
 
-The eye and overload benches keep 50 ps and were not run. The channel bench was not run at fast, and the comparator benches were not run at slow or fast. The model bench reads the decision times of decision.sp for its comparator law, and the 1 mV decision times moved by up to 0.4%, but the model bench was not run. The full CI run was not made.
+The eye and overload benches keep 50 ps and were not run. The comparator offset bench has mismatch rows at typ only and was not run at slow or fast, and the decision bench was not run at fast or with mismatch at slow. The model bench reads the decision times of decision.sp for its comparator law, and the 1 mV decision times moved by up to 0.4%, but the model bench was not run. The full CI run was not made.
