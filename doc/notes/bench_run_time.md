@@ -82,4 +82,4 @@ The 100 uA rung moved by 1.1% of a unit interval and the levels at the bit centr
 
 ## 5 Not Run
 
-The eye and overload benches keep 50 ps and were not run. The comparator offset bench has mismatch rows at typ only and was not run at slow or fast, and the decision bench was not run at fast or with mismatch at slow. The model bench reads the decision times of decision.sp for its comparator law, and the 1 mV decision times moved by up to 0.4%, but the model bench was not run. The full CI run was not made.
+The eye and overload benches keep 50 ps and were not run. The comparator offset bench has mismatch rows at typ only and was not run at slow or fast, and the decision bench was not run at fast. The model bench reads the decision times of decision.sp for its comparator law, and the 1 mV decision times moved by up to 0.4%, but the model bench was not run. The full CI run was not made.
