@@ -61,6 +61,8 @@ The channel bench gave the figures below (after at commit 6e8939a, largest step 
 
 A run at typ with a largest step of 100 ps (commit 659c123) gave the same code and residual, 0.494% and 19.712% for the packets and 633 s of CPU. Beyond 100 ps the solver limits the step by its own error estimate over much of the run, so 200 ps saves less again. A plain ngspice copy of the bench's run.sp at typ accepted 46,678 points and rejected 8,305.
 
+The model bench reads the decision times of decision.sp for its comparator law. At typ (after at commit b28b328) its comparator delay went from 3.1598 to 3.1529 ns, its time constant from 0.09939 to 0.09819 ns and its offset from -0.5 to -3.9 uV, while model_bandwidth (3.685%) and model_classab_bound (0.631%) did not move. The runs took 75 s and 60 s of CPU.
+
 The power bench gave the figures below at typ (after at commit 6e8939a).
 
 | Figure | Before | After |
@@ -82,4 +84,4 @@ The 100 uA rung moved by 1.1% of a unit interval and the levels at the bit centr
 
 ## 5 Not Run
 
-The eye and overload benches keep 50 ps and were not run. The comparator offset bench has mismatch rows at typ only and was not run at slow or fast, and the decision bench was not run at fast. The model bench reads the decision times of decision.sp for its comparator law, and the 1 mV decision times moved by up to 0.4%, but the model bench was not run. The full CI run was not made.
+The eye and overload benches keep 50 ps and were not run. The comparator offset bench has mismatch rows at typ only and was not run at slow or fast, and the decision bench was not run at fast. The full CI run was not made.
