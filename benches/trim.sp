@@ -17,7 +17,7 @@ LTIA output offset before and after the trim search
 * override = 0 the code 0 and code 63 overrides and the hold check are left
 * out, and the search starts right after the untrimmed window.
 .param t_start  = {override > 0.5 ? 320.1n : 60.1n}
-.param t_stop   = {t_start + 700n}
+.param t_stop   = {t_start + 720n}
 .csparam override = {override}
 .csparam t_start  = {t_start}
 .csparam t_stop   = {t_stop}

@@ -74,6 +74,7 @@ module ltia_trim (
     // -------------------------------------------------------------------------
 
     logic       searching;
+    logic       settling;
     logic       holding;
     logic [2:0] bit_index;
     logic [2:0] strobes;
@@ -81,6 +82,11 @@ module ltia_trim (
     logic [5:0] code;
     logic       done;
 
+    // The first cycle of a search has no strobe. comp_en connects the
+    // comparator's parked gates to outp and outn and turns on the centring unit
+    // as it rises, and the outputs must settle from both before code 32 is
+    // strobed.
+    //
     // Each strobe is followed by a cycle without one, and comp_out is read at
     // the rising edge that ends it, 30 ns after the strobe and 20 ns after the
     // comparator's reset edge. The comparator holds its decision until the
@@ -98,6 +104,7 @@ module ltia_trim (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             searching <= 1'b0;
+            settling  <= 1'b0;
             holding   <= 1'b0;
             bit_index <= 3'd5;
             strobes   <= '0;
@@ -108,6 +115,7 @@ module ltia_trim (
             holding <= 1'b0;
             if (start_edge && !load_level) begin
                 searching <= 1'b1;
+                settling  <= 1'b1;
                 bit_index <= 3'd5;
                 strobes   <= '0;
                 ones      <= '0;
@@ -116,6 +124,8 @@ module ltia_trim (
             end else if (load_level) begin
                 code <= in_second;
             end
+        end else if (settling) begin
+            settling <= 1'b0;
         end else if (!holding) begin
             holding <= 1'b1;
         end else if (bit_decided) begin
@@ -141,9 +151,10 @@ module ltia_trim (
     // Outputs
     // -------------------------------------------------------------------------
 
-    // comp_clk is clk inverted and gated by searching and holding, which change
-    // just after a rising edge while clk is high, so the gated clock cannot glitch.
-    assign comp_clk  = searching & ~holding & ~clk;
+    // comp_clk is clk inverted and gated by searching, settling and holding,
+    // which change just after a rising edge while clk is high, so the gated
+    // clock cannot glitch.
+    assign comp_clk  = searching & ~settling & ~holding & ~clk;
     assign comp_en   = searching;
     assign trim_code = code;
     assign trim_done = done;
