@@ -4,6 +4,8 @@
 
 ltia_trim is a successive-approximation search over the 6-bit DAC code. It starts at code 32, tests bits 5 to 2 with one comparator strobe each and bits 1 and 0 with the majority of five strobes each, and raises trim_done after bit 0. The code is updated on a rising clk edge, and the comparator is strobed on the falling edge half a period later, so the front end settles for 10 ns before every strobe.
 
+The first cycle of a search has no strobe, so code 32 is strobed 30 ns after comp_en rises. comp_en connects the comparator's parked gates to outp and outn and switches on the centring unit, and the output takes several nanoseconds to settle from both (note "First Strobe of the Trim Search").
+
 Each strobe is followed by a clock cycle without one, and comp_out is read at the rising edge that ends that cycle. The comparator's latch holds its decision until the next strobe, so the value read always belongs to the strobe taken at the code under test. comp_clk is clk inverted and gated by two registers that change only while clk is high, so it cannot glitch.
 
 The three control pins are asynchronous to clk. trim_load passes a two-flop synchroniser, and trim_in passes a second pair of flops on the same edges. trim_start sets a flop asynchronously, whose output passes a two-flop synchroniser and is cleared on clk once the synchroniser has seen it, so a pulse much shorter than a clock period is kept. A search starts on the rising edge of the synchronised level, as before.
@@ -31,11 +33,12 @@ The length of each step of a search is given below. The search before these chan
 | Step | Strobes | Cycles |
 |---|---|---|
 | Start seen after the rising edge of trim_start | none | 2 to 3 |
+| Settling after comp_en rises | none | 1 |
 | Bits 5 to 2 | 1 each | 2 each, 8 in all |
 | Bits 1 and 0 | 5 each | 10 each, 20 in all |
-| Whole search from the pin | 14 | 30 to 31, 620 ns at most |
+| Whole search from the pin | 14 | 31 to 32, 640 ns at most |
 
-The power bench measures the supply from 850 to 1000 ns, after the longer search. The trim bench stops 700 ns after trim_start (section 9). The channel bench starts its search at 1.1 us and its packets at 2.0 us, which leaves about 280 ns after trim_done.
+The power bench measures the supply from 850 to 1000 ns, after the longer search. The trim bench stops 720 ns after trim_start (section 9). The channel bench starts its search at 1.1 us and its packets at 2.0 us, which leaves about 260 ns after trim_done.
 
 ## 4 Faults Mended
 
@@ -81,7 +84,7 @@ With no shift the offset at code 32 is half a step below zero, because the DAC's
 
 ## 7 Checks Not Run
 
-- trim_start drives an asynchronous set, so the OpenROAD flow must treat the path from the capture flop into its synchroniser as asynchronous. The flow was not run with this RTL.
+- trim_start drives an asynchronous set, so the OpenROAD flow must treat the path from the capture flop into its synchroniser as asynchronous. With the settling cycle of section 1 the flow routed with 0 violations and gave 0.288 ns of setup slack (slow) and 0.113 ns of hold slack (fast) (`signoff sim signoff/ltia.toml flow -j 2` at commit 6126961).
 - Metastability cannot be shown in Icarus. The 20 ns between the comparator's reset edge and the read rests on the comparator's decision row and on its latch resolving within that time.
 - The channel bench was not run with the centring unit outside CI. The 24 mismatch samples of offset_trimmed with it gave 1.13 mV worst and 1.17 mV sigma before trim with the earlier deck of section 9 (`signoff sim signoff/ltia.toml trim --corner typ -j 3` at commit 76c833c).
 
@@ -103,19 +106,21 @@ The cases are listed in the following table.
 
 The scripted votes and the timed comparator force the comparator net at the logic's pin and release it after each search, so the model's own decision returns at once. In the first cut the force was held across both vote searches, and the second search ended at code 62 instead of 42 (Icarus run of the bench), because the last forced vote stood through the unvoted strobes of the next search. The force is now released after each search and the bench checks that the model's decision is back. The timed comparator holds that net unknown until 8 ns after the strobe, or until the model's decision if that is later, and near the trip point (within 0.1 mV) again from 9 to 12 ns.
 
-The figures of `signoff sim signoff/ltia.toml trimlogic --corner typ` are given below, for this RTL and for a copy with the planted fault vote_threshold. The run took between 78 and 103 s on one core.
+The figures of `signoff sim signoff/ltia.toml trimlogic --corner typ` are given below, for the RTL before the settling cycle of section 1, for a copy of it with the planted fault vote_threshold, and for the present RTL (commit 6126961). The run took between 78 and 103 s on one core.
 
-| Figure | Clean | vote_threshold |
-|---|---|---|
-| failures | 0 | 2 (both vote cases, code 43) |
-| unknown_outputs | 0 | 0 |
-| longest_search_ns | 619.5 | 619.5 |
-| noise_output_rms_mv | 0.901 | 0.901 |
-| worst_noisy_code_error | 2 | 2 |
-| worst_noisy_residual_mv | 2.049 | 2.049 |
-| worst_noiseless_residual_mv | 0.494 | 0.494 |
-| longest_decision_ns | 5.90 | 5.90 |
-| near_trip_strobes | 255 | 255 |
+| Figure | Before | vote_threshold | Present |
+|---|---|---|---|
+| failures | 0 | 2 (both vote cases, code 43) | 0 |
+| unknown_outputs | 0 | 0 | 0 |
+| longest_search_ns | 619.5 | 619.5 | 639.5 |
+| noise_output_rms_mv | 0.901 | 0.901 | 0.901 |
+| worst_noisy_code_error | 2 | 2 | 2 |
+| worst_noisy_residual_mv | 2.049 | 2.049 | 1.915 |
+| worst_noiseless_residual_mv | 0.494 | 0.494 | 0.494 |
+| longest_decision_ns | 5.90 | 5.90 | 5.90 |
+| near_trip_strobes | 255 | 255 | 255 |
+
+The noisy searches of the present RTL draw their noise at other times, so their worst residual moves within the spread of the seeds given below. The planted fault was not run on the present RTL. Its patch still applies, 6 lines lower.
 
 With a 10 ps step the quiet figures are unchanged, and the noisy run gives 0.869 mV rms, a code error of 1 and a residual of 1.676 mV. Two other noise seeds at 20 ps give 0.878 and 0.871 mV rms, a code error of 2 and residuals of 2.056 and 2.278 mV, so the change with the step lies within the spread of the seeds. The RTL of e3a3410, before the faults of section 4 were mended, gives 76 failures on this bench: 63 timed searches, 5 trim_in phases and 8 for the short start pulses.
 
@@ -140,7 +145,7 @@ The sequence of trim.sp is given in the following table. The overrides and the h
 | 320 ns | trim_start high | search_ns |
 | trim_done + 40 to + 80 ns | code found, comp_en low | offset_mv, residual_mv, trimmed_code |
 
-A mismatch sample of the trim bench leaves the overrides and the hold check out and raises trim_start at 60 ns, because the two rows with samples, offset_trimmed and offset_untrimmed, need only the offsets before and after the search. trim_search.py tells a sample by the mismatch model sections that the corner header loads. The shifted searches of trimshift and trimshift_mismatch run the overrides with +4 uA only, and the DAC step of that run gives the residual in steps for both signs. residual_steps of trimshift_mismatch is the larger of the two, and residual_mv is its signed residual. The run stops 700 ns after trim_start with a maximum step of 2 ns.
+A mismatch sample of the trim bench leaves the overrides and the hold check out and raises trim_start at 60 ns, because the two rows with samples, offset_trimmed and offset_untrimmed, need only the offsets before and after the search. trim_search.py tells a sample by the mismatch model sections that the corner header loads. The shifted searches of trimshift and trimshift_mismatch run the overrides with +4 uA only, and the DAC step of that run gives the residual in steps for both signs. residual_steps of trimshift_mismatch is the larger of the two, and residual_mv is its signed residual. The run stops 720 ns after trim_start with a maximum step of 2 ns.
 
 The runs without mismatch before and after the change are given below (`signoff sim signoff/ltia.toml trim --corner CORNER --samples 0`, at commit 1e338b3 before and 71f9ad2 after, extracted core with the other cells as schematics). CPU time is the user time of the whole bench (noise, gain and search decks) on this machine while other simulations shared it.
 
@@ -154,6 +159,8 @@ The runs without mismatch before and after the change are given below (`signoff 
 | fast | present | 31 | -0.419 | +0.419 | 0.8455 | 136 |
 
 The codes and DAC steps agree. The offsets move by 0.03 to 0.06 mV, because the earlier deck averaged its injected noise into both windows (40 and 100 ns of noise with a correlation time near 1 ns). Plain ngspice operating points at typ give -0.493 mV at code 32 and +0.493 mV at code 31 with comp_en low, which the present deck reproduces. At typ the present deck gives the same code and offsets within 0.01 uV with a maximum step of 100 ps, a held noise of zero or a 0.2 ns filter on the noise, and the 2 ns step takes about 30% less CPU time than 100 ps (plain ngspice copies of the typ deck). The noise itself costs almost nothing, since the run takes about 12,000 time points with or without it.
+
+The deck cannot be thinned without changing its figures. ngspice draws trrandom from the same generator as the kit's agauss, so every device with mismatch parameters ahead of the noise source, the standard cells of the pins included, moves the noise sequence of the search, and with it the codes that lie near a threshold. A plain ngspice deck with seed 3 gave other held values from trrandom once five agauss parameters were placed ahead of it. Looser tolerances were not tried, because the codes of every corner and sample would have to be run again to show that none moved.
 
 ## 10 Trimmed Offset over Mismatch
 
@@ -233,3 +240,13 @@ The row trim_shift_mismatch repeats both searches over six mismatch samples at t
 The row misses in sample 2 by 1.4%. The +4 uA search ended at code 52, one above the best code 51 (-0.015 mV), because the comparator called -0.53 mV positive at code 52 with the centring unit on. The same sample kept code 32 in the trim bench with -0.21 mV there, so its comparator trips well below zero in the macro. The miss follows from the comparator's trip point and its mismatch (section 10).
 
 The same searches were run again after the comparator got its 2 kOhm series resistors and the DAC its 64-unit gate diode (`signoff sim signoff/ltia.toml trimshift_mismatch --corner typ --samples 2 -j 2` at commit cdf4c9d, extracted core). Sample 1 gave 0.408 steps (+4 uA at code 53, -4 uA at code 13) and sample 2 gave 0.659 steps (codes 51 and 11), so sample 2 now ends at its best code. The row is judged over all six samples in CI. The bench took 1635 s of CPU for the six samples (12 searches).
+
+The searches were run again with the settling cycle of section 1 (`signoff sim signoff/ltia.toml trim trimshift --corner typ,slow,fast --samples 0 -j 2` at commit 6126961, extracted core). Every row at the corners is met, and the plain searches end at code 31 with the residual in the table below. The run took 1217 s of CPU for the three plain searches and six shifted ones.
+
+| Corner | Plain search | +4 uA | -4 uA |
+|---|---|---|---|
+| typ | code 31, +0.492 mV, 0.487 steps | code 51, +0.323 mV, 0.321 steps | code 11, +0.686 mV, 0.680 steps |
+| slow | code 31, +0.517 mV, 0.457 steps | code 51, +0.031 mV, 0.028 steps | code 12, -0.031 mV, 0.028 steps |
+| fast | code 31, +0.418 mV, 0.495 steps | code 52, +0.343 mV, 0.406 steps | code 11, -0.342 mV, 0.405 steps |
+
+The mismatch row trim_shift_mismatch is still missed in sample 5 (1.36 steps), because of the comparator's offset in that sample ("Comparator Trip Point in the Macro", section 4).
