@@ -216,6 +216,35 @@ In sample 2 the output at code 32 with the unit on is -0.21 mV, within the noise
 
 The earlier deck took 2291 s of CPU for these four samples and the typ run (458 s a run), and the present deck 3067 s for 24 samples and the typ run (122 s a sample), with other simulations sharing the machine.
 
+The 24 samples were run again with the comparator's series resistors, the 64-unit DAC gate diode and the settling cycle of section 1 (`signoff sim signoff/ltia.toml trim --corner typ --samples 24 -j 2` at commit 6126961, extracted core). The row is met, with 1.558 mV worst after the search (sample 5) against 4 mV. Before the search the offsets have a sigma of 1.13 mV, from -2.83 to +1.40 mV. Four samples end with a larger offset than they had at code 32, against nine before. The netlist has changed since the earlier run, so the draws of a sample are not those of the same sample above. Sample 5 has the comparator offset of about -1.0 mV in the macro that misses trim_shift_mismatch ("Comparator Trip Point in the Macro", section 4). The offsets of every sample are given below in mV. The run took 2826 s of CPU for the 24 samples and the typ run.
+
+| Sample | Before | Code | After | Worse |
+|---|---|---|---|---|
+| 1 | +1.396 | 33 | +0.375 |  |
+| 2 | -0.357 | 31 | +0.535 | yes |
+| 3 | +0.085 | 32 | +0.087 |  |
+| 4 | +0.801 | 32 | +0.801 |  |
+| 5 | -0.543 | 33 | -1.558 | yes |
+| 6 | -2.832 | 30 | -0.853 |  |
+| 7 | -0.695 | 31 | +0.355 |  |
+| 8 | -1.804 | 30 | +0.119 |  |
+| 9 | +0.168 | 33 | -0.825 | yes |
+| 10 | -1.084 | 31 | -0.155 |  |
+| 11 | -1.344 | 31 | -0.356 |  |
+| 12 | -2.343 | 30 | -0.397 |  |
+| 13 | +0.850 | 33 | -0.149 |  |
+| 14 | -1.517 | 30 | +0.603 |  |
+| 15 | -1.321 | 30 | +0.639 |  |
+| 16 | -0.616 | 32 | -0.615 |  |
+| 17 | -0.579 | 31 | +0.353 |  |
+| 18 | +0.971 | 33 | -0.043 |  |
+| 19 | -2.448 | 29 | +0.544 |  |
+| 20 | -1.116 | 31 | -0.165 |  |
+| 21 | +0.327 | 32 | +0.328 |  |
+| 22 | -0.536 | 32 | -0.535 |  |
+| 23 | +0.149 | 32 | +0.149 |  |
+| 24 | +0.431 | 31 | +1.444 | yes |
+
 ## 11 Shifted Searches
 
 The shifted searches at the corners with the present deck are given below (`signoff sim signoff/ltia.toml trimshift --corner typ,slow,fast --samples 0 -j 1` at commit 71f9ad2, extracted core). Both rows are met, and the codes and residuals agree with section 6 within one code. At fast the +4 uA search ended at code 53 instead of 52, where the output with the centring unit on is -0.09 mV, within the comparator's trip point and noise. The bench took 835 s of CPU for the three corners (six searches).
