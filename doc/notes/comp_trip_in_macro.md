@@ -59,3 +59,12 @@ The miss comes from the comparator's own offset, and most of it (about -0.87 mV)
 ## 5 Status
 
 The trip point without mismatch is mended by the series resistors and is now within 0.12 mV of zero at codes 32 and 48 at every corner. The first strobe after comp_en now comes 30 ns later (note "First Strobe of the Trim Search"). The row trim_shift_mismatch is still missed in sample 5, because the comparator's offset in that sample is twice the half step that the search tolerates. Meeting it needs the comparator's offset cancelled in the search, for example by swapping its inputs between two searches or two sets of strobes and averaging the codes. That needs a swap control on ltia_comp, so its port list, benches/comp.sp, benches/decision.sp and the macro netlist would change, and a longer search.
+
+ltia_comp and ltia_bias were not changed, so the comparator rows and the TIA loop keep their figures. At commit 9b13ff1 they gave the results below.
+
+| Figure | Value | Run |
+|---|---|---|
+| Comparator offset sigma, 24 samples at typ | 0.557 mV | `signoff sim signoff/ltia.toml comp --corner typ --samples 24 -j 2` |
+| Decision time, worst | 7.29 ns at slow and 0.40 V | `signoff sim signoff/ltia.toml decision --corner typ,slow,fast --samples 0 -j 2` |
+| Trip point with 5 fF skew | 0.176 mV typ, 0.165 mV slow, 0.176 mV fast | same run |
+| pm_tia_0, comp_en low and in reset | 56.92 and 59.49 deg typ, 58.11 and 60.36 deg slow, 56.32 and 58.85 deg fast | `signoff sim signoff/ltia.toml loop --corner typ,slow,fast -j 2`, extracted core |
