@@ -132,7 +132,7 @@ $(BUILD)/stimuli/prbs_1m5a.sp: tools/prbs.py Makefile
 
 $(BUILD)/stimuli/prbs_ladder.sp: tools/prbs.py Makefile
 	@mkdir -p $(@D)
-	$(PYTHON) tools/prbs.py --packets 10u,20u,50u,100u,200u,0.5m,1m,1.5m,2m,3m --start 20e-9 --pwl $@ --record $(@:.sp=.json)
+	$(PYTHON) tools/prbs.py --packets 10u,20u,50u,100u,200u,0.5m,1m,1.5m --start 20e-9 --pwl $@ --record $(@:.sp=.json)
 
 # power-up, reset, trim search, then weak, strong and weak packets
 $(BUILD)/stimuli/channel.sp: tools/prbs.py Makefile

@@ -39,7 +39,8 @@ tran 50p 1000n 0 100p
 
 let tdone = -1
 meas tran tdone when v(trim_done)=0.6 rise=1
-if tdone > 0
+* the search must be over before the window opens
+if tdone > 0 and tdone < 840n
   meas tran idd avg vmacro#branch from=850n to=1000n
   meas tran supply avg v(vdd) from=850n to=1000n
   let quiescent_mw = -idd * supply * 1000
@@ -47,7 +48,7 @@ if tdone > 0
   echo "search_done_ns = $&done_ns"
   echo "quiescent_mw = $&quiescent_mw"
 else
-  echo "power: the trim search never ended"
+  echo "Error: the trim search did not end before 840 ns"
 end
 .endc
 .end

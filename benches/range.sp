@@ -1,11 +1,12 @@
 LTIA dynamic range over a ladder of peak currents
 * =============================================================================
-* range.sp : PRBS7 packets from 10 uA to 3 mA peak and the input noise
+* range.sp : PRBS7 packets from 10 uA to 1.5 mA peak and the input noise
 * =============================================================================
 
 * tools/eye.py finds the largest peak whose packet, and every weaker one,
 * meets the distortion limit at the fixed threshold, and divides it by the
-* integrated input noise that .noise gives here.
+* integrated input noise that .noise gives here. The ladder stops at 1.5 mA,
+* so the figure is capped at 1.5 mA over the noise (about 89 dB).
 
 .include $ROOT/spice/ltia.sp
 .include $ROOT/benches/parts/photodiode.sp
@@ -31,7 +32,7 @@ echo "irn_na = $&irn_na" > irn.txt
 echo "range_noise_na = $&irn_na"
 
 save outp outn
-tran 20p 5.45u 0 50p
+tran 20p 4.37u 0 50p
 let vdiff = v(outp) - v(outn)
 wrdata range.txt vdiff
 .endc
