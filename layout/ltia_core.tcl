@@ -32,12 +32,12 @@ array set device {
   Dn3    {nmos 3.5  0.5   2   vss   vss   vss   100}
   Mcfp1  {nmos 5    0.25  28  outp  outp  fbn   40}
   Mcfp2  {nmos 5    0.25  28  fbn   fbn   outp  40}
-  Mclp1  {nmos 5    0.25  4   outp  outp  xp    40}
-  Mclp2  {nmos 5    0.25  4   xp    xp    outp  40}
+  Mclp1  {nmos 4.5  0.25  5   outp  outp  xp    40}
+  Mclp2  {nmos 4.5  0.25  5   xp    xp    outp  40}
   Mcfn1  {nmos 5    0.25  28  outn  outn  fbp   40}
   Mcfn2  {nmos 5    0.25  28  fbp   fbp   outn  40}
-  Mcln1  {nmos 5    0.25  4   outn  outn  xn    40}
-  Mcln2  {nmos 5    0.25  4   xn    xn    outn  40}
+  Mcln1  {nmos 4.5  0.25  5   outn  outn  xn    40}
+  Mcln2  {nmos 4.5  0.25  5   xn    xn    outn  40}
   M2p    {pmos 5    0.5   8   xp    vb2   vdd   100}
   M2n    {pmos 5    0.5   8   xn    vb2   vdd   100}
   M5p    {pmos 5    0.5   6   outp  vb5   vdd   100}
