@@ -30,12 +30,12 @@ array set device {
   M6p    {nmos 3.5  0.5   2   g7p   xp    vss   100}
   M6n    {nmos 3.5  0.5   2   g7n   xn    vss   100}
   Dn3    {nmos 3.5  0.5   2   vss   vss   vss   100}
-  Mcfp1  {nmos 5    0.25  24  outp  outp  fbn   40}
-  Mcfp2  {nmos 5    0.25  24  fbn   fbn   outp  40}
+  Mcfp1  {nmos 5    0.25  28  outp  outp  fbn   40}
+  Mcfp2  {nmos 5    0.25  28  fbn   fbn   outp  40}
   Mclp1  {nmos 4.5  0.25  5   outp  outp  xp    40}
   Mclp2  {nmos 4.5  0.25  5   xp    xp    outp  40}
-  Mcfn1  {nmos 5    0.25  24  outn  outn  fbp   40}
-  Mcfn2  {nmos 5    0.25  24  fbp   fbp   outn  40}
+  Mcfn1  {nmos 5    0.25  28  outn  outn  fbp   40}
+  Mcfn2  {nmos 5    0.25  28  fbp   fbp   outn  40}
   Mcln1  {nmos 4.5  0.25  5   outn  outn  xn    40}
   Mcln2  {nmos 4.5  0.25  5   xn    xn    outn  40}
   M2p    {pmos 5    0.5   8   xp    vb2   vdd   100}

@@ -210,13 +210,13 @@ C {lab_pin.sym} 4620 1250 0 1 {name=l109 lab=outn}
 C {lab_pin.sym} 4620 1310 0 1 {name=l110 lab=xn}
 T {152 fF, damps the recovery} 4680 1325 0 0 0.15 0.15 {}
 T {---- Clamps ----------------------------------} -240 1510 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1640 0 0 {name=Mcfp1 l=0.25u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1640 0 0 {name=Mcfp1 l=0.25u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1610 0 1 {name=l111 lab=outp}
 C {lab_pin.sym} -20 1640 0 0 {name=l112 lab=outp}
 C {lab_pin.sym} 20 1670 0 1 {name=l113 lab=fbn}
 C {lab_pin.sym} 20 1640 0 1 {name=l114 lab=vss}
-T {short channel, little capacitance} 60 1685 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1640 0 0 {name=Mcfp2 l=0.25u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {short channel, little capacitance, 28 fingers hold the rebound at fast} 60 1685 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1640 0 0 {name=Mcfp2 l=0.25u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1610 0 1 {name=l115 lab=fbn}
 C {lab_pin.sym} 400 1640 0 0 {name=l116 lab=fbn}
 C {lab_pin.sym} 440 1670 0 1 {name=l117 lab=outp}
@@ -234,13 +234,13 @@ C {lab_pin.sym} 1240 1640 0 0 {name=l124 lab=xp}
 C {lab_pin.sym} 1280 1670 0 1 {name=l125 lab=outp}
 C {lab_pin.sym} 1280 1640 0 1 {name=l126 lab=vss}
 T {reverse clamp, same size} 1320 1685 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1640 0 0 {name=Mcfn1 l=0.25u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1640 0 0 {name=Mcfn1 l=0.25u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 1610 0 1 {name=l127 lab=outn}
 C {lab_pin.sym} 1660 1640 0 0 {name=l128 lab=outn}
 C {lab_pin.sym} 1700 1670 0 1 {name=l129 lab=fbp}
 C {lab_pin.sym} 1700 1640 0 1 {name=l130 lab=vss}
-T {short channel, little capacitance} 1740 1685 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1640 0 0 {name=Mcfn2 l=0.25u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {short channel, little capacitance, 28 fingers hold the rebound at fast} 1740 1685 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1640 0 0 {name=Mcfn2 l=0.25u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1610 0 1 {name=l131 lab=fbp}
 C {lab_pin.sym} 2080 1640 0 0 {name=l132 lab=fbp}
 C {lab_pin.sym} 2120 1670 0 1 {name=l133 lab=outn}
