@@ -13,6 +13,9 @@ box values 0 0 0 0
 # gate, source and the percentage of each finger that is contacted. How many
 # units a device has is set by its placement line under "Floor plan", so the
 # schematic's ng is nf times that count.
+#
+# The Rl clamps use 4.5 um fingers so the output leaves limiting sooner after
+# a 1 mA run, and the Rf clamps 28 fingers to hold the rebound at fast.
 
 array set device {
   M1p    {nmos 10   0.5   4   xp    inp   sp    40}

@@ -61,11 +61,11 @@ The partner list names each left-hand device's mirror image, so a new device nee
 |---|---|
 | DRC, kit KLayout deck | 0 errors (density rules not run, antenna rules by `make antenna`, section 7) |
 | LVS, Magic and netgen | match, 51 devices and 14 ports |
-| core_bandwidth | 271.3 MHz at slow (at least 180) |
+| core_bandwidth | 233.5 MHz at slow (at least 180) |
 | Planted fault m1p_gate_on_inn | caught by LVS ("in the layout, port inp lacks 1 sg13_lv_nmos gate") |
-| Verdict | SIGNOFF PASS |
+| Verdict | SIGNOFF FAIL on the lock check alone, which finds signoff/ltia.limits.toml changed from the locked copy (signoff/pending, locked_limits_copy) |
 
-The row core_bandwidth comes from benches/ac.sp with ltia_core as extracted by Magic (capacitance only) and the other three cells as schematics. It gave 330.0, 271.3 and 406.7 MHz at typ, slow and fast with R = 1/9 and vb2_trim brought out (`signoff run signoff/ltia_core.toml`, commit a560f79, the sign-off's own extraction), against 326.5, 269.4 and 403.5 MHz before the vb2_trim track was added. The table below is from the layout with R = 1/10 and compares it at every corner with `signoff sim signoff/ltia.toml ac --corner CORNER`, which simulated the core schematic without wire loads.
+The row core_bandwidth comes from benches/ac.sp with ltia_core as extracted by Magic (capacitance only) and the other three cells as schematics. It gave 279.1, 233.5 and 364.6 MHz at typ, slow and fast with the Rf clamps of 140u and the Rl clamps of 22.5u (`signoff run signoff/ltia_core.toml -j 2`, commit 2ce69f5, the sign-off's own extraction). With the earlier clamps of 120u and 25u it gave 330.0, 271.3 and 406.7 MHz (commit a560f79), and 326.5, 269.4 and 403.5 MHz before the vb2_trim track was added. The wider Rf clamps cost most of that drop, because their capacitance sits across Rf ("1 mA Eye over Mismatch after the Comparator's Series Resistors"). The table below is from the layout with R = 1/10 and compares it at every corner with `signoff sim signoff/ltia.toml ac --corner CORNER`, which simulated the core schematic without wire loads.
 
 | Corner | Bandwidth, extracted core (MHz) | Bandwidth, schematic (MHz) | Transimpedance, extracted core (kOhm) | Transimpedance, schematic (kOhm) |
 |---|---|---|---|---|
