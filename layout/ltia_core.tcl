@@ -13,6 +13,9 @@ box values 0 0 0 0
 # gate, source and the percentage of each finger that is contacted. How many
 # units a device has is set by its placement line under "Floor plan", so the
 # schematic's ng is nf times that count.
+#
+# The Rl clamps use 4.5 um fingers so the output leaves limiting sooner after
+# a 1 mA run, and the Rf clamps 28 fingers to hold the rebound at fast.
 
 array set device {
   M1p    {nmos 10   0.5   4   xp    inp   sp    40}
@@ -30,14 +33,14 @@ array set device {
   M6p    {nmos 3.5  0.5   2   g7p   xp    vss   100}
   M6n    {nmos 3.5  0.5   2   g7n   xn    vss   100}
   Dn3    {nmos 3.5  0.5   2   vss   vss   vss   100}
-  Mcfp1  {nmos 5    0.25  24  outp  outp  fbn   40}
-  Mcfp2  {nmos 5    0.25  24  fbn   fbn   outp  40}
-  Mclp1  {nmos 5    0.25  5   outp  outp  xp    40}
-  Mclp2  {nmos 5    0.25  5   xp    xp    outp  40}
-  Mcfn1  {nmos 5    0.25  24  outn  outn  fbp   40}
-  Mcfn2  {nmos 5    0.25  24  fbp   fbp   outn  40}
-  Mcln1  {nmos 5    0.25  5   outn  outn  xn    40}
-  Mcln2  {nmos 5    0.25  5   xn    xn    outn  40}
+  Mcfp1  {nmos 5    0.25  28  outp  outp  fbn   40}
+  Mcfp2  {nmos 5    0.25  28  fbn   fbn   outp  40}
+  Mclp1  {nmos 4.5  0.25  5   outp  outp  xp    40}
+  Mclp2  {nmos 4.5  0.25  5   xp    xp    outp  40}
+  Mcfn1  {nmos 5    0.25  28  outn  outn  fbp   40}
+  Mcfn2  {nmos 5    0.25  28  fbp   fbp   outn  40}
+  Mcln1  {nmos 4.5  0.25  5   outn  outn  xn    40}
+  Mcln2  {nmos 4.5  0.25  5   xn    xn    outn  40}
   M2p    {pmos 5    0.5   8   xp    vb2   vdd   100}
   M2n    {pmos 5    0.5   8   xn    vb2   vdd   100}
   M5p    {pmos 5    0.5   6   outp  vb5   vdd   100}
