@@ -336,9 +336,13 @@ that now covers it.
      - moderate
      - A row the search must earn: searches with +4 uA and -4 uA at the
        input over six mismatch samples, each ending within one DAC step.
-       Samples end worse because the comparator trips near +0.5 mV in the
-       macro, which cancels the centring unit ("Comparator Trip Point in
-       the Macro"), not because of the search.
+       Samples end worse because the comparator's trip point lies away
+       from zero, not because of the search. Without mismatch it was near
+       +0.5 mV in the macro and is now within 0.12 mV of zero at every
+       corner, but the comparator's own offset (0.56 mV sigma) still puts
+       some samples past the half step that the search tolerates
+       ("Comparator Trip Point in the Macro", section 4). The row is not
+       yet met (signoff/pending).
      - row trim_shift_mismatch (trimshift_mismatch bench)
    * - 25
      - The core's trim pair (Ma, Mb) closes a third common-mode loop
@@ -387,3 +391,146 @@ that now covers it.
        mismatch samples (141 against 455 CPU seconds at typ, codes and DAC
        steps unchanged).
      - CI time, recorded at each landing
+   * - 29
+     - The search strobed the comparator 10 ns after comp_en rose, while
+       the outputs still settled from the step that connecting the
+       comparator gives them (0.28 mV off the settled difference at typ).
+     - moderate
+     - The search waits one clk cycle without a strobe after comp_en
+       rises, so the first strobe comes 30 ns later and 0.016 mV off
+       ("First Strobe of the Trim Search"). The search takes 29 cycles
+       once started.
+     - logic bench (longest search), trim benches
+   * - 30
+     - The 1 mA eye over mismatch rose to 20.13% at typ after the core got
+       the ports of the trim loop. The new track changed the order of the
+       devices in the extracted netlist, and ngspice draws mismatch in
+       netlist order, so the same seeds drew new samples on a design 0.28%
+       under the limit. Run apart, the comparator's series resistors added
+       0.08% and the port 0.01%.
+     - moderate
+     - Rl clamps of 22.5 um and Rf clamps of 140 um let the output leave
+       limiting sooner (18.7 to 19.2% over the same eight seeds, 18.7 to
+       19.0% over eight more), at a cost of 10 to 15% of bandwidth and of
+       the mid rungs of the range ladder ("1 mA Eye over Mismatch after
+       the Comparator's Series Resistors").
+       A layout edit can still re-draw every sample, because the device
+       order is not fixed.
+     - row pwd_1ma_mismatch
+
+6 Comparator Offset Cancelled in the Search
+===========================================
+
+The search ends within half a DAC step of the comparator's trip point
+referred to the output, so the comparator's own offset (0.56 mV sigma against
+a step of about 1 mV) takes some mismatch samples of the shifted searches past
+one step. The proposed change gives ltia_comp a comp_swap input that crosses
+its inputs behind the 2 kOhm series resistors, and runs two searches, the
+second with the inputs crossed and comp_out read inverted. The two end codes
+a and b are combined in half steps, with the centring unit kept on after the
+search when a + b is odd, so the comparator's offset cancels. The search
+grows from 29 to about 58 clk cycles.
+
+The change was reviewed before it was built, by a reviewer with no part in
+it, given only the specification, the plan and the change. The reviewer ran a
+Python model of the quantiser and search (20,000 samples with comparator
+offset, noise, majority votes, DAC nonlinearity and centring error) and short
+plain ngspice decks of a transmission gate and the input pair at tt and ss.
+No transistor run of the changed comparator was made. The findings are listed
+in the next table. The change is not yet built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - trim_code = floor((a + b) / 2) is a full step off whenever a + b is
+       odd. With a 1 mV step, -10.04 mV of offset and +0.45 mV at the
+       comparator (a = 21, b = 22) it leaves +0.96 mV, against +0.46 mV for
+       the single search. 25% of modelled samples end over one step.
+     - serious
+     - trim_code = (a + b + 1) >> 1 and the half bit = (a + b) & 1, derived
+       from the direction in which the DAC moves the output (0 of 20,000
+       samples over one step, 99th percentile 0.58 step).
+     - logic bench cases with odd and even sums and both signs of
+       comparator offset
+   * - 2
+     - If comp_swap changes on the edge that registers the last strobe of
+       search A and the inversion uses its new value, A's last bit flips
+       (1.9% of samples over one step, worst 1.41 steps).
+     - moderate
+     - Register the swap state with each strobe, change comp_swap only
+       after the last vote of A is stored.
+     - logic bench case with the last vote at 3 to 2
+   * - 3
+     - A search that clips at code 0 or 63 does not cancel the offset
+       (-31.8 mV with -1.0 mV at the comparator ends at -0.80 mV). The
+       shifted searches come within about 1 mV of a rail for a sample whose
+       own offset is 10.5 mV in the direction of the shift.
+     - minor
+     - Print a and b and flag a rail hit; the datasheet's half-step bound
+       excludes rail codes.
+     - trim benches
+   * - 4
+     - The model makes three of six samples between 1.0 and 1.1 steps
+       unlikely (0.07%) if the comparator's offset alone were the cause. A
+       cause shared by both searches (centring unit, DAC steps near codes
+       11 and 52, settling) would not be removed by the swap.
+     - moderate
+     - Before building, print each sample's trip point in the macro beside
+       its residual; if the residual less the trip point exceeds half a
+       step, the cause lies elsewhere.
+     - trimshift_mismatch with the trip points
+   * - 5
+     - The change assumes 0.24 mV rms of noise at the comparator, the plan
+       budgets 0.8 mV. At 0.8 mV, 2.5 to 4.5% of samples end over one step
+       even with the fix of finding 1.
+     - moderate
+     - Take the noise from .noise at the comparator's gates with the series
+       resistors and gate capacitance, and size the bench's injected noise
+       from the same run.
+     - trim benches
+   * - 6
+     - Each resistor node carries two open gates (21 fF each at tt). At the
+       crossover wRC is only 0.12, so the added capacitance loads outp and
+       outn directly, about 21% of the 100 fF load, where the 1 mA eye has
+       little margin.
+     - moderate
+     - Smaller gates (the settling constants are 0.7 to 0.8 ns against
+       10 ns), and bandwidth, every loop margin and the eye rerun on the
+       extracted core.
+     - rows bandwidth, pm_tia_0, pwd_1ma and pwd_1ma_mismatch
+   * - 7
+     - If comp_swap is left unconnected and the inversion is missing,
+       search B repeats search A and the design silently falls back to the
+       present search, which still meets the 4 mV row.
+     - moderate
+     - The trim bench prints a and b and fails where (a - b) times the step
+       over two differs from the comparator's trip point by more than one
+       step; a planted fault ties comp_swap low.
+     - trim benches, planted fault
+   * - 8
+     - The power and channel benches also run the search and grow with it,
+       beyond the 70% more CPU of the trim benches.
+     - moderate
+     - A majority of three in both searches (about 42 cycles) keeps the
+       99th percentile at 0.64 step with 0.24 mV of noise, but not at
+       0.8 mV. A pair twice as large does not rescue the sample at
+       -1.03 mV, so the swap stays the choice.
+     - CI time
+   * - 9
+     - trim_code[6] as the half bit makes the 7-bit value jump (0x40 lies
+       next to code 0). trim_half and comp_swap need reset values,
+       trim_in[6] a tie at integration, and trim_start, trim_load and
+       trim_done must treat the gap between the searches as part of the
+       search.
+     - minor
+     - A 7-bit half-step code N = a + b, with DAC code (N + 1) >> 1
+       clamped at 63 and the half bit N & 1; reset values 0; the gap held
+       as searching.
+     - logic bench, reset test in Icarus

@@ -100,7 +100,11 @@ Two commands do all the set-up and work on a fresh machine with the tools listed
 | `make channel` | builds the netlists, the logic and the stimuli, then runs the main job: power-up, trim search and three PRBS7 packets at the typical corner |
 | `make test` | builds everything, the layout and its extraction included, sets up pytest in build/venv and passes the tests of the measurement and netlist code |
 
-`bash .ci/run` does what continuous integration does: it installs missing Debian packages, checks the tool versions, runs `make test`, then `signoff run` on every configuration in signoff/, and the headroom bench on the schematic at every corner. It also runs `make antenna`, the kit's antenna rules on the drawn core. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. On this 8-core machine the clean-clone CI run of commit fce0781 took 40 minutes and 264 CPU minutes, longer than the 30 minutes and 200 CPU minutes aimed at. The trim benches (36 searches), the channel at three corners, the 48 runs of the comparator benches and the range ladder take most of it.
+`bash .ci/run` does what continuous integration does: it installs missing Debian packages, checks the tool versions, runs `make test` and `make antenna`, then `signoff run` on every configuration in signoff/, and the headroom bench on the schematic at every corner. Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+
+signoff 1.6c reads each out_of_reach record of the locked limits as the path of a file, so the spec check of ltia stops on the records of the 1 mA distortion and the model's Class AB bound, after every bench has run and the table of rows is written. Its faults check stops with it. Until signoff reads those records, two of the project's scripts stand in, and both are listed in signoff/pending under 'tool:'. tools/spec_table.py reads signoff's own verdict of every row from build/signoff/ltia/spec/table.md and fails CI on a missed row that signoff/pending does not list, or on a pending row that is met. tools/fault_copies.py plants each fault of signoff/ltia.toml in a copy of the project, runs its build and `signoff sim` on its row, and fails CI unless the row is met without the fault and missed with it.
+
+CI_TIME_PARAGRAPH
 
 The following targets run outside CI and record their results:
 
@@ -114,7 +118,7 @@ The following targets run outside CI and record their results:
 
 ## 5 Tools
 
-The project needs `signoff`, the sign-off tool of the team, which judges every row of the specification from the project's benches. It also needs ngspice 45 with the XSPICE code models and d_cosim, xschem, Icarus Verilog 12 or newer, Magic, netgen, KLayout, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow), GNU make, Python 3.9 or newer with venv, and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk). `make test` installs the Python packages of requirements.txt (pytest, KLayout's module for the layout steps and matplotlib for the plots) from PyPI into build/venv.
+The project needs `signoff`, the sign-off tool of the team, which judges every row of the specification from the project's benches. It also needs ngspice 45 with the XSPICE code models and d_cosim, xschem, Icarus Verilog 12 or newer, Magic, netgen, KLayout, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow), GNU make, Python 3.11 or newer with venv, and the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk). `make test` installs the Python packages of requirements.txt (pytest, KLayout's module for the layout steps and matplotlib for the plots) from PyPI into build/venv.
 
 ## 6 Files
 
@@ -129,7 +133,7 @@ The repository is laid out as follows.
 | model/ltia_model.sv | real-number model of the macro, containing the trim logic |
 | flow/ | the OpenROAD flow script of ltia_trim, its configuration and constraints |
 | benches/ | one ngspice deck for each row, shared bench parts, the logic bench on the model, the plain-design comparison |
-| tools/ | PRBS7 stimulus generator, eye and loop measurements, the Class AB bound, the flow's report reader, the model's long eyes, the plots |
+| tools/ | PRBS7 stimulus generator, eye and loop measurements, the Class AB bound, the flow's report reader, the model's long eyes, the plots, and the stand-ins for signoff's row table and planted faults |
 | tests/ | tests of the measurement and netlist code, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review table, crossed corners, long model eyes, the comparison with the plain design, design notes, plots |
