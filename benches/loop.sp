@@ -178,8 +178,11 @@ alter @itrim[acmag] = 0
 
 * Newton and gmin stepping end on the undecided latch, so the operating point
 * is the end of a 3 us transient with the supply ramped. The AC runs take
-* theirs from a transient without the ramp, which starts at that point,
-* because AC responses after a ramped operating point come out wrong.
+* theirs from a 3 us transient without the ramp, because AC responses after
+* a ramped operating point come out wrong. Shorter transients end before the
+* latch and the bias settle.
+* The latch's output difference over the supply is a figure of its own, so a
+* margin taken on an undecided latch fails a row instead of passing.
 alter vdrive dc = 0
 alter ven dc = $supply
 alter vclk dc = $supply
@@ -187,13 +190,10 @@ optran 1 0 0 1n 3u 100n
 op
 optran 0 0 0 1n 3u 0
 op
-let latch = abs(v(xdut.xcomp.lp) - v(xdut.xcomp.ln))
+let latch = abs(v(xdut.xcomp.lp) - v(xdut.xcomp.ln)) / $supply
 let common = (v(outp) + v(outn)) / 2
-echo "evaluating_latch_v = $&latch"
+echo "evaluating_latch_ratio = $&latch"
 echo "evaluating_output_cm_v = $&common"
-if latch < 0.8 * $supply
-  echo "Error: the comparator's latch did not decide"
-end
 
 alter @vtia_p[acmag] = 1
 alter @vtia_n[acmag] = 1

@@ -105,3 +105,39 @@ def test_sim_runs_the_corners_and_samples_of_the_row():
     assert fault_copies.sim_command("c.toml", by_name["offset_fast"], "out")[-2:] == ["--corner", "typ,fast"]
     assert fault_copies.sim_command("c.toml", by_name["offset_mismatch"], "out")[-4:] == \
         ["--corner", "typ", "--samples", "6"]
+
+
+# faults judged against the table
+
+def judge_faults(folder, table="table_met.md"):
+    return fault_copies.main([
+        "--config", os.path.join(CASES, "case.toml"),
+        "--root", CASES,
+        "--folder", os.path.join(CASES, folder),
+        "--table", os.path.join(CASES, table),
+        "--judge-only",
+    ])
+
+
+def test_fault_missed_in_the_copy_and_met_without_is_caught(capsys):
+    assert judge_faults("planted_caught") == 0
+    assert "short: caught by spec:offset_fast" in capsys.readouterr().out
+
+
+def test_fault_whose_row_stays_met_is_not_caught(capsys):
+    assert judge_faults("planted_met") == 1
+    assert "not caught" in capsys.readouterr().out
+
+
+def test_fault_on_a_row_missed_without_it_is_not_caught(capsys, tmp_path):
+    table = tmp_path / "table.md"
+    with open(os.path.join(CASES, "table_met.md")) as handle:
+        text = handle.read()
+    table.write_text(text.replace("| 1.2 | mV | fast | 0.3 | 1.2 | met |", "| 4.2 | mV | fast | 0.3 | 4.2 | missed |"))
+    assert judge_faults("planted_caught", str(table)) == 1
+    assert "offset_fast is not met without the fault" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("folder", ["planted_error", "planted_garbled", "planted_none"])
+def test_fault_not_planted_fails(folder):
+    assert judge_faults(folder) == 1

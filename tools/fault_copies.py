@@ -9,11 +9,14 @@ row's verdict as signoff prints it.
 signoff's faults check needs a spec check that runs to its end, which the
 locked out_of_reach records stop in signoff 1.6c (signoff/pending,
 ltia:faults). A fault counts as caught only where its row is met in the
-table of the full run and missed in the copy.
+table of the full run and missed in the copy. The copies can be planted
+while the full run goes on, and judged against its table afterwards
+(--judge-only).
 """
 
 import argparse
 import concurrent.futures
+import json
 import os
 import re
 import shutil
@@ -22,7 +25,7 @@ import sys
 
 from spec_table import TableError, load_config, read_table
 
-COPIED_BUILD = ("signoff", "faults", "headroom", "venv", "home")
+COPIED_BUILD = ("signoff", "faults", "headroom", "venv", "home", "ci")
 
 
 # -----------------------------------------------------------------------------
@@ -78,12 +81,16 @@ def sim_command(config, row, out):
     return command
 
 
+def fault_name(fault):
+    return fault.get("name") or os.path.splitext(os.path.basename(fault["patch"]))[0]
+
+
 def plant(fault, rows, config, root, folder):
-    """One line for the fault, and whether it was caught."""
-    name = fault.get("name") or os.path.splitext(os.path.basename(fault["patch"]))[0]
-    check, _, row_name = fault["fails"].partition(":")
+    """The verdict of the fault's row in a patched copy, or what went wrong."""
+    name = fault_name(fault)
+    check, _, row_name = fault.get("fails", "").partition(":")
     if check != "spec" or row_name not in rows:
-        return f"{name}: fails = '{fault['fails']}' names no row of the spec", False
+        return {"row": row_name, "error": f"fails = '{fault.get('fails')}' names no row of the spec"}
 
     copy = os.path.join(folder, name)
     log = os.path.join(folder, f"{name}.log")
@@ -93,28 +100,51 @@ def plant(fault, rows, config, root, folder):
 
     patch = os.path.abspath(os.path.join(root, fault["patch"]))
     if shell(f"patch -p1 --forward --batch -i {patch}", copy, log) != 0:
-        return f"{name}: the patch does not apply (see {log})", False
+        return {"row": row_name, "error": f"the patch does not apply (see {log})"}
     if fault.get("build") and shell(fault["build"], copy, log) != 0:
-        return f"{name}: the build '{fault['build']}' failed (see {log})", False
+        return {"row": row_name, "error": f"the build '{fault['build']}' failed (see {log})"}
 
     command = sim_command(config, rows[row_name], os.path.join(copy, "build", "fault_sim"))
     done = subprocess.run(command, cwd=copy, capture_output=True, text=True)
     with open(log, "a") as handle:
         handle.write(f"$ {' '.join(command)}\n{done.stdout}{done.stderr}")
+
     # signoff sim exits 1 whenever a row is missed, so only its verdict counts
     try:
-        verdict = row_verdict(done.stdout, row_name)
+        return {"row": row_name, "verdict": row_verdict(done.stdout, row_name)}
     except TableError as error:
-        return f"{name}: {error} (see {log})", False
-    if verdict != "missed":
-        return f"{name}: not caught, {row_name} is still met with the fault", False
-    return f"{name}: caught by spec:{row_name}", True
+        return {"row": row_name, "error": f"{error} (see {log})"}
+
+
+# -----------------------------------------------------------------------------
+# Faults caught
+# -----------------------------------------------------------------------------
+
+def judge(faults, planted, verdicts):
+    """One line a fault, and how many were caught."""
+    lines, caught = [], 0
+    for fault in faults:
+        name = fault_name(fault)
+        result = planted.get(name)
+        if result is None:
+            lines.append(f"{name}: was not planted")
+        elif "error" in result:
+            lines.append(f"{name}: {result['error']}")
+        elif verdicts.get(result["row"]) != "met":
+            lines.append(f"{name}: {result['row']} is not met without the fault")
+        elif result["verdict"] != "missed":
+            lines.append(f"{name}: not caught, {result['row']} is still met with the fault")
+        else:
+            lines.append(f"{name}: caught by spec:{result['row']}")
+            caught += 1
+    return lines, caught
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--config", required=True)
-    parser.add_argument("--table", required=True, help="spec/table.md of the full run without faults")
+    parser.add_argument("--table", help="spec/table.md of the full run without faults; judges the faults")
+    parser.add_argument("--judge-only", action="store_true", help="judge the faults planted by an earlier call")
     parser.add_argument("--folder", default="build/faults")
     parser.add_argument("--root", default=".")
     parser.add_argument("-j", "--jobs", type=int, default=2)
@@ -122,33 +152,47 @@ def main(argv=None):
 
     try:
         row_list, faults = load_config(args.config, args.root)
-        verdicts = read_table(args.table, row_list)
     except TableError as error:
         print(f"fault_copies: {error}")
         return 1
     if not faults:
         print(f"fault_copies: {args.config} lists no [[fault]]")
         return 1
-
     rows = {row["name"]: row for row in row_list}
-    results = []
-    ready = []
-    for fault in faults:
-        row_name = fault.get("fails", "").partition(":")[2]
-        if verdicts.get(row_name) != "met":
-            results.append((f"{fault.get('name', fault['patch'])}: {row_name} is not met without the fault", False))
-        else:
-            ready.append(fault)
+    record = os.path.join(args.folder, "planted.json")
 
-    os.makedirs(args.folder, exist_ok=True)
-    folder = os.path.abspath(args.folder)
-    root = os.path.abspath(args.root)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        results += pool.map(lambda fault: plant(fault, rows, args.config, root, folder), ready)
+    # planting
+    if args.judge_only:
+        try:
+            with open(record) as handle:
+                planted = json.load(handle)
+        except (OSError, ValueError) as error:
+            print(f"fault_copies: cannot read {record}: {error}")
+            return 1
+    else:
+        os.makedirs(args.folder, exist_ok=True)
+        folder = os.path.abspath(args.folder)
+        root = os.path.abspath(args.root)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            results = pool.map(lambda fault: plant(fault, rows, args.config, root, folder), faults)
+            planted = dict(zip((fault_name(fault) for fault in faults), results))
+        with open(record, "w") as handle:
+            json.dump(planted, handle, indent=1)
+        for name, result in planted.items():
+            print(f"{name}: {result.get('verdict', result.get('error'))} in the copy")
 
-    for line, _ in results:
+    if not args.table:
+        return 0 if all("verdict" in result for result in planted.values()) else 1
+
+    # judging
+    try:
+        verdicts = read_table(args.table, row_list)
+    except TableError as error:
+        print(f"fault_copies: {error}")
+        return 1
+    lines, caught = judge(faults, planted, verdicts)
+    for line in lines:
         print(line)
-    caught = sum(1 for _, ok in results if ok)
     print(f"fault_copies: {caught} of {len(faults)} faults caught")
     return 0 if caught == len(faults) else 1
 

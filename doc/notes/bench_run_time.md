@@ -82,6 +82,26 @@ The range bench was not changed. Its ladder of ten PRBS7 packets spends 93% of i
 
 The 100 uA rung moved by 1.1% of a unit interval and the levels at the bit centres of the strong rungs by up to 3.8 mV, which is more than numerical noise, so the range bench keeps 50 ps. The copy took 66,548 time points against about 109,000. The option maxord=3 gave the same figures to the last digit at 100 ps, and a tighter trtol of 1 at 100 ps was slower than the bench at 50 ps. A copy with only the 50, 100 and 200 uA rungs gave the same figures as the full ladder, so each rung is settled before the next begins.
 
-## 5 Not Run
+## 5 Range Ladder to 1.5 mA
+
+The clean-clone CI run of commit cb8050e took 210 CPU minutes, over the 200 aimed at. The range ladder now stops at 1.5 mA, the peak of the stretch row on distortion, and its run at 4.37 us is about 20% shorter. The dynamic range is the largest peak that meets the distortion limit with every weaker one, so the figure is now capped at 1.5 mA over the input noise (about 89 dB against the 74 dB of its row). The 2 mA and 3 mA rungs are no longer run in CI.
+
+## 6 Eye at 100 ps
+
+The eye bench was run with a largest step of 100 ps in the working tree of commit 1ef85aa (`signoff sim signoff/ltia.toml eye --corner typ,slow,fast --samples 0` and `--corner typ --samples 8`) and compared with the same design in that CI run at 50 ps. The results are given below. The typical figures and the mismatch samples moved by less than 0.04% of a unit interval, but the slow corner moved by 1.35% and the zero level at fast came 3.4 mV closer to the threshold, where the rebound margin matters. The eye keeps 50 ps. A run took about 40 s against 68 s.
+
+| Figure | 50 ps | 100 ps |
+|---|---|---|
+| 1 mA distortion at typ (% UI) | 18.881 | 18.915 |
+| 1 mA distortion at slow (% UI) | 40.848 | 39.495 |
+| 1 mA distortion at fast (% UI) | 14.982 | 15.004 |
+| highest zero at fast (mV from the threshold) | -6.26 | -2.88 |
+| 8 mismatch samples at typ (% UI) | 18.691 to 19.219 | 18.723 to 19.208 |
+
+## 7 Trim Searches at reltol 1e-3
+
+The trim search decks (trim, trimshift and trimshift_mismatch) take reltol = 1e-3 in place of the project's 1e-4. A plain ngspice copy of the sample 1 search of that CI run took 55 s of CPU against 93 s, with the same code and offsets within 1 uV. The benches were then run with the change (`signoff sim signoff/ltia.toml trim trimshift trimshift_mismatch --corner typ,slow,fast --samples 0`, `trim --corner typ --samples 24` and `trimshift_mismatch --corner typ --samples 6`, working tree of commit 1ef85aa) and compared row by row with the CI run. Every figure of the trim and trimshift rows agreed within 13 uV (or 13e-6 steps). Of the twelve searches of trimshift_mismatch, eleven ended at the same code. The -4 uA search of sample 2 ended at code 11 instead of 12, which took its figure from 0.145 to 1.145 steps (1.025 steps for the +4 uA search before and after). In that sample the comparator trips near +1 mV, so code 12 was decided at its trip point, where the injected noise decides as much as the solver. The row's worst figure therefore moved from 1.090 steps (sample 5) to 1.145 steps (sample 2), and the row stays missed with three of six samples over one step.
+
+## 8 Not Run
 
 The eye and overload benches keep 50 ps and were not run. The comparator offset bench has mismatch rows at typ only and was not run at slow or fast, and the decision bench was not run at fast. The full CI run was not made.

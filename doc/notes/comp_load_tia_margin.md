@@ -34,7 +34,7 @@ The 1 mA eye at fast gave 15.69% with no extra crossing, and the largest rebound
 
 While comp_clk is high the latch holds a decision and the pair sits in triode with about 2 pF on each gate. Gmin stepping ends on the symmetric, undecided solution at every corner, a nodeset is dropped by the stepping, Newton alone fails at typ and slow, and a current drawn out of lp decides the latch at some corners and not at others. Copies of the loop deck on the design before the fix, where a decided latch was reached by one of these, gave 55.76 degrees at typ, 62.43 at slow and 50.02 at fast.
 
-ngspice's transient operating point (optran) reaches the decided latch at every corner. A 3 us transient with the supply ramped over 100 ns ends with the latch at the rails, because the TIA's own offset at code 32 tips it. AC runs directly after such an operating point came out wrong (no loop found at typ with the comparator in reset, where the ordinary operating point gives 59.49 degrees, and the node voltages of both points agree to 10 nV). The loop deck therefore takes the evaluating state's AC runs from a second transient operating point without the ramp, which starts from the settled one. Run in the reset state in a plain ngspice copy of the loop deck at typ, this gives 59.49 degrees, as the ordinary operating point does. The deck prints the latch's output difference and stops with an error where the latch has not decided.
+ngspice's transient operating point (optran) reaches the decided latch at every corner. A 3 us transient with the supply ramped over 100 ns ends with the latch at the rails, because the TIA's own offset at code 32 tips it. AC runs directly after such an operating point came out wrong (no loop found at typ with the comparator in reset, where the ordinary operating point gives 59.49 degrees, and the node voltages of both points agree to 10 nV). The loop deck therefore takes the evaluating state's AC runs from a second 3 us transient operating point without the ramp. Run in the reset state in a plain ngspice copy of the loop deck at typ, this gives 59.49 degrees, as the ordinary operating point does. A second transient of 200 ns instead gave -180 degrees at typ and 120.8 at fast, and left the latch at 0.60 of the supply at slow (`signoff sim signoff/ltia.toml loop` in a working copy of commit 1ef85aa with that change), so each AC run's operating point settles again from the start rather than from the first one. The deck prints the latch's output difference over the supply as evaluating_latch_ratio, and the row comparator_evaluating_decided holds it at 0.8 or more, so a margin taken on an undecided latch fails a row. The first version of the deck stopped with an error there instead, which voided the whole loop bench under the planted fault cmfb_inputs_swapped (the latch did not decide at slow with the output common mode at 0.17 V), so that fault went uncaught (clean-clone CI run of commit cb8050e).
 
 The results of the final design are given below (`signoff sim signoff/ltia.toml loop --corner typ,slow,fast` at commit 8695a50, extracted core). The evaluating comparator costs the loop less than the reset state, because the series resistor hides the larger gate capacitance. The row pm_tia_0 takes the worst of the three states, which is the disabled comparator at every corner.
 
