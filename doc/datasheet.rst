@@ -18,7 +18,7 @@ Anti-parallel diode-connected NMOS pairs across every Rf and Rl limit the
 swing of strong bursts. A Class AB transconductor, in which M6 mirrors M4 by
 R = 1/9 and M9 sources cross-coupled current by K = 7, moves second-stage
 bias from the side that has too much to the side that is starving. In a
-1 mA burst the starving M4 keeps at least 63 uA at typ and 114 uA at fast,
+1 mA burst the starving M4 keeps at least 56 uA at typ and 107 uA at fast,
 but only 4 uA at slow (section 8). No gain-control loop is used, so a
 packet needs no preamble.
 
@@ -59,7 +59,7 @@ its GDS (doc/plots/ltia_core_layout.png).
 The key parameters are given in the following table, over the three corners
 of the specification (typ: tt, 1.20 V, 27 C; slow: ss, 1.08 V, -20 C, wcs
 passives; fast: ff, 1.32 V, 85 C, bcs passives). Every figure comes from
-the clean-clone CI run of commit fce0781 (``bash .ci/run``) on the extracted core unless noted. The minimum and maximum are the
+the clean-clone CI run of commit bd07f58 (``bash .ci/run``) on the extracted core unless noted. The minimum and maximum are the
 extremes over the three corners, and the typical value is the typ corner.
 
 .. list-table::
@@ -72,34 +72,34 @@ extremes over the three corners, and the typical value is the typ corner.
      - Max
      - Unit
    * - Transimpedance at 10 uA, differential
-     - 4.42
+     - 4.41
      - 5.00
      - 5.52
      - kOhm
    * - Bandwidth, -3 dB
-     - 271
-     - 330
-     - 406
+     - 233
+     - 279
+     - 364
      - MHz
    * - Pulse-width distortion, 1 mA PRBS7 at +25 mV
-     - 15.7
-     - 19.7
-     - 39.8 *
+     - 15.0
+     - 18.9
+     - 40.8 *
      - % UI
    * - Input noise, 100 kHz to 250 MHz (.noise)
-     - 46.9
-     - 52.9
-     - 60.1
+     - 47.5
+     - 53.6
+     - 60.8
      - nA rms
    * - Output offset after trim, 24 samples at typ
      -
      -
-     - 1.56
+     - 1.16
      - mV
-   * - Phase margin of the TIA loop, 0 mA, comparator disabled or in reset
-     - 56.3
-     - 56.9
-     - 58.1
+   * - Phase margin of the TIA loop, 0 mA, comparator disabled, in reset or evaluating
+     - 56.6
+     - 56.8
+     - 57.8
      - deg
    * - Quiescent power
      -
@@ -113,7 +113,7 @@ extremes over the three corners, and the typical value is the typ corner.
      - us
    * - Trim search from trim_start to trim_done
      -
-     - 610
+     - 630
      -
      - ns
    * - Core area (ltia_core, drawn)
@@ -203,8 +203,8 @@ part at the macro's edge. Its pin timing is given below in periods of clk
      - change within 2 ns of a rising clk edge
      - output delay of the flow's constraints
    * - search
-     - 28 cycles once started, 31 cycles (620 ns) from the pin at most
-     - a free cycle after each of the 14 strobes
+     - 29 cycles once started, 32 cycles (640 ns) from the pin at most
+     - a free cycle after comp_en rises and after each of the 14 strobes
 
 4 Operating Conditions
 ======================
@@ -264,10 +264,13 @@ The macro is specified under the conditions of the next table.
 5 Electrical Characteristics
 ============================
 
-The figures below come from the clean-clone CI run of commit fce0781 (``bash .ci/run``, ``signoff run signoff/ltia.toml``) on the extracted core, with ltia_cmfb,
-ltia_bias and ltia_comp as schematics. The schematic column is the core's schematic without wire loads, from
-``signoff sim signoff/ltia.toml BENCH --corner typ,slow,fast --samples 0 --schematic`` at commit ebdbfd7, before the comparator's series resistors, the 64-unit DAC gate diode and the trim loop's ports. It was not run again. Mismatch rows draw fixed
-seeds at typ only. A value marked with an asterisk misses its limit, and
+The figures below come from the clean-clone CI run of commit bd07f58
+(``bash .ci/run``, ``signoff run signoff/ltia.toml``) on the extracted core,
+with ltia_cmfb, ltia_bias and ltia_comp as schematics. The schematic column
+is the core's schematic without wire loads, from ``signoff sim
+signoff/ltia.toml tz ac eye noise loop power startup --corner typ,slow,fast
+--samples 0 --schematic`` at the same commit. Mismatch rows draw fixed seeds
+at typ only. A value marked with an asterisk misses its limit, and
 signoff/pending gives the reason. Where a margin is unbounded the loop has no
 gain above one (section 8).
 
@@ -292,7 +295,7 @@ gain above one (section 8).
      - channel
    * - transimpedance at 10 uA (kOhm)
      - 4.0 to 6.0
-     - 5.00, 5.52, 4.42
+     - 5.00, 5.52, 4.41
      - 5.00, 5.52, 4.41
      - tz
    * - same over 8 mismatch samples at typ (kOhm)
@@ -302,32 +305,32 @@ gain above one (section 8).
      - tz
    * - bandwidth (MHz)
      - 180 min
-     - 330, 271, 406
-     - 380, 325, 443
+     - 279, 233, 364
+     - 341, 292, 411
      - ac
    * - pulse-width distortion, 1 mA (% UI)
      - 20 max
-     - 19.7, 39.8 *, 15.7
-     - 17.4, 35.0 *, 13.8
+     - 18.9, 40.8 *, 15.0
+     - 16.6, 34.6 *, 13.1
      - eye
    * - same over 8 mismatch samples at typ (% UI)
      - 20 max
-     - 19.38 to 20.13 *
+     - 18.69 to 19.22
      - not run
      - eye
    * - input noise (nA rms)
      - 250 max
-     - 52.9, 46.9, 60.1
-     - 50.6, 44.6, 57.5
+     - 53.6, 47.5, 60.8
+     - 51.1, 45.1, 58.1
      - noise
    * - output offset after trim, 24 samples at typ (mV)
      - 4 max
-     - 1.56 worst
+     - 1.16 worst
      - not run
      - trim
    * - output offset before trim, sigma of 24 samples (mV)
      - printed
-     - 1.13
+     - 1.10
      - not run
      - trim
    * - trimmed offset at slow and fast, no mismatch (mV)
@@ -337,48 +340,58 @@ gain above one (section 8).
      - trim
    * - residual after +4 and -4 uA at the input (DAC steps)
      - 1 max
-     - 0.32 and 0.32, 0.03 and 0.03, 0.59 and 0.41
+     - 0.32 and 0.68, 0.03 and 0.03, 0.41 and 0.41
      - not run
      - trimshift
    * - same over 6 mismatch samples at typ, the larger of the two (DAC steps)
      - 1 max
-     - 0.25 to 1.74 *
+     - 0.23 to 1.14 *
      - not run
      - trimshift_mismatch
-   * - TIA loop margin, 0 mA, worst of comparator disabled and in reset (deg)
+   * - TIA loop margin, 0 mA, worst of comparator disabled, in reset and evaluating (deg)
      - 55 min
-     - 56.9, 58.1, 56.3
-     - 60.7, 61.6, 60.2 (disabled)
+     - 56.8, 57.8, 56.6
+     - 61.0, 61.8, 60.7
+     - loop
+   * - TIA loop margin, 0 mA, comparator evaluating (deg)
+     - 55 min
+     - 61.1, 60.9, 61.6
+     - 64.6, 64.5, 64.9
+     - loop
+   * - comparator latch where that margin is taken, difference over the supply
+     - 0.8 min
+     - 1.00, 1.00, 1.00
+     - 1.00, 1.00, 1.00
      - loop
    * - TIA loop margin, 0.5 mA DC (deg)
      - 55 min
-     - 92.5, unbounded, 74.7
-     - 95.7, unbounded, 78.5
+     - 74.3, unbounded, 60.2
+     - 76.7, unbounded, 63.4
      - loop
    * - CM loop margin, 0 mA (deg)
      - 55 min
-     - 82.2, 84.6, 79.7
-     - 82.9, 85.3, 80.4
+     - 82.2, 84.6, 79.6
+     - 82.8, 85.3, 80.4
      - loop
    * - CM loop margin, 0.5 mA DC (deg)
      - 55 min
-     - 92.9, unbounded, 86.6
-     - 93.1, unbounded, 87.0
+     - 92.3, unbounded, 86.1
+     - 92.6, unbounded, 86.5
      - loop
    * - trim loop margin, 0 mA (deg)
      - 55 min
      - 95.4, 94.0, 95.8
-     - not run
+     - 96.9, 95.5, 97.3
      - loop
    * - trim loop margin, 0.5 mA DC (deg)
      - 55 min
-     - unbounded at every corner
-     - not run
+     - 159.5, unbounded, unbounded
+     - 159.5, unbounded, unbounded
      - loop
    * - quiescent power (mW)
      - 7.5 max at typ
      - 6.00 at typ
-     - 5.98, 5.39, 6.38
+     - 6.00, 5.40, 6.40
      - power
    * - comparator offset, sigma of 24 samples at typ (mV)
      - 1 max
@@ -387,18 +400,18 @@ gain above one (section 8).
      - comp
    * - comparator decision at 0.40 to 0.72 V (ns)
      - 8 max
-     - 4.90, 7.29, 4.70
+     - 4.90, 7.29, 4.69
      - the same cell
      - decision
    * - comparator trip point with 5 fF more load on one input (mV)
      - 1 max
-     - 0.18, 0.16, 0.18
+     - 0.18, 0.17, 0.18
      - the same cell
      - decision
    * - start-up, DAC current included (us)
      - 5 max
      - 1.29, 1.18, 1.55
-     - 0.77, 0.73, 0.95 (without the DAC)
+     - 1.29, 1.18, 1.55
      - startup
    * - output common mode less vcmref after start-up (mV)
      - 40 max
@@ -407,7 +420,7 @@ gain above one (section 8).
      - startup
    * - output common mode less vcmref, 8 mismatch samples (mV)
      - 40 max
-     - 6.5 worst
+     - 7.1 worst
      - not run
      - tz
    * - RK, 0 mA
@@ -417,32 +430,32 @@ gain above one (section 8).
      - classab
    * - RK, 0.5 mA DC
      - 0.82 max
-     - 0.783, 0.640, 0.925 *
+     - 0.784, 0.640, 0.922 *
      - the same
      - classab
    * - RK over 8 mismatch samples at typ, 0 and 0.5 mA
      - 0.82 max
-     - 0.768, 0.808 worst
+     - 0.766, 0.811 worst
      - not run
      - classab
    * - pulse-width distortion, 1.5 mA (% UI, stretch)
      - 20 max
-     - 20.2, 42.4, 100
+     - 19.2, 43.7, 100
      - not run
      - overload
    * - dynamic range (dB, stretch)
      - 74 min
-     - 51.6, 52.6, 50.5
+     - 51.4, 52.5, 50.3
      - not run
      - range
    * - least I_D4 of the starving side in a 1 mA burst (uA)
      -
-     - 62.7, 4.3, 114.5 (schematic)
-     - 62.7, 4.3, 114.5
+     - 55.6, 3.6, 106.9 (schematic)
+     - 55.6, 3.6, 106.9
      - headroom
    * - model bandwidth against the transistors (%)
      - 10 max
-     - 3.7, 2.0, 9.3
+     - 1.7, 0.5, 8.4
      -
      - model
    * - model Class AB cut-off against the bound (%)
@@ -457,17 +470,17 @@ gain above one (section 8).
      - trimlogic
    * - trim logic flow: violations, setup and hold slack (ns)
      - 0, 0 min, 0 min
-     - 0, 0.266, 0.111
+     - 0, 0.288, 0.113
      -
      - flow
 
 The distortion of each rung of the range ladder is given below in % of a
-unit interval (range bench, the same CI run). A value of 100 means extra crossings of
-the threshold or wrong bits.
+unit interval (range bench, the same CI run). A value of 100 means extra
+crossings of the threshold or wrong bits. The ladder stops at 1.5 mA.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 9 9 9 9 9 9 9 9 9 9
+   :widths: 12 11 11 11 11 11 11 11 11
 
    * - Corner
      - 10 uA
@@ -478,47 +491,42 @@ the threshold or wrong bits.
      - 0.5 mA
      - 1 mA
      - 1.5 mA
-     - 2 mA
-     - 3 mA
    * - typ
-     - 0.5
-     - 13.3
-     - 26.0
-     - 33.3
-     - 29.3
-     - 21.7
-     - 19.7
-     - 20.2
-     - 22.0
-     - 25.4
+     - 0.6
+     - 14.3
+     - 30.6
+     - 47.4
+     - 51.8
+     - 21.6
+     - 18.9
+     - 19.2
    * - slow
-     - 2.2
-     - 16.8
-     - 33.5
-     - 48.4
-     - 44.6
-     - 38.2
-     - 39.8
-     - 42.4
-     - 45.8
+     - 2.4
+     - 18.6
+     - 41.2
+     - 58.2
+     - 65.2
      - 100
+     - 40.8
+     - 43.7
    * - fast
-     - 3.6
-     - 10.4
-     - 20.9
-     - 23.4
-     - 21.4
-     - 17.2
-     - 15.7
-     - 100
-     - 100
+     - 3.8
+     - 10.9
+     - 22.3
+     - 24.7
+     - 21.8
+     - 16.8
+     - 15.0
      - 100
 
 The curves below are drawn by tools/plots.py (``make plots``). The
 transimpedance, the eyes, the distortion and the noise density come from
 ``signoff sim signoff/ltia.toml ac eye noise range --corner typ,slow,fast
---samples 0 -j 2`` at commit 3ec37a3, on the extracted core. The
-transimpedance against frequency is shown first at the three corners.
+--samples 0 -j 2`` at commit 3ec37a3, on the extracted core of an earlier
+design with Rf clamps of 120 um and Rl clamps of 25 um and a ladder up to
+3 mA. They were not drawn again for the present clamps, whose figures are in
+the tables above. The transimpedance against frequency is shown first at the
+three corners.
 
 .. image:: plots/ltia_transimpedance.png
    :width: 420px
@@ -550,8 +558,10 @@ Class AB transconductor at work. It is drawn at the three corners beside the
 ideal-mirror bound of equation 12 at R = 1/9, K = 7 and N = 21/8 (2.09, 2.09
 and 2.03 mA), with the least current of the 1 mA burst marked. It comes from
 the headroom bench on the schematic (``signoff sim signoff/ltia.toml headroom
---corner typ,slow,fast --samples 0 --schematic`` at commit 1d448a7), because
-that bench finds its devices by their schematic names. The quiescent M4
+--corner typ,slow,fast --samples 0 --schematic`` at commit 1d448a7, the
+earlier clamps), because that bench finds its devices by their schematic
+names. With the present clamps the least current in the burst is 55.6, 3.6
+and 106.9 uA (same bench in the clean-clone CI run of commit bd07f58). The quiescent M4
 current is the same on both (1507.2 uA extracted and 1507.3 uA schematic at
 typ). A DC sweep is kinder than a burst: at typ the starving M4 keeps
 650 uA at 1 mA DC but 63 uA in the 1 mA burst. At the bound it still
@@ -644,9 +654,10 @@ photodiode, in the following steps.
    it. trim_code is 32 and trim_done is low.
 3. Pulse trim_start high for at least 1 ns with trim_load low. The search
    begins within three clk edges.
-4. The search raises comp_en, strobes the comparator on falling clk edges,
-   and sets bits 5 to 0 in turn, bits 1 and 0 by the majority of five
-   strobes. It takes 28 cycles once started and at most 31 cycles (620 ns)
+4. The search raises comp_en, waits one clk cycle for the outputs to settle
+   from the comparator's connection, strobes the comparator on falling clk
+   edges, and sets bits 5 to 0 in turn, bits 1 and 0 by the majority of five
+   strobes. It takes 29 cycles once started and at most 32 cycles (640 ns)
    from the pin.
 5. trim_done rises, comp_en falls and the comparator draws no current.
    trim_code holds the result until the next search or reset.
@@ -669,17 +680,20 @@ written out, extracted core). The first packet may follow trim_done after
 way, so one search ends within one step of the best code. With no mismatch
 the offset at code 32 is half a step below zero, so the trimmed offset is
 about half a step (+0.52 mV at typ, +0.45 mV at fast, trim bench at the same
-commit). In the macro the comparator trips near +0.5 mV, which cancels the
-centring unit's half step, so the trimmed offset lies up to about one step
-above zero plus the comparator's offset ("Comparator Trip Point in the
-Macro").
+commit). Without mismatch the comparator in the macro trips within 0.12 mV of
+zero at codes 32 and 48 at every corner, so the search ends within half a
+step of its trip point. The comparator's own offset (0.56 mV sigma) moves
+that trip point, and with it the trimmed offset, so a sample whose
+comparator is two sigma off ends about one step from the best code
+("Comparator Trip Point in the Macro", sections 3 and 4).
 
 The output offset of the 24 mismatch samples at typ before and after the
 search is drawn below (``signoff sim signoff/ltia.toml trim --corner typ
 -j 3`` at commit 76c833c, extracted core). The worst after trim is 1.13 mV,
 and the spread before it is 1.17 mV sigma (-1.85 to +2.25 mV). The
-clean-clone CI run of commit fce0781, with the comparator's series resistors,
-gives 1.56 mV worst after trim and 1.13 mV sigma before it. The trim bench
+clean-clone CI run of commit bd07f58, with the comparator's series resistors,
+the settling cycle of the search and the present clamps, gives 1.16 mV worst
+after trim and 1.10 mV sigma before it. The trim bench
 injects one seeded noise value a clock period while the search runs, sized so
 that each strobe sees the integrated output noise of a .noise run, which is
 an estimate.
@@ -752,36 +766,34 @@ The following rows of the specification and of the plan are not met by this
 release. signoff/pending lists each with its figure and cause.
 
 * Pulse-width distortion at 1 mA peak misses 20% at the slow corner
-  (39.7% on the extracted core). At 1.08 V and -20 C the Rf clamps drop
+  (40.8% on the extracted core). At 1.08 V and -20 C the Rf clamps drop
   0.5 V and the output common mode is 0.61 V, so the second stage saturates
   at the top of its swing from about 200 uA and falls out of saturation
   slowly.
-* Over eight mismatch samples at typ the 1 mA distortion reaches 20.13%
-  in one sample, against 19.89% before this release. The comparator's
-  series resistors, the DAC gate diode and the trim loop's ports came in
-  together, and which of them moves the eye was not run apart.
 * The searches with +4 uA and -4 uA at the input end within one DAC step at
-  every corner, but over six mismatch samples one ends 1.74 steps from zero,
-  because the comparator trips near +0.5 mV in the macro and its mismatch
-  moves the search's threshold.
-* The range ladder misses 20% between 50 uA and 0.5 mA at typ and from
-  50 uA at slow, so the dynamic range (a stretch row) is about 52 dB
-  against 74 dB.
-* The measured RK at 0.5 mA DC is above 0.82 at fast (0.925), and RK
+  every corner, but over six mismatch samples three end 1.09 to 1.15 steps
+  from zero, because the search ends within half a step of the comparator's
+  trip point and the comparator's offset (0.56 mV sigma) reaches twice that.
+  Cancelling the offset by a second search with the comparator's inputs
+  swapped has been reviewed and is not built.
+* The range ladder misses 20% between 50 uA and 0.5 mA at typ (up to 51.8%
+  at 200 uA), from 50 uA at slow and between 50 and 200 uA at fast, so the
+  dynamic range (a stretch row) is about 51 dB against 74 dB. The clamps
+  that keep the 1 mA eye within its limit over mismatch slow these
+  unclamped rungs.
+* The measured RK at 0.5 mA DC is above 0.82 at fast (0.922), and RK
   with no photocurrent reaches 0.842 at fast in mismatch. RK stays under 1
   everywhere that was run, and the common-mode loop holds I_D4.
 * The model's Class AB cut-off falls 5.6% under the ideal-mirror bound at
   slow, because RK measured on the transistors there is 0.682 against the
   0.778 of R = 1/9 and K = 7.
-* The TIA loop margin at 0 mA is measured with the comparator disabled and
-  in reset, but not while it evaluates, because no decided latch is reached
-  as an operating point at every corner.
 * At slow with 0.5 mA DC the TIA loop and the common-mode loop have no gain
-  above one (DC return ratios 0.44 and 0.31), because the input pair is
+  above one (DC return ratios 0.58 and 0.31), because the input pair is
   fully steered at 0.56 mA of I_D2 and the clamps take the second stage's
   gain. Their margins print as unbounded and say only that the loops cannot
-  oscillate there. The stage-1 trim loop has no gain above one at 0.5 mA at
-  any corner (0.91, 0.59 and 0.86). The rows at 0 mA are the ones these
+  oscillate there. The stage-1 trim loop at 0.5 mA has a return ratio of
+  1.06 at typ, where it crosses over with 159.5 degrees, and no gain above
+  one at slow and fast (0.68 and 1.00). The rows at 0 mA are the ones these
   loops earn.
 * The stage-1 trim loop crosses over at 6.7 to 10.5 MHz, at the common-mode
   loop's crossover rather than a decade below it. Each keeps at least 79
@@ -790,3 +802,7 @@ release. signoff/pending lists each with its figure and cause.
 * A continuous DC photocurrent above 0.5 mA holds more than 2.4 mA in the
   output tracks of the heavy side, over the kit's limit for electromigration
   at 105 C (plain ngspice operating point at slow, schematic).
+* A layout edit that changes the order of the devices in the extracted core
+  draws new mismatch samples from the same seeds, so figures over mismatch
+  move between releases by the spread of their samples as well as by the
+  design.

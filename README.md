@@ -40,56 +40,59 @@ The ports of the macro are listed in the next table. Digital pins use 1.2 V CMOS
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/ltia.toml` as .ci/run calls it on a clean clone (commit fce0781), over the corners typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C), with mismatch samples at typ where a row asks for them. In that run ltia_core is the extracted layout (capacitance only, the project's own extraction with merged fingers, `make extract`), and ltia_cmfb, ltia_bias and ltia_comp are schematics. The core's schematic was not run at this commit, and the datasheet keeps its schematic figures of commit ebdbfd7. Rows that are not met stand in signoff/pending. The 1.5 mA distortion, the dynamic range and the spread before trim are stretch rows and gate nothing. Rows marked (p) are the project's own. doc/datasheet.rst gives every row.
+The figures below come from `signoff run signoff/ltia.toml` as .ci/run calls it on a clean clone (commit bd07f58), over the corners typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C), with mismatch samples at typ where a row asks for them. In that run ltia_core is the extracted layout (capacitance only, the project's own extraction with merged fingers, `make extract`), and ltia_cmfb, ltia_bias and ltia_comp are schematics. The verdicts are signoff's own, read from its table of rows by tools/spec_table.py (section 4). Rows that are not met stand in signoff/pending. The 1.5 mA distortion, the dynamic range and the spread before trim are stretch rows and gate nothing. Rows marked (p) are the project's own. doc/datasheet.rst gives every row, with the core's schematic beside the extracted figures.
 
 | Row | Limit | Extracted core: typ, slow, fast | Bench | Status |
 |---|---|---|---|---|
 | Channel, power-up, trim and three packets (bit errors) | 0 | 0, 0, 0 | channel | met |
 | Channel, residual after its own search with +1 uA at the input (DAC steps) (p) | at most 1 | 0.46, 0.41, 0.27 | channel | met |
-| Transimpedance at 10 uA (kOhm) | 4.0 to 6.0 | 5.00, 5.52, 4.42 | tz | met |
-| Bandwidth (MHz) | at least 180 | 330, 271, 406 | ac | met |
-| Pulse-width distortion, 1 mA PRBS7 (% UI) | at most 20 | 19.7, 39.8, 15.7 | eye | missed at slow (typ and fast held by a project row) |
-| Same over 8 mismatch samples at typ (% UI) (p) | at most 20 | 19.38 to 20.13 | eye | missed |
-| Input noise, 100 kHz to 250 MHz (nA rms) | at most 250 | 52.9, 46.9, 60.1 | noise | met |
-| Output offset after trim, 24 samples (mV) | at most 4 | 1.56 worst | trim | met |
-| Output offset before trim, sigma of 24 samples (mV) | printed | 1.13 | trim | printed |
-| Search with +4 uA and -4 uA at the input, residual (DAC steps) (p) | at most 1 | 0.32 and 0.32, 0.03 and 0.03, 0.59 and 0.41 | trimshift | met |
-| Same over 6 mismatch samples at typ (DAC steps) (p) | at most 1 | 0.25 to 1.74 | trimshift_mismatch | missed |
-| Phase margin, TIA loop, 0 mA, worst of comparator disabled and in reset (deg) | at least 55 | 56.9, 58.1, 56.3 | loop | met |
-| Phase margin, TIA loop, 0.5 mA (deg) | at least 55 | 92.5, unbounded (a), 74.7 | loop | met |
-| Phase margin, CM loop, 0 mA (deg) | at least 55 | 82.2, 84.6, 79.7 | loop | met |
-| Phase margin, CM loop, 0.5 mA (deg) | at least 55 | 92.9, unbounded (a), 86.6 | loop | met |
+| Transimpedance at 10 uA (kOhm) | 4.0 to 6.0 | 5.00, 5.52, 4.41 | tz | met |
+| Bandwidth (MHz) | at least 180 | 279, 233, 364 | ac | met |
+| Pulse-width distortion, 1 mA PRBS7 (% UI) | at most 20 | 18.9, 40.8, 15.0 | eye | missed at slow, out of reach (typ and fast held by a project row) |
+| Same over 8 mismatch samples at typ (% UI) (p) | at most 20 | 18.69 to 19.22 | eye | met |
+| Input noise, 100 kHz to 250 MHz (nA rms) | at most 250 | 53.6, 47.5, 60.8 | noise | met |
+| Output offset after trim, 24 samples (mV) | at most 4 | 1.16 worst | trim | met |
+| Output offset before trim, sigma of 24 samples (mV) | printed | 1.10 | trim | printed |
+| Search with +4 uA and -4 uA at the input, residual (DAC steps) (p) | at most 1 | 0.32 and 0.68, 0.03 and 0.03, 0.41 and 0.41 | trimshift | met |
+| Same over 6 mismatch samples at typ (DAC steps) (p) | at most 1 | 0.23 to 1.14 | trimshift_mismatch | missed |
+| Phase margin, TIA loop, 0 mA, worst of comparator disabled, in reset and evaluating (deg) | at least 55 | 56.8, 57.8, 56.6 | loop | met |
+| Phase margin, TIA loop, 0.5 mA (deg) | at least 55 | 74.3, unbounded (a), 60.2 | loop | met |
+| Phase margin, CM loop, 0 mA (deg) | at least 55 | 82.2, 84.6, 79.6 | loop | met |
+| Phase margin, CM loop, 0.5 mA (deg) | at least 55 | 92.3, unbounded (a), 86.1 | loop | met |
 | Phase margin, trim loop, 0 mA (deg) (p) | at least 55 | 95.4, 94.0, 95.8 | loop | met |
-| Phase margin, trim loop, 0.5 mA (deg) (p) | at least 55 | unbounded (a), unbounded, unbounded | loop | cannot fail |
+| Phase margin, trim loop, 0.5 mA (deg) (p) | at least 55 | 159.5, unbounded (a), unbounded | loop | met at typ, cannot fail elsewhere |
+| Comparator latch in the evaluating state of the loop bench, difference over the supply (p) | at least 0.8 | 1.00, 1.00, 1.00 | loop | met |
 | Quiescent power at typ (mW) | at most 7.5 | 6.00 | power | met |
 | Comparator offset, sigma of 24 samples (mV) | at most 1 | 0.56 | comp | met |
 | Comparator decision, 0.1 mV, 0.40 to 0.72 V (ns) | at most 8 | 4.90, 7.29, 4.70 | decision | met |
-| Comparator trip point with 5 fF more load on one input (mV) (p) | at most 1 | 0.18, 0.16, 0.18 | decision | met |
+| Comparator trip point with 5 fF more load on one input (mV) (p) | at most 1 | 0.18, 0.17, 0.18 | decision | met |
 | Start-up after 90% supply, DAC current included (us) | at most 5 | 1.29, 1.18, 1.55 | startup | met |
 | RK at 0 mA (p) | at most 0.82 | 0.751, 0.682, 0.814 | classab | met |
-| RK at 0.5 mA DC (p) | at most 0.82 | 0.783, 0.640, 0.925 | classab | missed at fast |
-| Model bandwidth against the transistors (%) | at most 10 | 3.7, 2.0, 9.3 | model | met |
-| Model Class AB cut-off against the bound (%) | at most 5 | 0.6, 5.6, 2.1 | model | missed at slow (typ and fast held by a project row) |
+| RK at 0.5 mA DC (p) | at most 0.82 | 0.784, 0.640, 0.922 | classab | missed at fast |
+| Model bandwidth against the transistors (%) | at most 10 | 1.7, 0.5, 8.4 | model | met |
+| Model Class AB cut-off against the bound (%) | at most 5 | 0.6, 5.6, 2.1 | model | missed at slow, out of reach (typ and fast held by a project row) |
 | Trim logic bench, failures and unknown outputs after reset | 0 | 0, 0 | trimlogic | met |
-| Trim logic flow: violations, setup and hold slack at slow and fast (ns) | 0, 0, 0 | 0, 0.266, 0.111 | flow | met |
-| Pulse-width distortion, 1.5 mA (% UI, stretch) | at most 20 | 20.2, 42.4, 100 | overload | missed |
-| Dynamic range (dB, stretch) | at least 74 | 51.6, 52.6, 50.5 | range | missed |
+| Trim logic flow: violations, setup and hold slack at slow and fast (ns) | 0, 0, 0 | 0, 0.288, 0.113 | flow | met |
+| Pulse-width distortion, 1.5 mA (% UI, stretch) | at most 20 | 19.2, 43.7, 100 | overload | missed |
+| Dynamic range (dB, stretch) | at least 74 | 51.4, 52.5, 50.3 | range | missed |
 
-(a) The loop has no gain above one there, so the margin is unbounded and says only that the loop cannot oscillate. At slow with 0.5 mA DC the TIA loop's DC return ratio is 0.44 and the CM loop's 0.31, because the input pair is fully steered at 0.56 mA of I_D2 and the clamps take the second stage's gain. The trim loop's return ratio at 0.5 mA is 0.91, 0.59 and 0.86. The rows at 0 mA are the ones these loops earn. The loop bench prints the DC return ratio and the crossover, or none, beside every margin.
+(a) The loop has no gain above one there, so the margin is unbounded and says only that the loop cannot oscillate. At slow with 0.5 mA DC the TIA loop's DC return ratio is 0.58 and the CM loop's 0.31, because the input pair is fully steered at 0.56 mA of I_D2 and the clamps take the second stage's gain. The trim loop's return ratio at 0.5 mA is 1.06, 0.68 and 1.00, so it crosses over only at typ. The rows at 0 mA are the ones these loops earn. The loop bench prints the DC return ratio and the crossover, or none, beside every margin.
 
-The TIA loop margin at 0 mA is measured with the comparator disabled (56.9, 58.1 and 56.3 degrees) and in reset on the outputs (59.5, 60.4 and 58.9), and the row takes the worse. The evaluating comparator is not measured, and signoff/pending says why. The trim search found codes 36, 36 and 37 with +1 uA at the input and ended 610 ns after trim_start (channel bench, same run). The locked limits give the 1 mA distortion and the model's Class AB bound out_of_reach records, which the project's copy leaves out because signoff stops on them (signoff/pending, locked_limits_copy).
+The TIA loop margin at 0 mA is measured with the comparator disabled (56.8, 57.8 and 56.6 degrees), in reset on the outputs (59.8, 60.4 and 59.6) and evaluating with its latch decided (61.1, 60.9 and 61.6), and the row takes the worst. The trim search found codes 36, 36 and 37 with +1 uA at the input and ended 630 ns after trim_start (channel bench, same run). The locked limits give the 1 mA distortion and the model's Class AB bound out_of_reach records at the slow corner.
 
-The least M4 current on the starving side during a 1 mA burst shows the Class AB technique at work. It is 62.7 uA at typ, 4.3 uA at slow and 114.5 uA at fast, against 1.50 mA at rest (headroom bench on the schematic, which .ci/run runs after the sign-off, same clean-clone run).
+The least M4 current on the starving side during a 1 mA burst shows the Class AB technique at work. It is 55.6 uA at typ, 3.6 uA at slow and 106.9 uA at fast, against 1.51 mA at rest (headroom bench on the schematic, which .ci/run runs beside the sign-off, same clean-clone run).
 
-The distortion of each rung of the range ladder is given below in % of a unit interval (range bench on the extracted core, clean-clone run of commit fce0781). A value of 100 means extra crossings of the threshold or wrong bits.
+The distortion of each rung of the range ladder is given below in % of a unit interval (range bench on the extracted core, same run). A value of 100 means extra crossings of the threshold or wrong bits. The ladder stops at 1.5 mA, so the dynamic range is capped at 1.5 mA over the input noise (about 89 dB).
 
-| Peak | 10 uA | 20 uA | 50 uA | 100 uA | 200 uA | 0.5 mA | 1 mA | 1.5 mA | 2 mA | 3 mA |
-|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 0.5 | 13.3 | 26.0 | 33.3 | 29.3 | 21.7 | 19.7 | 20.2 | 22.0 | 25.4 |
-| slow | 2.2 | 16.8 | 33.5 | 48.4 | 44.6 | 38.2 | 39.8 | 42.4 | 45.8 | 100 |
-| fast | 3.6 | 10.4 | 20.9 | 23.4 | 21.4 | 17.2 | 15.7 | 100 | 100 | 100 |
+| Peak | 10 uA | 20 uA | 50 uA | 100 uA | 200 uA | 0.5 mA | 1 mA | 1.5 mA |
+|---|---|---|---|---|---|---|---|---|
+| typ | 0.6 | 14.3 | 30.6 | 47.4 | 51.8 | 21.6 | 18.9 | 19.2 |
+| slow | 2.4 | 18.6 | 41.2 | 58.2 | 65.2 | 100 | 40.8 | 43.7 |
+| fast | 3.8 | 10.9 | 22.3 | 24.7 | 21.8 | 16.8 | 15.0 | 100 |
 
-The drawn core passes its own configuration (`signoff run signoff/ltia_core.toml`, same CI run, sign-off's own extraction): zero DRC errors in the kit's KLayout deck, an LVS match by netgen with 14 ports, 20,218 um2, and a bandwidth of 330, 271 and 407 MHz at typ, slow and fast. `make antenna` finds no antenna violation. The crossings of process, supply, temperature and passives are in doc/crossed_corners.rst (earlier design), and the long PRBS7 runs of the real-number model in doc/model_eye.md.
+The Rf clamps of 140 um and Rl clamps of 22.5 um keep the 1 mA eye within its limit over mismatch and the rebound at fast 6 mV under the threshold, but they slow the unclamped rungs from 50 to 200 uA (100 uA at typ was 33.3% with the earlier 120 um Rf clamps), and the 0.5 mA rung at slow now crosses the threshold more than once ("1 mA Eye over Mismatch after the Comparator's Series Resistors").
+
+The drawn core passes its own configuration (`signoff run signoff/ltia_core.toml`, same CI run, sign-off's own extraction): zero DRC errors in the kit's KLayout deck, an LVS match by netgen with 14 ports, 20,218 um2, and a bandwidth of 279, 233 and 365 MHz at typ, slow and fast. `make antenna` finds no antenna violation. The crossings of process, supply, temperature and passives are in doc/crossed_corners.rst (earlier design), and the long PRBS7 runs of the real-number model in doc/model_eye.md (earlier design).
 
 ## 4 Use
 
@@ -104,7 +107,7 @@ Two commands do all the set-up and work on a fresh machine with the tools listed
 
 signoff 1.6c reads each out_of_reach record of the locked limits as the path of a file, so the spec check of ltia stops on the records of the 1 mA distortion and the model's Class AB bound, after every bench has run and the table of rows is written. Its faults check stops with it. Until signoff reads those records, two of the project's scripts stand in, and both are listed in signoff/pending under 'tool:'. tools/spec_table.py reads signoff's own verdict of every row from build/signoff/ltia/spec/table.md and fails CI on a missed row that signoff/pending does not list, or on a pending row that is met. tools/fault_copies.py plants each fault of signoff/ltia.toml in a copy of the project, runs its build and `signoff sim` on its row, and fails CI unless the row is met without the fault and missed with it.
 
-CI_TIME_PARAGRAPH
+On this 8-core machine the clean-clone CI run of commit bd07f58 took 20 minutes of wall time and 137 CPU minutes (8,210 s of user and 84 s of system time), within the 30 minutes and 200 CPU minutes aimed at. The trim benches (36 searches at reltol 1e-3), the channel and the range ladder at three corners take most of it.
 
 The following targets run outside CI and record their results:
 
