@@ -389,7 +389,11 @@ that now covers it.
      - The search deck holds its noise for a clock period, runs with a
        2 ns maximum step, and leaves the override sequence out of the
        mismatch samples (141 against 455 CPU seconds at typ, codes and DAC
-       steps unchanged).
+       steps unchanged). The search decks later took reltol 1e-3, the
+       range ladder stops at 1.5 mA, and the planted faults, the core's
+       sign-off and the headroom bench run beside the main run: the
+       clean-clone run of commit bd07f58 took 20 minutes and 137 CPU
+       minutes ("Run Time of the Transient Benches").
      - CI time, recorded at each landing
    * - 29
      - The search strobed the comparator 10 ns after comp_en rose, while
