@@ -134,10 +134,9 @@ The following failures were met while sizing the block, each with its cause and 
 
 - The 24 fixed seeds read low. The sum of sensitivities over every kit mismatch parameter gives 0.50 and 0.63 mV at slow and 0.56 and 0.72 V, and for the first cell it gave 0.95 mV at typ where the seeds gave 0.76 mV. The comparator_offset row judges only the seeds.
 - The gate difference left from the previous decision (0.17 to 0.25 mV, section 5) comes from the larger input capacitance. It adds to the error of the trim search near the trip point, where the TIA's output noise of about 0.8 mV rms is larger.
-- The input capacitance is 0.64 pF while clk is low and 2.0 pF while evaluating, against 0.3 pF in the plan. The loop bench measures the TIA loop with the comparator in reset. The evaluating state is not measured, because ngspice reaches no decided latch as an operating point at every corner (note "Comparator Load on the TIA Loop", section 4).
-- The trim and trimshift benches were not run again after R1 and R2 were added. The figures of section 5 from before R1 and R2 are marked as such.
+- The input capacitance is 0.64 pF while clk is low and 2.0 pF while evaluating, against 0.3 pF in the plan. The loop bench measures the TIA loop with the comparator disabled, in reset and evaluating, the last from a transient operating point with the latch decided (note "Comparator Load on the TIA Loop", section 4).
+- The trim and trimshift benches ran again after R1 and R2 were added (note "Comparator Trip Point in the Macro", sections 3 and 4, and the clean-clone CI runs since). The figures of section 5 from before R1 and R2 are marked as such.
 - The common-mode kick at the reset edge is about six times that of the PMOS cell (+328 against +55 mV at typ), and a 1% mismatch of the source resistors moves the offset by 0.19 mV. The outp and outn loads at the comparator must match to about 1 fF (design review finding 15).
-- The channel bench and the trim bench with mismatch were not rerun with the new sizes.
 - The benefit of the unit split rests on independent length errors between units, which the kit's model assumes and no run here can confirm.
 - CI draws mismatch at typ only. The slow corner figures come from recorded runs outside CI.
 - No noise estimate was made. Devices are silent in transient, and ngspice has no periodic noise analysis.
