@@ -107,7 +107,7 @@ Two commands do all the set-up and work on a fresh machine with the tools listed
 
 signoff 1.6c reads each out_of_reach record of the locked limits as the path of a file, so the spec check of ltia stops on the records of the 1 mA distortion and the model's Class AB bound, after every bench has run and the table of rows is written. Its faults check stops with it. Until signoff reads those records, two of the project's scripts stand in, and both are listed in signoff/pending under 'tool:'. tools/spec_table.py reads signoff's own verdict of every row from build/signoff/ltia/spec/table.md and fails CI on a missed row that signoff/pending does not list, or on a pending row that is met. tools/fault_copies.py plants each fault of signoff/ltia.toml in a copy of the project, runs its build and `signoff sim` on its row, and fails CI unless the row is met without the fault and missed with it.
 
-On this 8-core machine the clean-clone CI run of commit bd07f58 took 20 minutes of wall time and 137 CPU minutes (8,210 s of user and 84 s of system time), within the 30 minutes and 200 CPU minutes aimed at. The trim benches (36 searches at reltol 1e-3), the channel and the range ladder at three corners take most of it.
+On this 8-core machine the clean-clone CI runs of commits bd07f58 and 6b4d248, with the same benches and the same figures, took 20 and 24 minutes of wall time and 137 and 163 CPU minutes of user time (8,210 and 9,767 s, with 84 and 98 s of system time), within the 30 minutes and 200 CPU minutes aimed at. The trim benches (36 searches at reltol 1e-3), the channel and the range ladder at three corners take most of it.
 
 The following targets run outside CI and record their results:
 
