@@ -9,9 +9,9 @@ LTIA output offset before and after the trim search
 .include $ROOT/benches/parts/clock.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* reltol is loosened to 1e-3 for 40% less run time. One search of the 45 in
-* CI ends a code away, at its comparator's trip point ("Run Time of the
-* Transient Benches", section 4).
+* reltol is loosened to 1e-3 for 40% less run time. Against 1e-4, one search
+* of the 45 in CI ends a code away, at its comparator's trip point ("Run Time
+* of the Transient Benches", section 7).
 .option reltol=1e-3
 
 * -----------------------------------------------------------------------------

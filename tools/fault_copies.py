@@ -170,7 +170,10 @@ def main(argv=None):
             print(f"fault_copies: cannot read {record}: {error}")
             return 1
     else:
+        # a record left by an earlier run must never be judged
         os.makedirs(args.folder, exist_ok=True)
+        if os.path.exists(record):
+            os.remove(record)
         folder = os.path.abspath(args.folder)
         root = os.path.abspath(args.root)
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
