@@ -14,8 +14,8 @@ box values 0 0 0 0
 # units a device has is set by its placement line under "Floor plan", so the
 # schematic's ng is nf times that count.
 #
-# The Rl clamps use 4.5 um fingers so the output leaves limiting sooner after
-# a 1 mA run, and the Rf clamps 28 fingers to hold the rebound at fast.
+# The Rl clamps use six 4.5 um fingers, which hold the loop gain at 0.5 mA
+# when cold at 1.32 V, and the Rf clamps 28 fingers to hold the rebound at fast.
 
 array set device {
   M1p    {nmos 10   0.5   4   xp    inp   sp    40}
@@ -35,12 +35,12 @@ array set device {
   Dn3    {nmos 3.5  0.5   2   vss   vss   vss   100}
   Mcfp1  {nmos 5    0.25  28  outp  outp  fbn   40}
   Mcfp2  {nmos 5    0.25  28  fbn   fbn   outp  40}
-  Mclp1  {nmos 4.5  0.25  5   outp  outp  xp    40}
-  Mclp2  {nmos 4.5  0.25  5   xp    xp    outp  40}
+  Mclp1  {nmos 4.5  0.25  6   outp  outp  xp    40}
+  Mclp2  {nmos 4.5  0.25  6   xp    xp    outp  40}
   Mcfn1  {nmos 5    0.25  28  outn  outn  fbp   40}
   Mcfn2  {nmos 5    0.25  28  fbp   fbp   outn  40}
-  Mcln1  {nmos 4.5  0.25  5   outn  outn  xn    40}
-  Mcln2  {nmos 4.5  0.25  5   xn    xn    outn  40}
+  Mcln1  {nmos 4.5  0.25  6   outn  outn  xn    40}
+  Mcln2  {nmos 4.5  0.25  6   xn    xn    outn  40}
   M2p    {pmos 5    0.5   8   xp    vb2   vdd   100}
   M2n    {pmos 5    0.5   8   xn    vb2   vdd   100}
   M5p    {pmos 5    0.5   6   outp  vb5   vdd   100}
@@ -62,6 +62,8 @@ array set resistor {
   Rln  {rppd   1    10.4   1   outn  xn}
   Rfp  {rppd   1    10.4   1   outp  fbn}
   Rfn  {rppd   1    10.4   1   outn  fbp}
+  Rzp  {rppd   1    3.6    1   zp    xp}
+  Rzn  {rppd   1    3.6    1   zn    xn}
   Rd   {rppd   1    10.4   1   vss   vss}
   Rs   {rppd   2    0.55   1   sp    sn}
   Rip  {rppd   0.5  9.6    2   inp   icm}
@@ -76,10 +78,10 @@ array set resistor {
 array set capacitor {
   Cip  {8   8   inp  icm}
   Cin  {8   8   inn  icm}
-  Cfp  {7.5 7.5 outp fbn}
-  Cfn  {7.5 7.5 outn fbp}
-  Clp  {10  10  outp xp}
-  Cln  {10  10  outn xn}
+  Cfp  {6.5 6.5 outp fbn}
+  Cfn  {6.5 6.5 outn fbp}
+  Clp  {8   8   outp zp}
+  Cln  {8   8   outn zn}
   Cto  {25  25  ocm  vss}
   Ctx  {25  25  xcm  vss}
 }
@@ -88,7 +90,7 @@ array set capacitor {
 array set partner {
   M1p M1n  M3p M3n  M4p M4n  M6p M6n  Mcfp1 Mcfn1  Mcfp2 Mcfn2  Mclp1 Mcln1
   Mclp2 Mcln2  M2p M2n  M5p M5n  M7p M7n  M9p M9n  Rlp Rln  Rfp Rfn
-  Rip Rin  Rop Ron  Rxp Rxn  Cip Cin  Cfp Cfn  Clp Cln  Cto Ctx
+  Rip Rin  Rop Ron  Rxp Rxn  Rzp Rzn  Cip Cin  Cfp Cfn  Clp Cln  Cto Ctx
 }
 foreach {left right} [array get partner] { set partner($right) $left }
 
@@ -119,7 +121,7 @@ set ports {vdd vss inp inn outp outn xp xn vbn vb5 fbp fbn vb2_trim vb2}
 
 # Track order within a zone, bottom up. The supplies and quiet bias nets keep
 # the outputs away from the x nodes and from the input side (inp, fbp).
-set track_order {outp outn vss xp xn g7p g7n sp sn vdd sr sa db vbn vb5 vb2 vb2_trim ocm xcm icm inp inn fbp fbn}
+set track_order {outp outn vss xp xn zp zn g7p g7n sp sn vdd sr sa db vbn vb5 vb2 vb2_trim ocm xcm icm inp inn fbp fbn}
 
 proc by_track_order {a b} {
   global track_order
@@ -557,8 +559,8 @@ place_row nmos {Mcfp1 Mcfp2 Mclp1 Mclp2} {}
 place_row pmos {Dp5 M5p M2p M5p M2p} {Mlc Mla Mlb}
 place_row pmos {Dp7 M9p*3 M7p M9p*4} {}
 
-# x and output sense chains, input sense, then Rf and Rl between dummies
-place_row res {Rxp Rop Rip Rd Rlp Rfp} {} {fbn fbp inp inn icm}
+# x and output sense chains, input sense, then Rl, Rz and Rf between dummies
+place_row res {Rxp Rop Rip Rd Rlp Rzp Rfp} {} {fbn fbp inp inn icm}
 
 # compensation and input sense capacitors, tabs down into the last tracks
 trunk_spans

@@ -173,14 +173,14 @@ C {sg13g2_pr/rppd.sym} 1260 1280 0 0 {name=Rfp w=1u l=10.4u model=rppd body=vss 
 C {lab_pin.sym} 1260 1250 0 1 {name=l89 lab=outp}
 C {lab_pin.sym} 1260 1310 0 1 {name=l90 lab=fbn}
 T {2 Rf T/(1+T) near 5 kOhm} 1320 1325 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 1280 0 0 {name=Cfp model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 1280 0 0 {name=Cfp model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 1250 0 1 {name=l91 lab=outp}
 C {lab_pin.sym} 1680 1310 0 1 {name=l92 lab=fbn}
-T {86 fF, rebound at fast under 25 mV} 1740 1325 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 1280 0 0 {name=Clp model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {65 fF, loop zero at 0 mA} 1740 1325 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1280 0 0 {name=Clp model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1250 0 1 {name=l93 lab=outp}
-C {lab_pin.sym} 2100 1310 0 1 {name=l94 lab=xp}
-T {152 fF, damps the recovery} 2160 1325 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2100 1310 0 1 {name=l94 lab=zp}
+T {100 fF, Miller capacitance of M4 with Rz} 2160 1325 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1280 0 0 {name=M4n l=0.5u w=63u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 1250 0 1 {name=l95 lab=outn}
 C {lab_pin.sym} 2500 1280 0 0 {name=l96 lab=xn}
@@ -201,14 +201,22 @@ C {sg13g2_pr/rppd.sym} 3780 1280 0 0 {name=Rfn w=1u l=10.4u model=rppd body=vss 
 C {lab_pin.sym} 3780 1250 0 1 {name=l105 lab=outn}
 C {lab_pin.sym} 3780 1310 0 1 {name=l106 lab=fbp}
 T {2 Rf T/(1+T) near 5 kOhm} 3840 1325 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 4200 1280 0 0 {name=Cfn model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 1280 0 0 {name=Cfn model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 1250 0 1 {name=l107 lab=outn}
 C {lab_pin.sym} 4200 1310 0 1 {name=l108 lab=fbp}
-T {86 fF, rebound at fast under 25 mV} 4260 1325 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 4620 1280 0 0 {name=Cln model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {65 fF, loop zero at 0 mA} 4260 1325 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 4620 1280 0 0 {name=Cln model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 4620 1250 0 1 {name=l109 lab=outn}
-C {lab_pin.sym} 4620 1310 0 1 {name=l110 lab=xn}
-T {152 fF, damps the recovery} 4680 1325 0 0 0.15 0.15 {}
+C {lab_pin.sym} 4620 1310 0 1 {name=l110 lab=zn}
+T {100 fF, Miller capacitance of M4 with Rz} 4680 1325 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 5040 1280 0 0 {name=Rzp w=1u l=3.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5040 1250 0 1 {name=l181 lab=zp}
+C {lab_pin.sym} 5040 1310 0 1 {name=l182 lab=xp}
+T {1 kOhm, nulling zero near the crossover} 5100 1325 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 5460 1280 0 0 {name=Rzn w=1u l=3.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5460 1250 0 1 {name=l183 lab=zn}
+C {lab_pin.sym} 5460 1310 0 1 {name=l184 lab=xn}
+T {as Rzp} 5520 1325 0 0 0.15 0.15 {}
 T {---- Clamps ----------------------------------} -240 1510 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1640 0 0 {name=Mcfp1 l=0.25u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1610 0 1 {name=l111 lab=outp}
@@ -222,13 +230,13 @@ C {lab_pin.sym} 400 1640 0 0 {name=l116 lab=fbn}
 C {lab_pin.sym} 440 1670 0 1 {name=l117 lab=outp}
 C {lab_pin.sym} 440 1640 0 1 {name=l118 lab=vss}
 T {reverse clamp, same size} 480 1685 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1640 0 0 {name=Mclp1 l=0.25u w=22.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1640 0 0 {name=Mclp1 l=0.25u w=27u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1610 0 1 {name=l119 lab=outp}
 C {lab_pin.sym} 820 1640 0 0 {name=l120 lab=outp}
 C {lab_pin.sym} 860 1670 0 1 {name=l121 lab=xp}
 C {lab_pin.sym} 860 1640 0 1 {name=l122 lab=vss}
-T {weaker than the Rf clamps, 4.5u fingers for a faster fall after 1 mA} 900 1685 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1640 0 0 {name=Mclp2 l=0.25u w=22.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {six fingers hold the loop gain at 0.5 mA, cold and 1.32 V} 900 1685 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1640 0 0 {name=Mclp2 l=0.25u w=27u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1610 0 1 {name=l123 lab=xp}
 C {lab_pin.sym} 1240 1640 0 0 {name=l124 lab=xp}
 C {lab_pin.sym} 1280 1670 0 1 {name=l125 lab=outp}
@@ -246,13 +254,13 @@ C {lab_pin.sym} 2080 1640 0 0 {name=l132 lab=fbp}
 C {lab_pin.sym} 2120 1670 0 1 {name=l133 lab=outn}
 C {lab_pin.sym} 2120 1640 0 1 {name=l134 lab=vss}
 T {reverse clamp, same size} 2160 1685 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1640 0 0 {name=Mcln1 l=0.25u w=22.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1640 0 0 {name=Mcln1 l=0.25u w=27u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 1610 0 1 {name=l135 lab=outn}
 C {lab_pin.sym} 2500 1640 0 0 {name=l136 lab=outn}
 C {lab_pin.sym} 2540 1670 0 1 {name=l137 lab=xn}
 C {lab_pin.sym} 2540 1640 0 1 {name=l138 lab=vss}
-T {weaker than the Rf clamps, 4.5u fingers for a faster fall after 1 mA} 2580 1685 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1640 0 0 {name=Mcln2 l=0.25u w=22.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {six fingers hold the loop gain at 0.5 mA, cold and 1.32 V} 2580 1685 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1640 0 0 {name=Mcln2 l=0.25u w=27u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2960 1610 0 1 {name=l139 lab=xn}
 C {lab_pin.sym} 2920 1640 0 0 {name=l140 lab=xn}
 C {lab_pin.sym} 2960 1670 0 1 {name=l141 lab=outn}
