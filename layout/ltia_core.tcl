@@ -14,8 +14,9 @@ box values 0 0 0 0
 # units a device has is set by its placement line under "Floor plan", so the
 # schematic's ng is nf times that count.
 #
-# The Rl clamps use six 4.5 um fingers, which hold the loop gain at 0.5 mA
-# when cold at 1.32 V, and the Rf clamps 28 fingers to hold the rebound at fast.
+# The Rl clamps use 4.5 um fingers so the output leaves limiting sooner after
+# a 1 mA run, and the Rf clamps 22 fingers to hold the loop gain at 0.5 mA
+# when cold at 1.32 V.
 
 array set device {
   M1p    {nmos 10   0.5   4   xp    inp   sp    40}
@@ -33,14 +34,14 @@ array set device {
   M6p    {nmos 3.5  0.5   2   g7p   xp    vss   100}
   M6n    {nmos 3.5  0.5   2   g7n   xn    vss   100}
   Dn3    {nmos 3.5  0.5   2   vss   vss   vss   100}
-  Mcfp1  {nmos 5    0.25  28  outp  outp  fbn   40}
-  Mcfp2  {nmos 5    0.25  28  fbn   fbn   outp  40}
-  Mclp1  {nmos 4.5  0.25  6   outp  outp  xp    40}
-  Mclp2  {nmos 4.5  0.25  6   xp    xp    outp  40}
-  Mcfn1  {nmos 5    0.25  28  outn  outn  fbp   40}
-  Mcfn2  {nmos 5    0.25  28  fbp   fbp   outn  40}
-  Mcln1  {nmos 4.5  0.25  6   outn  outn  xn    40}
-  Mcln2  {nmos 4.5  0.25  6   xn    xn    outn  40}
+  Mcfp1  {nmos 5    0.25  22  outp  outp  fbn   40}
+  Mcfp2  {nmos 5    0.25  22  fbn   fbn   outp  40}
+  Mclp1  {nmos 4.5  0.25  5   outp  outp  xp    40}
+  Mclp2  {nmos 4.5  0.25  5   xp    xp    outp  40}
+  Mcfn1  {nmos 5    0.25  22  outn  outn  fbp   40}
+  Mcfn2  {nmos 5    0.25  22  fbp   fbp   outn  40}
+  Mcln1  {nmos 4.5  0.25  5   outn  outn  xn    40}
+  Mcln2  {nmos 4.5  0.25  5   xn    xn    outn  40}
   M2p    {pmos 5    0.5   8   xp    vb2   vdd   100}
   M2n    {pmos 5    0.5   8   xn    vb2   vdd   100}
   M5p    {pmos 5    0.5   6   outp  vb5   vdd   100}
@@ -62,8 +63,8 @@ array set resistor {
   Rln  {rppd   1    10.4   1   outn  xn}
   Rfp  {rppd   1    10.4   1   outp  fbn}
   Rfn  {rppd   1    10.4   1   outn  fbp}
-  Rzp  {rppd   1    3.6    1   zp    xp}
-  Rzn  {rppd   1    3.6    1   zn    xn}
+  Rzp  {rppd   1    4.4    1   zp    xp}
+  Rzn  {rppd   1    4.4    1   zn    xn}
   Rd   {rppd   1    10.4   1   vss   vss}
   Rs   {rppd   2    0.55   1   sp    sn}
   Rip  {rppd   0.5  9.6    2   inp   icm}

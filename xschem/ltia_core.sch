@@ -209,58 +209,58 @@ C {sg13g2_pr/cap_cmim.sym} 4620 1280 0 0 {name=Cln model=cap_cmim w=8u l=8u m=1 
 C {lab_pin.sym} 4620 1250 0 1 {name=l109 lab=outn}
 C {lab_pin.sym} 4620 1310 0 1 {name=l110 lab=zn}
 T {100 fF, Miller capacitance of M4 with Rz} 4680 1325 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 5040 1280 0 0 {name=Rzp w=1u l=3.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5040 1280 0 0 {name=Rzp w=1u l=4.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5040 1250 0 1 {name=l181 lab=zp}
 C {lab_pin.sym} 5040 1310 0 1 {name=l182 lab=xp}
-T {1 kOhm, nulling zero near the crossover} 5100 1325 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 5460 1280 0 0 {name=Rzn w=1u l=3.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.2 kOhm, nulling zero near the crossover} 5100 1325 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 5460 1280 0 0 {name=Rzn w=1u l=4.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5460 1250 0 1 {name=l183 lab=zn}
 C {lab_pin.sym} 5460 1310 0 1 {name=l184 lab=xn}
 T {as Rzp} 5520 1325 0 0 0.15 0.15 {}
 T {---- Clamps ----------------------------------} -240 1510 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1640 0 0 {name=Mcfp1 l=0.25u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1640 0 0 {name=Mcfp1 l=0.25u w=110u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1610 0 1 {name=l111 lab=outp}
 C {lab_pin.sym} -20 1640 0 0 {name=l112 lab=outp}
 C {lab_pin.sym} 20 1670 0 1 {name=l113 lab=fbn}
 C {lab_pin.sym} 20 1640 0 1 {name=l114 lab=vss}
-T {short channel, little capacitance, 28 fingers hold the rebound at fast} 60 1685 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1640 0 0 {name=Mcfp2 l=0.25u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {short channel, 22 fingers hold the loop gain at 0.5 mA, cold and 1.32 V} 60 1685 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1640 0 0 {name=Mcfp2 l=0.25u w=110u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1610 0 1 {name=l115 lab=fbn}
 C {lab_pin.sym} 400 1640 0 0 {name=l116 lab=fbn}
 C {lab_pin.sym} 440 1670 0 1 {name=l117 lab=outp}
 C {lab_pin.sym} 440 1640 0 1 {name=l118 lab=vss}
 T {reverse clamp, same size} 480 1685 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1640 0 0 {name=Mclp1 l=0.25u w=27u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1640 0 0 {name=Mclp1 l=0.25u w=22.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1610 0 1 {name=l119 lab=outp}
 C {lab_pin.sym} 820 1640 0 0 {name=l120 lab=outp}
 C {lab_pin.sym} 860 1670 0 1 {name=l121 lab=xp}
 C {lab_pin.sym} 860 1640 0 1 {name=l122 lab=vss}
-T {six fingers hold the loop gain at 0.5 mA, cold and 1.32 V} 900 1685 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1640 0 0 {name=Mclp2 l=0.25u w=27u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weaker than the Rf clamps, 4.5u fingers for a faster fall after 1 mA} 900 1685 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1640 0 0 {name=Mclp2 l=0.25u w=22.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1610 0 1 {name=l123 lab=xp}
 C {lab_pin.sym} 1240 1640 0 0 {name=l124 lab=xp}
 C {lab_pin.sym} 1280 1670 0 1 {name=l125 lab=outp}
 C {lab_pin.sym} 1280 1640 0 1 {name=l126 lab=vss}
 T {reverse clamp, same size} 1320 1685 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1640 0 0 {name=Mcfn1 l=0.25u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1640 0 0 {name=Mcfn1 l=0.25u w=110u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 1610 0 1 {name=l127 lab=outn}
 C {lab_pin.sym} 1660 1640 0 0 {name=l128 lab=outn}
 C {lab_pin.sym} 1700 1670 0 1 {name=l129 lab=fbp}
 C {lab_pin.sym} 1700 1640 0 1 {name=l130 lab=vss}
-T {short channel, little capacitance, 28 fingers hold the rebound at fast} 1740 1685 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1640 0 0 {name=Mcfn2 l=0.25u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {short channel, 22 fingers hold the loop gain at 0.5 mA, cold and 1.32 V} 1740 1685 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1640 0 0 {name=Mcfn2 l=0.25u w=110u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1610 0 1 {name=l131 lab=fbp}
 C {lab_pin.sym} 2080 1640 0 0 {name=l132 lab=fbp}
 C {lab_pin.sym} 2120 1670 0 1 {name=l133 lab=outn}
 C {lab_pin.sym} 2120 1640 0 1 {name=l134 lab=vss}
 T {reverse clamp, same size} 2160 1685 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1640 0 0 {name=Mcln1 l=0.25u w=27u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1640 0 0 {name=Mcln1 l=0.25u w=22.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 1610 0 1 {name=l135 lab=outn}
 C {lab_pin.sym} 2500 1640 0 0 {name=l136 lab=outn}
 C {lab_pin.sym} 2540 1670 0 1 {name=l137 lab=xn}
 C {lab_pin.sym} 2540 1640 0 1 {name=l138 lab=vss}
-T {six fingers hold the loop gain at 0.5 mA, cold and 1.32 V} 2580 1685 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1640 0 0 {name=Mcln2 l=0.25u w=27u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weaker than the Rf clamps, 4.5u fingers for a faster fall after 1 mA} 2580 1685 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 1640 0 0 {name=Mcln2 l=0.25u w=22.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2960 1610 0 1 {name=l139 lab=xn}
 C {lab_pin.sym} 2920 1640 0 0 {name=l140 lab=xn}
 C {lab_pin.sym} 2960 1670 0 1 {name=l141 lab=outn}
