@@ -224,3 +224,42 @@ ff_wcs. The comparator decides within 6.6 ns at every crossing, and its
 idle current before the first strobe is at most 69 nA (ff_wcs). No block
 stopped working, so no crossing was added as a row of its own. The locked
 corners stay as they are.
+
+4 TIA Loop over the Whole Range
+===============================
+
+The locked fast corner pairs the high supply with 85 C, and the crossings
+above pair it with hot or with wcs passives, so none of them holds the TIA
+loop cold at the high supply, where it has the most gain. The rows
+pm_tia_0_cold and pm_tia_500u_cold take both TIA margins at 1.32 V and
+-20 C with each corner's transistors and passives ("TIA Margin at 0.5 mA,
+Cold at the High Supply").
+
+The loop was also run at every supply (1.08, 1.20 and 1.32 V) and
+temperature (-20, 27 and 85 C) with tt, ss and ff transistors and their own
+passives, and at 1.32 V and -20 C with the passives crossed (ff with typ and
+wcs, tt with bcs and wcs, ss, sf and fs with bcs). These runs used a scratch
+copy of the loop deck with the extracted core of the present design and the
+comparator disabled, so they are screening figures. The least margins are
+given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 26 26
+
+   * - Runs
+     - Conditions
+     - Least margin at 0 mA (deg)
+     - Least margin at 0.5 mA (deg)
+   * - own passives
+     - 27
+     - 59.9 (ff, 1.32 V, 85 C)
+     - 62.0 (ff, 1.32 V, -20 C)
+   * - crossed passives, 1.32 V, -20 C
+     - 7
+     - 60.2 (ss, bcs)
+     - 63.0 (fs, bcs)
+
+With slow transistors at 1.08 V the loop at 0.5 mA has no gain above one,
+and with typical transistors at 1.08 V it crosses over below 140 MHz with
+at least 140 degrees.

@@ -15,11 +15,13 @@ traffic. It is a fully differential limiting transimpedance amplifier of
 A two-stage Cherry-Hooper TIA with rppd feedback and load resistors (Rf and
 Rl) converts the photodiode current into a differential voltage.
 Anti-parallel diode-connected NMOS pairs across every Rf and Rl limit the
-swing of strong bursts. A Class AB transconductor, in which M6 mirrors M4 by
+swing of strong bursts. Cf across each Rf, and Cl across each Rl behind a
+1.2 kOhm nulling resistor, compensate the TIA loop over the whole supply and
+temperature range, with the clamps off or conducting. A Class AB transconductor, in which M6 mirrors M4 by
 R = 1/9 and M9 sources cross-coupled current by K = 7, moves second-stage
 bias from the side that has too much to the side that is starving. In a
-1 mA burst the starving M4 keeps at least 56 uA at typ and 107 uA at fast,
-but only 4 uA at slow (section 8). No gain-control loop is used, so a
+1 mA burst the starving M4 keeps at least 74 uA at typ and 119 uA at fast,
+but only 6 uA at slow (section 8). No gain-control loop is used, so a
 packet needs no preamble.
 
 A common-mode feedback amplifier holds the common mode of the second-stage
@@ -47,7 +49,7 @@ The blocks and their connections are shown below.
                   ltia_trim (logic) ◄── clk, rst_n, trim_start, trim_load, trim_in[5:0]
 
 The core ltia_core (TIA, clamps and transconductor) is drawn in Magic and
-measures 98.2 um by 205.8 um (20,218 um2). The picture below is drawn from
+measures 98.2 um by 206.0 um (20,237 um2). The picture below is drawn from
 its GDS (doc/plots/ltia_core_layout.png).
 
 .. image:: plots/ltia_core_layout.png
@@ -59,7 +61,7 @@ its GDS (doc/plots/ltia_core_layout.png).
 The key parameters are given in the following table, over the three corners
 of the specification (typ: tt, 1.20 V, 27 C; slow: ss, 1.08 V, -20 C, wcs
 passives; fast: ff, 1.32 V, 85 C, bcs passives). Every figure comes from
-the clean-clone CI run of commit bd07f58 (``bash .ci/run``) on the extracted core unless noted. The minimum and maximum are the
+the clean-clone CI run of commit 36fa8bd (``bash .ci/run``) on the extracted core unless noted. The minimum and maximum are the
 extremes over the three corners, and the typical value is the typ corner.
 
 .. list-table::
@@ -72,34 +74,34 @@ extremes over the three corners, and the typical value is the typ corner.
      - Max
      - Unit
    * - Transimpedance at 10 uA, differential
-     - 4.41
+     - 4.42
      - 5.00
      - 5.52
      - kOhm
    * - Bandwidth, -3 dB
-     - 233
-     - 279
-     - 364
+     - 288
+     - 345
+     - 423
      - MHz
    * - Pulse-width distortion, 1 mA PRBS7 at +25 mV
-     - 15.0
-     - 18.9
-     - 40.8 *
+     - 15.2
+     - 18.7
+     - 37.5 *
      - % UI
    * - Input noise, 100 kHz to 250 MHz (.noise)
-     - 47.5
-     - 53.6
-     - 60.8
+     - 46.5
+     - 52.6
+     - 59.6
      - nA rms
    * - Output offset after trim, 24 samples at typ
      -
      -
-     - 1.16
+     - 1.92
      - mV
    * - Phase margin of the TIA loop, 0 mA, comparator disabled, in reset or evaluating
-     - 56.6
-     - 56.8
-     - 57.8
+     - 59.9
+     - 62.1
+     - 64.8
      - deg
    * - Quiescent power
      -
@@ -118,7 +120,7 @@ extremes over the three corners, and the typical value is the typ corner.
      - ns
    * - Core area (ltia_core, drawn)
      -
-     - 20,218
+     - 20,237
      -
      - um2
 
@@ -264,7 +266,7 @@ The macro is specified under the conditions of the next table.
 5 Electrical Characteristics
 ============================
 
-The figures below come from the clean-clone CI run of commit bd07f58
+The figures below come from the clean-clone CI run of commit 36fa8bd
 (``bash .ci/run``, ``signoff run signoff/ltia.toml``) on the extracted core,
 with ltia_cmfb, ltia_bias and ltia_comp as schematics. The schematic column
 is the core's schematic without wire loads, from ``signoff sim
@@ -295,42 +297,42 @@ gain above one (section 8).
      - channel
    * - transimpedance at 10 uA (kOhm)
      - 4.0 to 6.0
-     - 5.00, 5.52, 4.41
-     - 5.00, 5.52, 4.41
+     - 5.00, 5.52, 4.42
+     - 5.00, 5.52, 4.42
      - tz
    * - same over 8 mismatch samples at typ (kOhm)
      - 4.0 to 6.0
-     - 4.97 to 5.02
+     - 4.96 to 5.02
      - not run
      - tz
    * - bandwidth (MHz)
      - 180 min
-     - 279, 233, 364
-     - 341, 292, 411
+     - 345, 288, 423
+     - 390, 338, 455
      - ac
    * - pulse-width distortion, 1 mA (% UI)
      - 20 max
-     - 18.9, 40.8 *, 15.0
-     - 16.6, 34.6 *, 13.1
+     - 18.7, 37.5 *, 15.2
+     - 16.4, 33.5 *, 13.3
      - eye
    * - same over 8 mismatch samples at typ (% UI)
      - 20 max
-     - 18.69 to 19.22
+     - 18.51 to 19.03
      - not run
      - eye
    * - input noise (nA rms)
      - 250 max
-     - 53.6, 47.5, 60.8
-     - 51.1, 45.1, 58.1
+     - 52.6, 46.5, 59.6
+     - 50.4, 44.4, 57.1
      - noise
    * - output offset after trim, 24 samples at typ (mV)
      - 4 max
-     - 1.16 worst
+     - 1.92 worst
      - not run
      - trim
    * - output offset before trim, sigma of 24 samples (mV)
      - printed
-     - 1.10
+     - 1.22
      - not run
      - trim
    * - trimmed offset at slow and fast, no mismatch (mV)
@@ -345,18 +347,18 @@ gain above one (section 8).
      - trimshift
    * - same over 6 mismatch samples at typ, the larger of the two (DAC steps)
      - 1 max
-     - 0.23 to 1.14 *
+     - 0.49 to 1.03 *
      - not run
      - trimshift_mismatch
    * - TIA loop margin, 0 mA, worst of comparator disabled, in reset and evaluating (deg)
      - 55 min
-     - 56.8, 57.8, 56.6
-     - 61.0, 61.8, 60.7
+     - 62.1, 64.8, 59.9
+     - 67.8, 70.9, 65.1
      - loop
    * - TIA loop margin, 0 mA, comparator evaluating (deg)
      - 55 min
-     - 61.1, 60.9, 61.6
-     - 64.6, 64.5, 64.9
+     - 65.9, 67.8, 64.3
+     - 70.6, 73.1, 68.4
      - loop
    * - comparator latch where that margin is taken, difference over the supply
      - 0.8 min
@@ -365,28 +367,38 @@ gain above one (section 8).
      - loop
    * - TIA loop margin, 0.5 mA DC (deg)
      - 55 min
-     - 74.3, unbounded, 60.2
-     - 76.7, unbounded, 63.4
+     - 93.4, unbounded, 75.1
+     - 97.2, unbounded, 79.7
+     - loop
+   * - TIA loop margin at 1.32 V and -20 C, 0 mA, worst comparator state (deg)
+     - 55 min
+     - 62.1, 63.4, 60.7
+     - 68.4, 70.2, 66.7
+     - loop
+   * - TIA loop margin at 1.32 V and -20 C, 0.5 mA DC (deg)
+     - 55 min
+     - 69.6, 86.8, 62.0
+     - 73.8, 90.7, 66.2
      - loop
    * - CM loop margin, 0 mA (deg)
      - 55 min
-     - 82.2, 84.6, 79.6
-     - 82.8, 85.3, 80.4
+     - 82.2, 84.6, 79.7
+     - 82.9, 85.3, 80.4
      - loop
    * - CM loop margin, 0.5 mA DC (deg)
      - 55 min
-     - 92.3, unbounded, 86.1
-     - 92.6, unbounded, 86.5
+     - 93.2, unbounded, 87.1
+     - 93.4, unbounded, 87.5
      - loop
    * - trim loop margin, 0 mA (deg)
      - 55 min
-     - 95.4, 94.0, 95.8
-     - 96.9, 95.5, 97.3
+     - 95.9, 94.5, 96.3
+     - 97.4, 96.1, 97.9
      - loop
    * - trim loop margin, 0.5 mA DC (deg)
      - 55 min
-     - 159.5, unbounded, unbounded
-     - 159.5, unbounded, unbounded
+     - unbounded, unbounded, unbounded
+     - unbounded, unbounded, unbounded
      - loop
    * - quiescent power (mW)
      - 7.5 max at typ
@@ -420,7 +432,7 @@ gain above one (section 8).
      - startup
    * - output common mode less vcmref, 8 mismatch samples (mV)
      - 40 max
-     - 7.1 worst
+     - 7.8 worst
      - not run
      - tz
    * - RK, 0 mA
@@ -430,32 +442,32 @@ gain above one (section 8).
      - classab
    * - RK, 0.5 mA DC
      - 0.82 max
-     - 0.784, 0.640, 0.922 *
+     - 0.785, 0.639, 0.933 *
      - the same
      - classab
    * - RK over 8 mismatch samples at typ, 0 and 0.5 mA
      - 0.82 max
-     - 0.766, 0.811 worst
+     - 0.779, 0.798 worst
      - not run
      - classab
    * - pulse-width distortion, 1.5 mA (% UI, stretch)
      - 20 max
-     - 19.2, 43.7, 100
+     - 19.4, 40.2, 15.6
      - not run
      - overload
    * - dynamic range (dB, stretch)
      - 74 min
-     - 51.4, 52.5, 50.3
+     - 51.6, 52.7, 58.5
      - not run
      - range
    * - least I_D4 of the starving side in a 1 mA burst (uA)
      -
-     - 55.6, 3.6, 106.9 (schematic)
-     - 55.6, 3.6, 106.9
+     - 74.5, 5.8, 118.6 (schematic)
+     - 74.5, 5.8, 118.6
      - headroom
    * - model bandwidth against the transistors (%)
      - 10 max
-     - 1.7, 0.5, 8.4
+     - 1.4, 2.2, 7.9
      -
      - model
    * - model Class AB cut-off against the bound (%)
@@ -492,40 +504,40 @@ crossings of the threshold or wrong bits. The ladder stops at 1.5 mA.
      - 1 mA
      - 1.5 mA
    * - typ
-     - 0.6
-     - 14.3
-     - 30.6
-     - 47.4
-     - 51.8
-     - 21.6
-     - 18.9
-     - 19.2
+     - 0.5
+     - 12.5
+     - 24.6
+     - 31.6
+     - 27.8
+     - 20.3
+     - 18.7
+     - 19.4
    * - slow
-     - 2.4
-     - 18.6
-     - 41.2
-     - 58.2
-     - 65.2
-     - 100
-     - 40.8
-     - 43.7
+     - 2.0
+     - 15.9
+     - 31.4
+     - 41.8
+     - 40.1
+     - 35.6
+     - 37.5
+     - 40.2
    * - fast
-     - 3.8
-     - 10.9
-     - 22.3
-     - 24.7
-     - 21.8
-     - 16.8
-     - 15.0
-     - 100
+     - 3.4
+     - 9.8
+     - 19.7
+     - 22.2
+     - 20.1
+     - 16.5
+     - 15.2
+     - 15.6
 
 The curves below are drawn by tools/plots.py (``make plots``). The
 transimpedance, the eyes, the distortion and the noise density come from
 ``signoff sim signoff/ltia.toml ac eye noise range --corner typ,slow,fast
 --samples 0 -j 2`` at commit 3ec37a3, on the extracted core of an earlier
-design with Rf clamps of 120 um and Rl clamps of 25 um and a ladder up to
-3 mA. They were not drawn again for the present clamps, whose figures are in
-the tables above. The transimpedance against frequency is shown first at the
+design with Rf clamps of 120 um and Rl clamps of 25 um, no resistor in
+series with Cl and a ladder up to 3 mA. They were not drawn again for the
+present design, whose figures are in the tables above. The transimpedance against frequency is shown first at the
 three corners.
 
 .. image:: plots/ltia_transimpedance.png
@@ -560,8 +572,8 @@ and 2.03 mA), with the least current of the 1 mA burst marked. It comes from
 the headroom bench on the schematic (``signoff sim signoff/ltia.toml headroom
 --corner typ,slow,fast --samples 0 --schematic`` at commit 1d448a7, the
 earlier clamps), because that bench finds its devices by their schematic
-names. With the present clamps the least current in the burst is 55.6, 3.6
-and 106.9 uA (same bench in the clean-clone CI run of commit bd07f58). The quiescent M4
+names. With the present design the least current in the burst is 74.5, 5.8
+and 118.6 uA (same bench in the clean-clone CI run of commit 36fa8bd). The quiescent M4
 current is the same on both (1507.2 uA extracted and 1507.3 uA schematic at
 typ). A DC sweep is kinder than a burst: at typ the starving M4 keeps
 650 uA at 1 mA DC but 63 uA in the 1 mA burst. At the bound it still
@@ -691,9 +703,9 @@ The output offset of the 24 mismatch samples at typ before and after the
 search is drawn below (``signoff sim signoff/ltia.toml trim --corner typ
 -j 3`` at commit 76c833c, extracted core). The worst after trim is 1.13 mV,
 and the spread before it is 1.17 mV sigma (-1.85 to +2.25 mV). The
-clean-clone CI run of commit bd07f58, with the comparator's series resistors,
-the settling cycle of the search and the present clamps, gives 1.16 mV worst
-after trim and 1.10 mV sigma before it. The trim bench
+clean-clone CI run of commit 36fa8bd, with the comparator's series resistors,
+the settling cycle of the search and the present core, gives 1.92 mV worst
+after trim and 1.22 mV sigma before it. The trim bench
 injects one seeded noise value a clock period while the search runs, sized so
 that each strobe sees the integrated output noise of a .noise run, which is
 an estimate.
@@ -766,35 +778,34 @@ The following rows of the specification and of the plan are not met by this
 release. signoff/pending lists each with its figure and cause.
 
 * Pulse-width distortion at 1 mA peak misses 20% at the slow corner
-  (40.8% on the extracted core). At 1.08 V and -20 C the Rf clamps drop
+  (37.5% on the extracted core). At 1.08 V and -20 C the Rf clamps drop
   0.5 V and the output common mode is 0.61 V, so the second stage saturates
   at the top of its swing from about 200 uA and falls out of saturation
   slowly.
 * The searches with +4 uA and -4 uA at the input end within one DAC step at
-  every corner, but over six mismatch samples three end 1.09 to 1.15 steps
-  from zero, because the search ends within half a step of the comparator's
+  every corner, but over six mismatch samples one ends 1.03 steps from
+  zero, because the search ends within half a step of the comparator's
   trip point and the comparator's offset (0.56 mV sigma) reaches twice that.
   Cancelling the offset by a second search with the comparator's inputs
   swapped has been reviewed and is not built.
-* The range ladder misses 20% between 50 uA and 0.5 mA at typ (up to 51.8%
-  at 200 uA), from 50 uA at slow and between 50 and 200 uA at fast, so the
-  dynamic range (a stretch row) is about 51 dB against 74 dB. The clamps
-  that keep the 1 mA eye within its limit over mismatch slow these
-  unclamped rungs.
-* The measured RK at 0.5 mA DC is above 0.82 at fast (0.922), and RK
+* The range ladder misses 20% between 50 uA and 0.5 mA at typ (up to 31.6%
+  at 100 uA), from 50 uA at slow and at 100 and 200 uA at fast, so the
+  dynamic range (a stretch row) is 51.6 to 58.5 dB against 74 dB. These
+  unclamped rungs fall like the linear step response of the closed loop,
+  which the loop rows at 55 degrees keep from being faster.
+* The measured RK at 0.5 mA DC is above 0.82 at fast (0.933), and RK
   with no photocurrent reaches 0.842 at fast in mismatch. RK stays under 1
   everywhere that was run, and the common-mode loop holds I_D4.
 * The model's Class AB cut-off falls 5.6% under the ideal-mirror bound at
   slow, because RK measured on the transistors there is 0.682 against the
   0.778 of R = 1/9 and K = 7.
 * At slow with 0.5 mA DC the TIA loop and the common-mode loop have no gain
-  above one (DC return ratios 0.58 and 0.31), because the input pair is
+  above one (DC return ratios 0.45 and 0.30), because the input pair is
   fully steered at 0.56 mA of I_D2 and the clamps take the second stage's
   gain. Their margins print as unbounded and say only that the loops cannot
-  oscillate there. The stage-1 trim loop at 0.5 mA has a return ratio of
-  1.06 at typ, where it crosses over with 159.5 degrees, and no gain above
-  one at slow and fast (0.68 and 1.00). The rows at 0 mA are the ones these
-  loops earn.
+  oscillate there. The stage-1 trim loop at 0.5 mA has no gain above one at
+  any of the three corners (0.96, 0.62 and 0.90). The rows at 0 mA are the
+  ones these loops earn.
 * The stage-1 trim loop crosses over at 6.7 to 10.5 MHz, at the common-mode
   loop's crossover rather than a decade below it. Each keeps at least 79
   degrees with the other closed. Their interaction in large signals was not

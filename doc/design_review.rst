@@ -421,6 +421,13 @@ that now covers it.
        A layout edit can still re-draw every sample, because the device
        order is not fixed.
      - row pwd_1ma_mismatch
+   * - 31
+     - Cold at 1.32 V the TIA loop at 0.5 mA kept 48.2 degrees at fast, and
+       the locked fast corner is hot.
+     - serious
+     - Rf clamps of 22 fingers, Cl behind a 1.2 kOhm nulling resistor, Cf
+       of 65 fF.
+     - rows pm_tia_0_cold and pm_tia_500u_cold
 
 6 Comparator Offset Cancelled in the Search
 ===========================================

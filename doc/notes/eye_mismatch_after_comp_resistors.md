@@ -51,7 +51,7 @@ The candidates that were run are listed below, with the 1 mA figure at typ and f
 | 120u, 22.5u | 4235ec4 | 19.198 | 15.315 (-0.31 mV) | 66.60 |
 | 140u, 22.5u (built) | 2ce69f5 | 18.881 | 14.982 (-6.22 mV) | 60.20 |
 
-The figures of commits come from `signoff sim` at that commit (for 0760b52 at fast in a copy whose extracted device lines were re-ordered, which a run without mismatch does not see), with `--corner fast --samples 0` for the fast eye and `signoff sim signoff/ltia.toml loop --corner typ,slow,fast` for the margin. The edited netlists are the extracted core of a neighbouring commit with the m of the clamp lines changed, run by plain ngspice copies of the signoff eye deck, and for the loop by `signoff sim signoff/ltia.toml loop --corner fast -j 1` in a scratch copy whose core schematic netlist was changed alike. They are screening figures only. The built sizes keep 0.78% under the limit in every sample and 5 degrees above the margin limit at 0.5 mA. Rl clamps of 22.5u with the Rf clamps unchanged (commit 4235ec4, reverted by 77a5121) cost no bandwidth and gave eight samples of 19.067 to 19.472%, but their rebound at fast stops 0.31 mV under the threshold, against 1.77 mV before, and a rebound 0.31 mV higher would add crossings there and give the row pwd_1ma_typ_fast 100%. Every later commit keeps the design of 2ce69f5.
+The figures of commits come from `signoff sim` at that commit (for 0760b52 at fast in a copy whose extracted device lines were re-ordered, which a run without mismatch does not see), with `--corner fast --samples 0` for the fast eye and `signoff sim signoff/ltia.toml loop --corner typ,slow,fast` for the margin. The edited netlists are the extracted core of a neighbouring commit with the m of the clamp lines changed, run by plain ngspice copies of the signoff eye deck, and for the loop by `signoff sim signoff/ltia.toml loop --corner fast -j 1` in a scratch copy whose core schematic netlist was changed alike. They are screening figures only. The built sizes keep 0.78% under the limit in every sample and 5 degrees above the margin limit at 0.5 mA. Rl clamps of 22.5u with the Rf clamps unchanged (commit 4235ec4, reverted by 77a5121) cost no bandwidth and gave eight samples of 19.067 to 19.472%, but their rebound at fast stops 0.31 mV under the threshold, against 1.77 mV before, and a rebound 0.31 mV higher would add crossings there and give the row pwd_1ma_typ_fast 100%. Every later commit up to 9652e33 keeps the design of 2ce69f5. The Rf clamps, Cf and Cl changed after it ("TIA Margin at 0.5 mA, Cold at the High Supply").
 
 ## 4 Results
 

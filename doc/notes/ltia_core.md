@@ -10,7 +10,7 @@ The stage-1 current is 0.56 mA a side rather than the 0.70 mA of the architectur
 
 The first stage sets its own common mode. M2 is driven from vb2, the gate of the diode Mla, which carries the current of a quarter-scale replica of one stage-1 half (Mr1 on two tail units Mrt). M2 is four times Mla, so the replica covers all of I_D1 and the stage-1 current into x does not change with the input common mode. Mr1 has the density of M1 and its gate sits on the real input common mode (icm, sensed by Rip and Rin with the bypass capacitors Cip and Cin). The replica tail therefore sees the drain voltage of M3, and M2 follows every change of the tail current, including the triode region that the tail enters when the common mode falls. A trim pair (Ma, Mb on one tail unit) compares the output common mode with the x common mode through 200 kOhm rhigh sense resistors, which need to match each other but not Rf. Ma adds its current to the Mla diode and Mlc, a copy of the Mlb diode, takes the Mb current out of it, so the trim adds nothing when balanced and can turn M2 off when the output common mode collapses. Cto and Ctx were meant to keep this trim below a few megahertz, where it removes the DC error of the replica, but it crosses over at 6.7 to 10.5 MHz (section 6). The drains of Ma and Mlc sit on vb2_trim, a port of their own beside vb2, so that the loop bench can open the trim loop. The top level joins the two. Section 9 gives the failures that led to this structure.
 
-The Rf clamps (140u/0.25u) conduct before the Rl clamps (22.5u/0.25u), so the TIA loop stays closed while the output is limited and the inputs move little. A 0.25 um clamp has the knee of a 0.5 um clamp of the same width and less than half its gate capacitance when conducting. Cf across each Rf and Cl across each Rl set the damping of the recovery from limiting (section 7). M7 and M9 use 0.75 um channels, which slows the Class AB path just enough to keep the rebound after a strong packet under the threshold at the fast corner. The block is drawn (see "ltia_core Layout"), so its schematic carries no estimated wire loads, which LVS refuses as ideal elements. The figures of sections 4 to 8 were taken with R = 1/10 (M4 of 20 fingers of 3u, M6 of 2, M7 and M9 at 0.7 um) and with the earlier wire loads of 30 fF on the inputs, 20 fF on x and 30 fF on the outputs, and the macro's rows now run on the extracted core. Junction areas are left to the kit, which computes them from w and ng.
+The Rf clamps (110u/0.25u) conduct before the Rl clamps (22.5u/0.25u), so the TIA loop stays closed while the output is limited and the inputs move little. A 0.25 um clamp has the knee of a 0.5 um clamp of the same width and less than half its gate capacitance when conducting. Cf across each Rf and Cl across each Rl set the damping of the recovery from limiting (section 7). Cl reaches x through a 1.2 kOhm nulling resistor Rz, whose zero near the crossover holds the TIA margin at 0.5 mA when cold at 1.32 V ("TIA Margin at 0.5 mA, Cold at the High Supply"). M7 and M9 use 0.75 um channels, which slows the Class AB path just enough to keep the rebound after a strong packet under the threshold at the fast corner. The block is drawn (see "ltia_core Layout"), so its schematic carries no estimated wire loads, which LVS refuses as ideal elements. The figures of sections 4 to 8 were taken with R = 1/10 (M4 of 20 fingers of 3u, M6 of 2, M7 and M9 at 0.7 um) and with the earlier wire loads of 30 fF on the inputs, 20 fF on x and 30 fF on the outputs, and the macro's rows now run on the extracted core. Junction areas are left to the kit, which computes them from w and ng.
 
 ## 2 Ports
 
@@ -54,10 +54,11 @@ The sizes and the reason for each are listed below, per side where a device has 
 | M4 | 63u, ng=18 (9 units of 2 x 3.5u) | 1.50 mA at the density of the 3u vcmref replica |
 | M5 | 60u, ng=12 | 6 x the CMFB load at the same density |
 | Rf, Rl | rppd 1u x 10.4u, 2.76 kOhm | equal units, 2 Rf T/(1+T) near 5 kOhm |
-| Cf | cap_cmim 7.5u x 7.5u, 86 fF | loop zero with the Rf clamps, rebound at fast under 25 mV |
-| Cl | cap_cmim 10u x 10u, 152 fF | damps the ring after a clamped run |
-| Rf clamps (2 per side) | 140u, 0.25u, ng=28 | limit the output with the loop closed, hold the rebound at fast ("1 mA Eye over Mismatch after the Comparator's Series Resistors") |
-| Rl clamps (2 per side) | 22.5u, 0.25u, ng=5 | faster fall after a 1 mA run, loop gain at 0.5 mA at most 2.13 (same note) |
+| Cf | cap_cmim 6.5u x 6.5u, 65 fF | loop zero at 0 mA |
+| Cl | cap_cmim 8u x 8u, 100 fF | Miller capacitance of M4, damps the ring after a clamped run |
+| Rz | rppd 1u x 4.4u, 1.2 kOhm | in series with Cl, nulling zero near the crossover |
+| Rf clamps (2 per side) | 110u, 0.25u, ng=22 | limit the output with the loop closed, hold the return ratio at 0.5 mA when cold at 1.32 V ("TIA Margin at 0.5 mA, Cold at the High Supply") |
+| Rl clamps (2 per side) | 22.5u, 0.25u, ng=5 | faster fall after a 1 mA run |
 | M6 | 7u, ng=2 (one M4 unit) | R = 1/9 |
 | M7 | 20u, 0.75u, ng=4 (4 units of 5u) | slower Class AB path, rebound at fast under the threshold |
 | M9 | 140u, 0.75u, ng=28 (28 units of 5u) | K = 7 |

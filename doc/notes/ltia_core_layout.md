@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The drawn core is built by one Magic script, layout/ltia_core.tcl, from the kit's device generators with explicit placement and wires. `make layout` runs it in batch and writes build/gds/ltia_core.gds, and layout/extblock.py then adds the resistor marker layers that Magic leaves out. The schematic that it matches is xschem/ltia_core.sch as described in "ltia_core and ltia_cmfb", section 3. The block is 98.2 um wide and 205.8 um high (20,218 um2), with its axis of symmetry at x = 0. The picture doc/plots/ltia_core_layout.png is drawn from that GDS with `klayout -zz -r layout/ltia_core_png.py -rd gds=build/gds/ltia_core.gds -rd png=doc/plots/ltia_core_layout.png -rd lyp=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp`.
+The drawn core is built by one Magic script, layout/ltia_core.tcl, from the kit's device generators with explicit placement and wires. `make layout` runs it in batch and writes build/gds/ltia_core.gds, and layout/extblock.py then adds the resistor marker layers that Magic leaves out. The schematic that it matches is xschem/ltia_core.sch as described in "ltia_core and ltia_cmfb", section 3. The block is 98.2 um wide and 206.0 um high (20,237 um2), with its axis of symmetry at x = 0. The picture doc/plots/ltia_core_layout.png is drawn from that GDS with `klayout -zz -r layout/ltia_core_png.py -rd gds=build/gds/ltia_core.gds -rd png=doc/plots/ltia_core_layout.png -rd lyp=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp`.
 
 Devices are placed in rows of units. Every row is written as its left half and its middle, and the right half is the left half mirrored about the axis, each unit drawn as the mirror image of its partner (M1p and M1n, Rfp and Rfn, and so on). Every MOS row sits in its own guard ring of body ties (p+ to vss for NMOS, n+ in the row's n-well to vdd for PMOS).
 
@@ -65,7 +65,7 @@ The partner list names each left-hand device's mirror image, so a new device nee
 | Planted fault m1p_gate_on_inn | caught by LVS ("in the layout, port inp lacks 1 sg13_lv_nmos gate") |
 | Verdict | SIGNOFF FAIL on the lock check alone, which finds signoff/ltia.limits.toml changed from the locked copy (signoff/pending, locked_limits_copy) |
 
-The row core_bandwidth comes from benches/ac.sp with ltia_core as extracted by Magic (capacitance only) and the other three cells as schematics. It gave 279.1, 233.5 and 364.6 MHz at typ, slow and fast with the Rf clamps of 140u and the Rl clamps of 22.5u (`signoff run signoff/ltia_core.toml -j 2`, commit 2ce69f5, the sign-off's own extraction). With the earlier clamps of 120u and 25u it gave 330.0, 271.3 and 406.7 MHz (commit a560f79), and 326.5, 269.4 and 403.5 MHz before the vb2_trim track was added. The wider Rf clamps cost most of that drop, because their capacitance sits across Rf ("1 mA Eye over Mismatch after the Comparator's Series Resistors"). The table below is from the layout with R = 1/10 and compares it at every corner with `signoff sim signoff/ltia.toml ac --corner CORNER`, which simulated the core schematic without wire loads.
+The row core_bandwidth comes from benches/ac.sp with ltia_core as extracted by Magic (capacitance only) and the other three cells as schematics. It gave 345.0, 288.3 and 423.1 MHz at typ, slow and fast with the Rf clamps of 110u, the Rl clamps of 22.5u and the 1.2 kOhm resistor in series with each Cl (clean-clone CI run of commit 36fa8bd, the sign-off's own extraction), and 279.1, 233.5 and 364.6 MHz with the Rf clamps of 140u and no such resistor (commit 2ce69f5). With the earlier clamps of 120u and 25u it gave 330.0, 271.3 and 406.7 MHz (commit a560f79), and 326.5, 269.4 and 403.5 MHz before the vb2_trim track was added. The wider Rf clamps cost most of that drop, because their capacitance sits across Rf ("1 mA Eye over Mismatch after the Comparator's Series Resistors"). The table below is from the layout with R = 1/10 and compares it at every corner with `signoff sim signoff/ltia.toml ac --corner CORNER`, which simulated the core schematic without wire loads.
 
 | Corner | Bandwidth, extracted core (MHz) | Bandwidth, schematic (MHz) | Transimpedance, extracted core (kOhm) | Transimpedance, schematic (kOhm) |
 |---|---|---|---|---|
