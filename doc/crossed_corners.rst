@@ -212,7 +212,11 @@ and stand in signoff/pending.
   21.6%, ss_bcs 34.8%) and at sf (21.7%). It is the same slow fall out of
   saturation that gives 39.8% at the slow corner ("Saturation of the Second
   Stage at the Slow Corner"). It is worst at ss_bcs, where slow transistors
-  at 1.08 V meet low passive values.
+  at 1.08 V meet low passive values. Typical transistors at 1.08 V miss as
+  well, at every temperature (23.6 to 24.0% on the present design,
+  ``signoff sim signoff/ltia.toml eye --corner typ --at vdd=1.08 --at
+  temp=-20,27,85``), because the second stage runs out of headroom at the
+  low supply whatever the process.
 * RK at 0.5 mA reaches 0.996 at ff_wcs, and RK with no photocurrent 0.848
   there. With R = 1/9 the measured RK at fast is 0.814 and 0.925, and the
   crossing adds the wcs resistors. The CM loop keeps 93.5 degrees of margin

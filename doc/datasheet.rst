@@ -781,7 +781,9 @@ release. signoff/pending lists each with its figure and cause.
   (37.5% on the extracted core). At 1.08 V and -20 C the Rf clamps drop
   0.5 V and the output common mode is 0.61 V, so the second stage saturates
   at the top of its swing from about 200 uA and falls out of saturation
-  slowly.
+  slowly. It also misses at 1.08 V with typical transistors at every
+  temperature, and with slow transistors at 85 C, because the same headroom
+  runs out at the low supply.
 * The searches with +4 uA and -4 uA at the input end within one DAC step at
   every corner, but over six mismatch samples one ends 1.03 steps from
   zero, because the search ends within half a step of the comparator's

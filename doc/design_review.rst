@@ -428,6 +428,12 @@ that now covers it.
      - Rf clamps of 22 fingers, Cl behind a 1.2 kOhm nulling resistor, Cf
        of 65 fF.
      - rows pm_tia_0_cold and pm_tia_500u_cold
+   * - 32
+     - The documents gave the 1 mA eye as met with typical transistors, but at
+       1.08 V it gives 23.6 to 24.0% at every temperature.
+     - minor
+     - Documents say where it misses. The row stays out of reach.
+     - row pwd_1ma (pending)
 
 6 Comparator Offset Cancelled in the Search
 ===========================================

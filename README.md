@@ -48,7 +48,7 @@ The figures below come from `signoff run signoff/ltia.toml` as .ci/run calls it 
 | Channel, residual after its own search with +1 uA at the input (DAC steps) (p) | at most 1 | 0.46, 0.41, 0.27 | channel | met |
 | Transimpedance at 10 uA (kOhm) | 4.0 to 6.0 | 5.00, 5.52, 4.42 | tz | met |
 | Bandwidth (MHz) | at least 180 | 345, 288, 423 | ac | met |
-| Pulse-width distortion, 1 mA PRBS7 (% UI) | at most 20 | 18.7, 37.5, 15.2 | eye | missed at slow, out of reach (typ and fast held by a project row) |
+| Pulse-width distortion, 1 mA PRBS7 (% UI) | at most 20 | 18.7, 37.5, 15.2 | eye | missed at slow and with typical transistors at 1.08 V, out of reach (typ and fast held by a project row) |
 | Same over 8 mismatch samples at typ (% UI) (p) | at most 20 | 18.51 to 19.03 | eye | met |
 | Input noise, 100 kHz to 250 MHz (nA rms) | at most 250 | 52.6, 46.5, 59.6 | noise | met |
 | Output offset after trim, 24 samples (mV) | at most 4 | 1.92 worst | trim | met |
