@@ -796,7 +796,7 @@ release. signoff/pending lists each with its figure and cause.
   unclamped rungs fall like the linear step response of the closed loop,
   which the loop rows at 55 degrees keep from being faster.
 * The measured RK at 0.5 mA DC is above 0.82 at fast (0.933), and RK
-  with no photocurrent reaches 0.842 at fast in mismatch. RK stays under 1
+  with no photocurrent reaches 0.843 at fast in mismatch. RK stays under 1
   everywhere that was run, and the common-mode loop holds I_D4.
 * The model's Class AB cut-off falls 5.6% under the ideal-mirror bound at
   slow, because RK measured on the transistors there is 0.682 against the

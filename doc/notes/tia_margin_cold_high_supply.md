@@ -47,3 +47,5 @@ Each Rf clamp has 22 fingers (110u), each Cl is 8u x 8u in series with a 1.2 kOh
 | 1 mA eye (% UI) | 18.71 | 37.48 | 15.20 |
 | 1 mA eye over 8 samples at typ (% UI) | 18.51 to 19.03 | | |
 | bandwidth (MHz) | 344.8 | 288.2 | 422.9 |
+
+The 140 um Rf clamps had been chosen to keep the rebound after a 1 mA packet under the threshold at fast. With the nulling resistor the 110 um clamps leave it 9.4 mV under the threshold at fast, against 6.2 mV before (same eye run), and the 1.5 mA packet at fast no longer crosses the threshold more than once (15.6 %, overload bench, clean-clone CI run of commit 36fa8bd).
